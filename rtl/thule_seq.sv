@@ -1,7 +1,9 @@
 // thule_seq: self-test sequencer of Thule-ref.
 //
 // One START rising edge runs one self-test: monitors on, window sample, test mode,
-// zero stimulus, timed recovery in normal mode, window check, one pass/fail bit.
+// zero stimulus, timed recovery in normal mode, window check, monitors off and a settle
+// wait with BUSY still high, then DONE with one pass/fail bit. BUSY falls only after the
+// comparators' input gates have let go of VREF and VREF has settled again (review R13).
 // Every output comes straight from a flip-flop. RST_N (asynchronous, active low)
 // forces normal mode: TM = TS0 = MON_EN = BUSY = DONE = PASS = 0.
 //
@@ -11,12 +13,21 @@
 // are used only at the latch points, each at the end of a wait.
 //
 // Waits are counts of CLK cycles (1 MHz nominal).
+//
+// W_OFF: when MON_EN falls, the six comparator input gates kick VREF (a node of about
+// 200 kohm) by up to -36 and +15 mV (2 pF load; 20 pF: -4 and +2 mV), and the loop rings
+// for a few us. In the selftest bench with W_OFF = 64 (2026-12-24; tt, ss_cold and ff_hot,
+// each with 2 pF and 20 pF on VREF) VREF came within 2 mV of its final value at most
+// 5.4 us after MON_EN fell (ff_hot, 2 pF; tt 5.2, ss_cold 4.3; 20 pF 0.1 to 2.7 us) and
+// within 0.2 mV by 15.0 us (ff_hot, 20 pF). 16 cycles at 1 MHz: three times the slowest
+// 2 mV settling, and 0.2 mV at every corner and load.
 
 module thule_seq #(
     parameter int unsigned W_ON      = 64,  // monitors settle; start-up done if START came with the supply
     parameter int unsigned W_TEST    = 16,  // test mode (OPN on VTS) settles
     parameter int unsigned W_ZERO    = 32,  // zero stimulus: VREF falls, VG rails high
-    parameter int unsigned W_RESTART = 96   // every good part recovers (29 to 72 us over corners), a slow one does not
+    parameter int unsigned W_RESTART = 96,  // every good part recovers (29 to 72 us over corners), a slow one does not
+    parameter int unsigned W_OFF     = 16   // monitors off, BUSY high: VREF settles (see below)
 ) (
     input  logic CLK,
     input  logic RST_N,
@@ -40,18 +51,19 @@ module thule_seq #(
   endfunction
 
   // Counter width: holds the longest wait minus one.
-  localparam int unsigned W_MAX = max2(max2(W_ON, W_TEST), max2(W_ZERO, W_RESTART));
+  localparam int unsigned W_MAX = max2(max2(max2(W_ON, W_TEST), max2(W_ZERO, W_RESTART)), W_OFF);
   localparam int unsigned CW = (W_MAX > 2) ? $clog2(W_MAX) : 1;
 
-  typedef enum logic [2:0] {
-    S_IDLE    = 3'd0,
-    S_ON      = 3'd1,
-    S_SAMPLE  = 3'd2,
-    S_TEST    = 3'd3,
-    S_ZERO    = 3'd4,
-    S_RESTART = 3'd5,
-    S_CHECK   = 3'd6,
-    S_DONE    = 3'd7
+  typedef enum logic [3:0] {
+    S_IDLE    = 4'd0,
+    S_ON      = 4'd1,
+    S_SAMPLE  = 4'd2,
+    S_TEST    = 4'd3,
+    S_ZERO    = 4'd4,
+    S_RESTART = 4'd5,
+    S_CHECK   = 4'd6,
+    S_OFF     = 4'd7,
+    S_DONE    = 4'd8
   } state_t;
 
   // ---- synchronisers -------------------------------------------------------
@@ -101,6 +113,7 @@ module thule_seq #(
       S_TEST:    load = CW'(W_TEST - 1);
       S_ZERO:    load = CW'(W_ZERO - 1);
       S_RESTART: load = CW'(W_RESTART - 1);
+      S_OFF:     load = CW'(W_OFF - 1);
       default:   load = '0;
     endcase
   endfunction
@@ -114,7 +127,8 @@ module thule_seq #(
       S_TEST:    if (last) state_n = S_ZERO;
       S_ZERO:    if (last) state_n = S_RESTART;
       S_RESTART: if (last) state_n = S_CHECK;
-      S_CHECK:   state_n = S_DONE;
+      S_CHECK:   state_n = S_OFF;
+      S_OFF:     if (last) state_n = S_DONE;
       S_DONE:    if (start_rise) state_n = S_ON;
       default:   state_n = S_IDLE;
     endcase
@@ -132,7 +146,9 @@ module thule_seq #(
   end
 
   // ---- registered outputs, decoded from the next state -------------------------
+  // OFF: monitors off (normal mode) with BUSY still high while VREF settles.
   wire busy_n = (state_n != S_IDLE) && (state_n != S_DONE);
+  wire mon_n  = busy_n && (state_n != S_OFF);
   wire tm_n   = (state_n == S_TEST) || (state_n == S_ZERO);
   wire ts0_n  = (state_n == S_ZERO);
   wire done_n = (state_n == S_DONE);
@@ -159,7 +175,7 @@ module thule_seq #(
       test_ok <= test_ok_n;
       zero_ok <= zero_ok_n;
       rec_ok  <= rec_ok_n;
-      MON_EN  <= busy_n;
+      MON_EN  <= mon_n;
       BUSY    <= busy_n;
       TM      <= tm_n;
       TS0     <= ts0_n;

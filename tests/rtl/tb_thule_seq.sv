@@ -1,4 +1,5 @@
-// Self-checking Icarus bench of rtl/thule_seq.sv at its product waits (64, 16, 32, 96).
+// Self-checking Icarus bench of rtl/thule_seq.sv at its product waits (ON 64, TEST 16,
+// ZERO 32, RESTART 96, OFF 16).
 //
 // A behavioural model of the monitored reference answers the sequencer's controls with
 // the six comparator bits, asynchronously to CLK:
@@ -14,6 +15,9 @@
 //   F_ZERO_G     VG does not rail in the zero state (g_hi = 0)                -> zero_ok = 0
 //   F_ZERO_R     VREF does not fall in the zero state (r_lo = 1)              -> zero_ok = 0
 //   F_REC        recovery takes 150 us, longer than RESTART (96 us)           -> rec_ok = 0
+// Every run also checks the end of the test (review R13): MON_EN falls N_OFF cycles before
+// BUSY falls, DONE rises on the edge where BUSY falls, and in between MON_EN = 0 with BUSY
+// high and the core in normal mode (TM = TS0 = 0).
 // Closing line: "N passed, N failed"; exit status 1 on any failure.
 
 `timescale 1ns / 1ps
@@ -21,7 +25,7 @@
 module tb_thule_seq;
 
   localparam int T_CLK = 1000;  // 1 MHz
-  localparam int N_ON = 64, N_TEST = 16, N_ZERO = 32, N_RESTART = 96;
+  localparam int N_ON = 64, N_TEST = 16, N_ZERO = 32, N_RESTART = 96, N_OFF = 16;
 
   logic CLK = 1'b0;
   logic RST_N, START;
@@ -95,6 +99,21 @@ module tb_thule_seq;
     end
   end
 
+  // ---- end of the test: times of MON_EN's fall, BUSY's fall and DONE's rise ------------
+  longint t_men_dn = -1, t_busy_dn = -1, t_done_up = -1;
+  always @(negedge MON_EN) t_men_dn = $time;
+  always @(negedge BUSY) t_busy_dn = $time;
+  always @(posedge DONE) t_done_up = $time;
+
+  // One run's end, from the times above (all after t0, the run's START).
+  task automatic check_end(input longint t0, input string name);
+    check(t_men_dn > t0 && t_busy_dn > t0 && t_busy_dn - t_men_dn == longint'(N_OFF) * T_CLK,
+          $sformatf("%s: BUSY falls %0d ns after MON_EN, expected %0d cycles", name,
+                    t_busy_dn - t_men_dn, N_OFF));
+    check(t_done_up > t0 && t_done_up == t_busy_dn,
+          $sformatf("%s: DONE rises at %0t, BUSY falls at %0t", name, t_done_up, t_busy_dn));
+  endtask
+
   // ---- no unknown output once reset has been applied ---------------------------------
   bit reset_seen = 0;
   int n_x = 0;
@@ -143,6 +162,8 @@ module tb_thule_seq;
   // One self-test from START to DONE; checks the state outputs and the verdict.
   task automatic run(input bit exp_pass, input string name);
     int lat, n;
+    longint t0;
+    t0 = $time;
     nseg = 0;
     rec_on = 1;
     start_run(lat);
@@ -154,8 +175,9 @@ module tb_thule_seq;
     check(DONE === 1'b1, {name, ": DONE"});
     check(PASS === exp_pass, $sformatf("%s: PASS = %b, expected %b", name, PASS, exp_pass));
     check(BUSY === 0 && MON_EN === 0 && TM === 0 && TS0 === 0, {name, ": normal mode at DONE"});
-    // Segment 0 is the state before START; then ON+SAMPLE, TEST, ZERO, RESTART+CHECK, DONE.
-    check(nseg == 6, $sformatf("%s: %0d output segments, expected 6", name, nseg));
+    // Segment 0 is the state before START; then ON+SAMPLE, TEST, ZERO, RESTART+CHECK, OFF,
+    // DONE.
+    check(nseg == 7, $sformatf("%s: %0d output segments, expected 7", name, nseg));
     check(seg_val[1] === 6'b110000 && seg_len[1] == N_ON + 1,
           $sformatf("%s: ON+SAMPLE %b x %0d", name, seg_val[1], seg_len[1]));
     check(seg_val[2] === 6'b111000 && seg_len[2] == N_TEST,
@@ -164,8 +186,11 @@ module tb_thule_seq;
           $sformatf("%s: ZERO %b x %0d", name, seg_val[3], seg_len[3]));
     check(seg_val[4] === 6'b110000 && seg_len[4] == N_RESTART + 1,
           $sformatf("%s: RESTART+CHECK %b x %0d", name, seg_val[4], seg_len[4]));
-    check(seg_val[5] === {4'b0000, 1'b1, exp_pass},
-          $sformatf("%s: DONE segment %b", name, seg_val[5]));
+    check(seg_val[5] === 6'b010000 && seg_len[5] == N_OFF,
+          $sformatf("%s: OFF (MON_EN 0, BUSY 1) %b x %0d", name, seg_val[5], seg_len[5]));
+    check(seg_val[6] === {4'b0000, 1'b1, exp_pass},
+          $sformatf("%s: DONE segment %b", name, seg_val[6]));
+    check_end(t0, name);
   endtask
 
   initial begin
@@ -221,10 +246,11 @@ module tb_thule_seq;
     cycles(30);
     rec_on = 0;
     check(DONE === 1 && BUSY === 0 && PASS === 1, "START while BUSY: run completes and stays in DONE");
-    check(nseg == 6 && seg_len[1] == N_ON + 1 && seg_len[2] == N_TEST && seg_len[3] == N_ZERO
-          && seg_len[4] == N_RESTART + 1 && seg_len[5] >= 30,
-          $sformatf("START while BUSY: %0d segments, lengths %0d %0d %0d %0d %0d",
-                    nseg, seg_len[1], seg_len[2], seg_len[3], seg_len[4], seg_len[5]));
+    check(nseg == 7 && seg_len[1] == N_ON + 1 && seg_len[2] == N_TEST && seg_len[3] == N_ZERO
+          && seg_len[4] == N_RESTART + 1 && seg_len[5] == N_OFF && seg_len[6] >= 30,
+          $sformatf("START while BUSY: %0d segments, lengths %0d %0d %0d %0d %0d %0d",
+                    nseg, seg_len[1], seg_len[2], seg_len[3], seg_len[4], seg_len[5],
+                    seg_len[6]));
     #300 START = 0;
 
     // 6. Reset in the zero state returns to normal mode at once, without a clock edge.
@@ -264,6 +290,52 @@ module tb_thule_seq;
     check(BUSY === 1 && n == 3, $sformatf("START high at reset release: BUSY after %0d edges", n));
     wait_done();
     check(DONE === 1 && PASS === 1, "START high at reset release: test runs and passes");
+    #300 START = 0;
+    cycles(5);
+
+    // 8. A START rising edge in OFF (monitors off, BUSY still high) is ignored: the run ends
+    //    in DONE as usual and stays there with START held high.
+    cycles(10);
+    start_run(lat);
+    #300 START = 0;
+    n = 0;
+    while (!(BUSY === 1'b1 && MON_EN === 1'b0) && n < 400) begin
+      @(posedge CLK);
+      #100 n++;
+    end
+    check(BUSY === 1 && MON_EN === 0 && TM === 0 && TS0 === 0 && DONE === 0,
+          "OFF reached: BUSY high, monitors off, normal mode");
+    cycles(3);
+    #237 START = 1;
+    wait_done();
+    n = 0;
+    ok = 1;
+    repeat (40) begin
+      @(posedge CLK);
+      #100 if (!(DONE === 1 && BUSY === 0 && MON_EN === 0 && PASS === 1)) ok = 0;
+    end
+    check(ok, "START rising in OFF: ignored, DONE with PASS held for 40 cycles");
+    #300 START = 0;
+
+    // 9. Reset in OFF returns to idle at once: DONE does not rise, and the next START runs
+    //    a whole test.
+    cycles(10);
+    start_run(lat);
+    #300 START = 0;
+    n = 0;
+    while (!(BUSY === 1'b1 && MON_EN === 1'b0) && n < 400) begin
+      @(posedge CLK);
+      #100 n++;
+    end
+    cycles(4);
+    #400 RST_N = 1'b0;
+    #5;
+    check({MON_EN, TM, TS0, BUSY, DONE, PASS} === 6'b0, "reset in OFF: outputs 0 within 5 ns");
+    cycles(3);
+    #200 RST_N = 1'b1;
+    cycles(20);
+    check({MON_EN, TM, TS0, BUSY, DONE, PASS} === 6'b0, "after reset in OFF: idle");
+    run(1, "run after reset in OFF");
     #300 START = 0;
     cycles(5);
 

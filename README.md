@@ -101,8 +101,12 @@ the logic's sign-off benches, the OpenROAD flow, and three of the four planted f
 Self-test sequence (rtl/thule_seq.sv, waits in CLK cycles): ON 64 (monitors on), SAMPLE
 (win_ok), TEST 16 (OPN on the held level VTS; test_ok), ZERO 32 (VTS at 0 V and Iz into OPP;
 zero_ok: VREF under its low edge, VG over its high edge), RESTART 96 (normal mode; the core
-restarts through the start-up), CHECK (rec_ok), DONE; PASS = win_ok & test_ok & zero_ok &
-rec_ok. About 210 cycles.
+restarts through the start-up), CHECK (rec_ok), OFF 16 (monitors off, BUSY still high: the
+comparators' input gates kick VREF by up to 36 mV when they let go, and VREF settles), DONE
+(BUSY falls and DONE rises on one edge); PASS = win_ok & test_ok & zero_ok & rec_ok. About 226
+cycles. BUSY low means VREF is valid: from BUSY's fall on, VREF stays within 0.17 mV of its
+final value (settle_err_mv of the selftest bench, worst of tt, ss_cold and ff_hot with 2 and
+20 pF; the architecture allows 2 mV).
 
 ## Design notes
 
