@@ -14,10 +14,9 @@ XMA VA VG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=12 nf=4 ad=5.8 as=8.7 pd=42.32 
 XMB VB VG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=12 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
 XMR VREF VG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=12 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
 * VG to VDD: MIM 20 x 20 um (about 0.8 pF). Keeps VG riding on VDD above the loop's bandwidth
-* (supply rejection, design review R5) and is part of the op-amp's output load.
-XCG VDD VG sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* Estimated wire loads (not drawn yet): VG runs to the start-up copy leg and the VG comparators,
-* the legs' drains to the core.
-CW_VG VG VDD 20f
-CW_VREF VREF VDD 10f
+* (supply rejection, design review R5) and is part of the op-amp's output load. Top plate (c0)
+* on VG, bottom plate (c1, met3, with its capacitance to the substrate) on VDD (design review
+* R14): on VG that substrate capacitance would tie VG to VSS and work against VG following VDD;
+* on VDD it only adds to the supply's decoupling.
+XCG VG VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends bgr_mirror
