@@ -23,12 +23,12 @@ Cload vref 0 2p
 Xmon vdd 0 men ibn sref sva svg r_lo r_hi a_lo a_hi g_lo g_hi monitor
 * ramp timing: settle S, slow ramp R across 80 mV, jump J between a node's two edges
 .param S=20u R=400u J=20u W=40m
-* VREF's edges at 0.45 and 0.68 VDD, VA's at 0.22 and 0.56, VG's at 0.13 and 0.53
+* VREF's edges at 0.45 and 0.68 VDD, VA's at 0.22 and 0.56, VG's at 0.12 and 0.53
 Vsr sr0 0 pwl(0 {0.45*vdd-W} {S} {0.45*vdd-W} {S+R} {0.45*vdd+W} {S+R+J} {0.68*vdd-W} {S+2*R+J} {0.68*vdd+W} {2*S+2*R+J} {0.68*vdd+W} {2*S+3*R+J} {0.68*vdd-W} {2*S+3*R+2*J} {0.45*vdd+W} {2*S+4*R+2*J} {0.45*vdd-W})
 Rsr sr0 sref 10k
 Vsa sa0 0 pwl(0 {0.22*vdd-W} {S} {0.22*vdd-W} {S+R} {0.22*vdd+W} {S+R+J} {0.56*vdd-W} {S+2*R+J} {0.56*vdd+W} {2*S+2*R+J} {0.56*vdd+W} {2*S+3*R+J} {0.56*vdd-W} {2*S+3*R+2*J} {0.22*vdd+W} {2*S+4*R+2*J} {0.22*vdd-W})
 Rsa sa0 sva 10k
-Vsg sg0 0 pwl(0 {0.13*vdd-W} {S} {0.13*vdd-W} {S+R} {0.13*vdd+W} {S+R+J} {0.53*vdd-W} {S+2*R+J} {0.53*vdd+W} {2*S+2*R+J} {0.53*vdd+W} {2*S+3*R+J} {0.53*vdd-W} {2*S+3*R+2*J} {0.13*vdd+W} {2*S+4*R+2*J} {0.13*vdd-W})
+Vsg sg0 0 pwl(0 {0.12*vdd-W} {S} {0.12*vdd-W} {S+R} {0.12*vdd+W} {S+R+J} {0.53*vdd-W} {S+2*R+J} {0.53*vdd+W} {2*S+2*R+J} {0.53*vdd+W} {2*S+3*R+J} {0.53*vdd-W} {2*S+3*R+2*J} {0.12*vdd+W} {2*S+4*R+2*J} {0.12*vdd-W})
 Rsg sg0 svg 10k
 * the bits drive the sequencer's synchroniser inputs: about 5 fF each
 Cb1 r_lo 0 5f

@@ -5,14 +5,16 @@
 * Unit counts (from VSS up). A count is changed by moving unit lines between the
 * segment blocks below; each block's internal nodes are local (sK_i), its ends are taps.
 *   segment      units  tap fraction  edge
-*   VSS  - t1      13   t1 = 0.13 VDD  VG low
-*   t1   - t2       9   t2 = 0.22 VDD  VA low
+*   VSS  - t1      12   t1 = 0.12 VDD  VG low
+*   t1   - t2      10   t2 = 0.22 VDD  VA low
 *   t2   - t3      23   t3 = 0.45 VDD  VREF low
 *   t3   - t4       8   t4 = 0.53 VDD  VG high
 *   t4   - t5       3   t5 = 0.56 VDD  VA high
 *   t5   - t6      12   t6 = 0.68 VDD  VREF high
 *   t6   - top     32   top = 1.00 VDD  header
 *   total         100
+* VG's low edge is 0.12 VDD: VG sits at 0.234 V at the crossing sf, res low, -40 C, 1.62 V (the
+* mirror's largest VSG), which left 24 mV to a 0.13 VDD edge; 0.12 VDD leaves about 40 mV.
 *
 * Unit: w=2 l=10, 325 ohm/sq body (about 1.67 kohm) plus a head of about 160 ohm:
 * about 1.83 kohm, 183 kohm in all, 9.8 uA at 1.8 V. w*l = 20 um2 gives a unit sigma of
@@ -27,7 +29,7 @@ XMIP enb MON_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * header: pfet_01v8 (an lvt header leaks up to 6 uA into the string at ff, 105 C);
 * w=80 l=0.35 gives 110 ohm on at ss, -40 C, 1.62 V: about 1 mV at 10 uA (0.07% of VDD)
 XMH top enb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* segment 1: VSS - t1, 13 units
+* segment 1: VSS - t1, 12 units
 XR001 s1_1 VSS VSS sky130_fd_pr__res_high_po w=2 l=10
 XR002 s1_2 s1_1 VSS sky130_fd_pr__res_high_po w=2 l=10
 XR003 s1_3 s1_2 VSS sky130_fd_pr__res_high_po w=2 l=10
@@ -39,10 +41,10 @@ XR008 s1_8 s1_7 VSS sky130_fd_pr__res_high_po w=2 l=10
 XR009 s1_9 s1_8 VSS sky130_fd_pr__res_high_po w=2 l=10
 XR010 s1_10 s1_9 VSS sky130_fd_pr__res_high_po w=2 l=10
 XR011 s1_11 s1_10 VSS sky130_fd_pr__res_high_po w=2 l=10
-XR012 s1_12 s1_11 VSS sky130_fd_pr__res_high_po w=2 l=10
-XR013 t1 s1_12 VSS sky130_fd_pr__res_high_po w=2 l=10
-* segment 2: t1 - t2, 9 units
-XR014 s2_1 t1 VSS sky130_fd_pr__res_high_po w=2 l=10
+XR012 t1 s1_11 VSS sky130_fd_pr__res_high_po w=2 l=10
+* segment 2: t1 - t2, 10 units
+XR013 s2_0 t1 VSS sky130_fd_pr__res_high_po w=2 l=10
+XR014 s2_1 s2_0 VSS sky130_fd_pr__res_high_po w=2 l=10
 XR015 s2_2 s2_1 VSS sky130_fd_pr__res_high_po w=2 l=10
 XR016 s2_3 s2_2 VSS sky130_fd_pr__res_high_po w=2 l=10
 XR017 s2_4 s2_3 VSS sky130_fd_pr__res_high_po w=2 l=10

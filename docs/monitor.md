@@ -20,8 +20,8 @@ own mismatch (unit sigma 2.06%/sqrt(20) = 0.46%).
 
 | segment | units | tap = fraction of VDD | edge |
 |---|---|---|---|
-| VSS - t1 | 13 | t1 = 0.13 | VG low |
-| t1 - t2 | 9 | t2 = 0.22 | VA low |
+| VSS - t1 | 12 | t1 = 0.12 | VG low |
+| t1 - t2 | 10 | t2 = 0.22 | VA low |
 | t2 - t3 | 23 | t3 = 0.45 | VREF low |
 | t3 - t4 | 8 | t4 = 0.53 | VG high |
 | t4 - t5 | 3 | t5 = 0.56 | VA high |
@@ -30,6 +30,8 @@ own mismatch (unit sigma 2.06%/sqrt(20) = 0.46%).
 
 A count is changed by moving unit lines between the segment blocks of the file (each block's
 internal nodes are local). The header's drop lowers each tap by its fraction of about 1 mV.
+VG's low edge moved from 0.13 to 0.12 VDD after the crossing run (docs/crossings.md): at sf, res
+low, -40 C, 1.62 V the mirror's VSG is largest and VG sat 23.8 mV over the 0.13 VDD trip point.
 
 ## Comparators (cells/win_comp_p.spice, cells/win_comp_n.spice)
 
