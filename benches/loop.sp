@@ -10,9 +10,9 @@
 *   T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(vg)/v(vgm) (voltage run), Ti = -i_amp/i_load (current run)
 * Normal mode: TM = TS0 = 0 (the start-up block's S1 joins OPN to OPNT). Test mode: TM = 1, and
 * the hold capacitor keeps OPNT's level, set for the operating point by a 1 Mohm feed from a
-* source at that level through 1e12 H: a short at DC, open over the whole sweep (its resonance
-* with the held node lies under 0.1 Hz), so the held node sees only its capacitor and the
-* op-amp's input, as in the circuit (the feed is 1e15 ohm, i.e. open, in normal mode).
+* source at that level through 1e16 H: a short at DC, open over the whole sweep (its resonance
+* with the held node lies near 2 mHz, under the sweep's 10 mHz start), so the held node sees
+* only its capacitor and the op-amp's input, as in the circuit (the feed is 1e15 ohm, i.e. open, in normal mode).
 * VREF loaded with 2 pF (no DC load). The working point is found with .nodeset; the start-up
 * block's own injector is in the circuit and is off at the working point (its gate NI is printed:
 * high is off).
@@ -42,7 +42,7 @@ Cl vref 0 2p
 * test mode only: holds VTS at OPNT's working level for the operating point (open in normal mode)
 Vhold vh 0 dc 0.4
 Rhold vh lh 1e15
-Lhold lh xs.vts 1e12
+Lhold lh xs.vts 1e16
 .nodeset v(vgm)={vdd-1.25} v(vg)={vdd-1.25} v(va)=0.7 v(vb)=0.7 v(vref)=1.0 v(opp)=0.41 v(opnt)=0.41 v(opn)=0.41
 
 .control
@@ -62,10 +62,10 @@ set vdd_s = "$&t"
 let t = v(xs.ni)
 echo "startup_ni_v = $&t"
 * run 1 (plot ac1): voltage injection; run 2: current injection
-ac dec 20 1 100meg
+ac dec 20 0.01 100meg
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
-ac dec 20 1 100meg
+ac dec 20 0.01 100meg
 let tv = -ac1.v(vg)/ac1.v(vgm)
 let ia = -i(vinj)
 let ti = -ia/(ia+1)
@@ -83,10 +83,10 @@ echo "vref_test_v = $&t"
 * run 3 (plot ac3): voltage injection; run 4: current injection
 alter @iinj[acmag] = 0
 alter @vinj[acmag] = 1
-ac dec 20 1 100meg
+ac dec 20 0.01 100meg
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
-ac dec 20 1 100meg
+ac dec 20 0.01 100meg
 let tv = -ac3.v(vg)/ac3.v(vgm)
 let ia = -i(vinj)
 let ti = -ia/(ia+1)

@@ -91,6 +91,21 @@ def test_startup_good(tmp_path):
     assert abs(out["bias_err_pct"]) < 0.1
 
 
+def test_startup_peak(tmp_path):
+    # a spike of 0.7 V at 12 us (one sample, 1.23 V in all): the peak is that sample, whatever
+    # its place in the record; a record that only rises peaks at its end
+    t, v = exp_settle(4e-6, t0=9e-6)
+    v = [vi + (0.7 if abs(ti - 12e-6) < 1e-9 else 0.0) for ti, vi in zip(t, v)]
+    assert max(v) > 1.2
+    rows = [[ti, min(1.8, 1.8 * ti / 10e-6), ti, vi, ti, 0.075] for ti, vi in zip(t, v)]
+    out = run_cmd(lambda x: m.cmd_startup(x, temp_c=27.0), write(tmp_path, "startup.dat", rows))
+    assert out["vref_peak_v"] == pytest.approx(max(v), rel=1e-4)
+    rows = [[ti, min(1.8, 1.8 * ti / 10e-6), ti, -vi, ti, 0.075] for ti, vi in zip(t, v)]
+    rows[-1][3] = 1.0
+    out = run_cmd(lambda x: m.cmd_startup(x, temp_c=27.0), write(tmp_path, "startup.dat", rows))
+    assert out["vref_peak_v"] == pytest.approx(1.0)
+
+
 def test_startup_rejects_wrong_bias(tmp_path, monkeypatch):
     # the bias settles at half its design value: settled, but wrong -> the whole record
     t, v = exp_settle(4e-6, t0=9e-6)
@@ -144,6 +159,19 @@ def test_psrr_known_answer():
         m.psrr_db(f, [0.0] * 3, im)
     with pytest.raises(m.MeasureError):
         m.psrr_db(f, re, im, f0=1e6)
+
+
+def test_psrr_command_reads_both_files(tmp_path):
+    # VREF 0.01 (40 dB) and the VREF leg alone 0.03 (30.5 dB) at 10 kHz; the two files must not
+    # be swapped, and a missing leg file fails the command
+    f = [1e3, 1e4, 1e5]
+    write(tmp_path, "psrr.dat", [[fi, 0.01, fi, 0.0] for fi in f])
+    with pytest.raises(m.MeasureError):
+        run_cmd(m.cmd_psrr, str(tmp_path))
+    write(tmp_path, "psrr_leg.dat", [[fi, 0.0, fi, -0.03] for fi in f])
+    out = run_cmd(m.cmd_psrr, str(tmp_path))
+    assert out["psrr_10k_db"] == pytest.approx(40.0, abs=0.01)
+    assert out["psrr_leg_10k_db"] == pytest.approx(-20 * math.log10(0.03), abs=0.01)
 
 
 def one_pole_two(f, a0, p1, p2):

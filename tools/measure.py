@@ -7,8 +7,8 @@ MeasureError on a missing, short or garbled input, and the command then exits no
 so a figure is never printed from data that was not there.
 
     measure.py tc      [--dir D]   box temperature coefficient of VREF          -> tc_ppm
-    measure.py startup [--dir D]   start-up and bias settling after the ramp    -> t_start_us, t_bias_us, ...
-    measure.py psrr    [--dir D]   supply rejection at 10 kHz                   -> psrr_10k_db
+    measure.py startup [--dir D]   start-up, bias settling, peak after the ramp -> t_start_us, t_bias_us, vref_peak_v, ...
+    measure.py psrr    [--dir D]   supply rejection at 10 kHz, VREF leg's own   -> psrr_10k_db, psrr_leg_10k_db
     measure.py loop    [--dir D]   phase margin and crossover of the loop gain  -> pm_deg, ugf_khz, ...
     measure.py window  [--dir D]   comparator trip points and window margin     -> margin_mv, ...
 """
@@ -236,6 +236,9 @@ def cmd_startup(d, temp_c=None):
     vref_final, vrb_final = vref[-1], vrb[-1]
     bias_err = (vrb_final / bias_design_v(temp_c) - 1.0) * 100.0
     print(f"vref_final_v = {vref_final:.5g}")
+    # design review R12: VREF feeds the transceiver's regulators, so its largest value on the
+    # way up (the whole record: the ramp and the settling) must stay under the window's top.
+    print(f"vref_peak_v = {max(vref):.5g}")
     print(f"vrb_final_v = {vrb_final:.5g}")
     print(f"bias_err_pct = {bias_err:.4g}")
     span = t[-1] - t0
@@ -255,6 +258,8 @@ def cmd_psrr(d):
     f, (vre, vim) = read_wrdata(os.path.join(d, "psrr.dat"), 2)
     print(f"psrr_10k_db = {psrr_db(f, vre, vim):.4g}")
     print(f"psrr_dc_db = {psrr_db(f, vre, vim, f[0]):.4g}")
+    f, (lre, lim) = read_wrdata(os.path.join(d, "psrr_leg.dat"), 2)
+    print(f"psrr_leg_10k_db = {psrr_db(f, lre, lim):.4g}")
 
 
 def cmd_loop(d):
