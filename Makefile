@@ -3,11 +3,13 @@
 #   make test    what CI runs: builds from source, unit tests, RTL bench, sign-off, open items
 #   make faults  the fault-injection run on its own (writes build/faults/)
 #   make blocks  the op-amp's and the monitor's block benches at tt (plain ngspice, build/blocks/)
+#   make crossings  the shortest benches at the specification's crossings (outside CI), recorded
+#                in docs/crossings.md, misses too
 SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all test demo unit signoff pending faults blocks clean
+.PHONY: all test demo unit signoff pending faults blocks crossings clean
 
 all: seq
 
@@ -40,6 +42,14 @@ blocks:
 	@mkdir -p build/blocks
 	cd build/blocks && ngspice -b ../../benches/opamp.sp > opamp.log 2>&1 && grep -E "^[a-z_0-9]+ = " opamp.log
 	cd build/blocks && ngspice -b ../../benches/trip.sp > trip.log 2>&1 && grep -E "^[a-z_0-9]+ = " trip.log
+
+# The crossing run's verdict is its exit status; its figures are recorded whatever it is.
+crossings: seq
+	@rc=0; signoff run crossings/crossings.toml || rc=$$?; \
+	$(PYTHON) tools/results.py --config crossings/crossings.toml \
+	  --values build/signoff/crossings/spec/values.csv --readme docs/crossings.md --cases \
+	  --run "the crossing run \`make crossings\` of commit $$(git rev-parse --short HEAD) ($$(date +%F)), schematic" \
+	  || rc=1; exit $$rc
 
 clean:
 	rm -rf build

@@ -37,6 +37,18 @@ def test_table_counts_misses_and_missing_rows():
     assert "| c (stretch) | >= 40 dB | none |" in t
 
 
+def test_cases_mark_each_value_both_sides():
+    rows = [("a", None, 50.0, "us", False), ("b", 0.94, 1.06, "V", False)]
+    vals = {"a": v(25.0, 60.0), "b": v(1.07, 0.93, 1.0)}
+    t = r.cases(rows, vals).splitlines()
+    assert "| a | c0 | 25 V | schematic | met |" in t
+    assert "| a | c1 | 60 V | schematic | missed |" in t
+    assert "| b | c0 | 1.07 V | schematic | missed |" in t
+    assert "| b | c1 | 0.93 V | schematic | missed |" in t
+    assert "| b | c2 | 1 V | schematic | met |" in t
+    assert len(t) == 2 + 5
+
+
 def test_bad_values_file(tmp_path):
     with pytest.raises(r.ResultsError):
         r.load_values(str(tmp_path / "missing.csv"))
