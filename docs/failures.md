@@ -200,3 +200,34 @@ said otherwise).
 - Cause: false_fail is a stretch row; its missing bench is noted, not failed.
 - Fix: the row was removed; the unbuilt false-fail run stays listed under the project's own
   key `falsefail`.
+
+## Box TC curve peaked near 5 C
+- Symptom: the first crossing run (docs/crossings.md) gave 65.8 to 82.2 ppm/C at fs; a tc run
+  on the core's drawn units (res_high_po_0p69) showed VREF peaking near 0 to 5 C at tt, with
+  4.6 mV lost from 5 to 105 C against 0.9 mV from 5 to -40 C.
+- Cause: R2/R1 = 49/5 left the PTAT share short of the flattest point; the hot side of the
+  parabola spans most of the range.
+- Fix: R2a = R2b = 51 units (50 put the peak near 30 C, 53 near 100 C: one unit moves it by
+  about 28 C), R3 = 41 for VREF near 1.000 V. tc at the locked corners 31 to 33 ppm/C, 28 to
+  52 at the crossings (development runs of the tc bench on the schematic; the record is the
+  crossing run).
+
+## Mirror gate 24 mV over its low edge at a cold crossing
+- Symptom: window margin 23.8 mV at sf, res low, -40 C, 1.62 V (first crossing run).
+- Cause: slow pfets at -40 C give the mirror its largest VSG, and VG (0.234 V) came within
+  24 mV of the 0.13 VDD edge (0.21 V at 1.62 V).
+- Fix: the edge at 0.12 VDD (one string unit moved from segment 1 to segment 2): 46 mV there.
+
+## Loop bench could not read four crossings
+- Symptom: the first crossing run's loop rows had no figure: at four cold crossings
+  tools/measure.py stopped with "T(0) is not positive" in test mode.
+- Cause: the test-mode loop's dominant pole lay under the sweep's 1 Hz start, so T at 1 Hz
+  already had a phase past -90 degrees and a negative real part; the check read that as
+  positive feedback.
+- Fix: the sweep starts at 10 mHz (and the hold feed is 1e16 H, resonating near 2 mHz, under
+  it); the measure keeps its check.
+
+## psrr bench: a vector that was not saved
+- Symptom: the psrr bench's new VREF-leg part stopped with `RHS "v(vdd) - v(vg)" invalid`.
+- Cause: the deck's `.save` list did not hold v(vdd).
+- Fix: v(vdd) saved.
