@@ -14,6 +14,7 @@ export TMPDIR ?= /tmp
 all: seq
 
 include mk/seq.mk
+include mk/layout.mk
 
 unit:
 	$(PYTHON) -m pytest -q tests

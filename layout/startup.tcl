@@ -1,0 +1,46 @@
+# bgr_startup (cells/bgr_startup.spice): ports VDD VSS VG OPNT OPN OPP TM TS0 IBN.
+# Drawn in rows from the netlist (see draw_rows in bgr.tcl): the device list below is the whole
+# placement; nets and sizes come from the netlist. Rs (fourteen 100 um bars) lies along x, folded
+# into one stack; MD and MX, the clamp's matched pair, sit side by side; the hold capacitor CH
+# (MIM) sits beside the first row.
+
+# rows, bottom up: n (substrate tap, VSS) or p (n-well tap) with the tap's net, then the devices
+set rows {
+    {n VSS  XMD XMX XQR XMTS XMZN XMZS XMI2N XS0 XS3 XS1 XS2}
+    {p VDD  XMR1 XMR2 XMR3 XMR4 XMR5 XMCP}
+    {p VDD  XMPD XMPI XMPP XMZD XMZP XMI2P}
+    {n VSS  stack:XRS1,XRS2,XRS3,XRS4,XRS5,XRS6,XRS7,XRS8,XRS9,XRS10,XRS11,XRS12,XRS13,XRS14}
+}
+
+leaf bgr_startup
+lassign [read_cell [file join $cells bgr_startup.spice] bgr_startup] ports devs
+lassign [dict get $devs XCH] model cnets par
+draw_rows $devs $rows 0 0 [concat $ports $cnets]
+
+# CH beside the first row when it fits there, else above the rows. Its top plate (metal4) and its
+# bottom plate (the generator's metal4 contact strip on its right edge) lead to their risers on
+# metal4, at heights where no metal3 track crosses the risers: the top plate through the first
+# row's device band, the bottom plate under the cap (beside the first row) or over it.
+lassign $cnets ctop cbot
+set cw [dict get $par w]; set cl [dict get $par l]
+lassign [lindex $rows_box 0] r0 r1 rx
+set beside [expr {$cl + 2.0 < $r1 - $r0}]
+if {$beside} {
+    set xc [expr {$rx + 2.0 + $cw / 2.0 + 0.93}]
+    set yc [expr {$r0 + 1.0 + $cl / 2.0 + 0.2}]
+    set ys [expr {$r0 - 0.5}]
+} else {
+    set xc [expr {2.0 + $cw / 2.0 + 0.93}]
+    set yc [expr {$rows_top + 2.0 + $cl / 2.0}]
+    set ys [expr {$yc + $cl / 2.0 + 1.5}]
+}
+dev sky130_fd_pr__cap_mim_m3_1 XCH $xc $yc w $cw l $cl
+hw metal4 [riser_point $ctop [expr {$beside ? $r0 + 3.0 : $yc}]] [expr {$xc - $cw / 2.0 + 1.0}] \
+    [expr {$beside ? $r0 + 3.0 : $yc}] 1.0
+set xs [expr {$xc + $cw / 2.0 + 0.5}]
+vw metal4 $xs [expr {min($ys, $yc)}] [expr {max($ys, $yc)}] 0.6
+hw metal4 [riser_point $cbot $ys] $xs $ys 1.0
+
+draw_risers
+riser_pins $ports
+finish bgr_startup
