@@ -1,6 +1,7 @@
 # Thule-ref: build, test and sign-off.
 #   make demo    the whole self-test at typical: prints VREF and the verdict
-#   make test    what CI runs: builds from source, unit tests, RTL bench, sign-off, open items
+#   make test    what CI runs: builds from source (sequencer, layout), unit tests, RTL bench,
+#                sign-off of every configuration in signoff/, open items
 #   make faults  the fault-injection run on its own (writes build/faults/)
 #   make blocks  the op-amp's and the monitor's block benches at tt (plain ngspice, build/blocks/)
 #   make crossings  the shortest benches at the specification's crossings (outside CI), recorded
@@ -21,22 +22,25 @@ unit:
 
 # signoff run ends SIGNOFF PASS, OPEN (all that failed is in signoff/pending) or FAIL;
 # only SIGNOFF PASS is signed off.
-signoff: seq
+signoff: seq layout
+	signoff run signoff/bgr.toml
 	signoff run signoff/thule.toml
 
 pending:
 	@echo "== signoff/pending: open items (rows not met, parts not built yet)"
 	@cat signoff/pending
 
-# signoff/pending is printed whatever the verdict.
-test: seq unit rtl-test
-	@rc=0; signoff run signoff/thule.toml || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
+# Every configuration in signoff/ is run, whatever the verdict of the one before; signoff/pending
+# is printed whatever the verdicts.
+test: seq layout unit rtl-test
+	@rc=0; for c in signoff/bgr.toml signoff/thule.toml; do signoff run $$c || rc=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$rc
 
-demo: seq
+demo: seq layout
 	signoff sim signoff/thule.toml selftest --corner tt --samples 0 | tee build/demo.log
 	@grep -E "vref_end_v|pass=" build/demo.log >/dev/null || { echo "demo: no verdict printed"; exit 1; }
 
-faults: seq
+faults: seq layout
 	$(PYTHON) tools/faults.py --out build/faults
 
 blocks:

@@ -70,3 +70,16 @@ def test_two_devices_of_one_name_fail():
                       "XM1 Y X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1")
     with pytest.raises(f.FaultError):
         f.enumerate_devices(bad)
+
+
+def test_with_schematic_swaps_only_the_named_cells():
+    sch = ".subckt bgr_mirror VDD VG VA\nXMA VA VG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=12\n.ends bgr_mirror\n"
+    ext = NET.replace("XMD VG VG VDD VDD", "X7 VG VG VDD VDD")
+    out = f.with_schematic(ext, {"bgr_mirror": sch})
+    assert "X7 " not in out and "XMD" not in out and out.count("XMA VA VG") == 1
+    assert "XM1 X Y VSS VSS" in out and "R1 a b 1k" in out
+    assert [(d[0], d[1]) for d in f.enumerate_devices(out)] == [("bgr_mirror", "XMA"), ("bgr_opamp", "XM1")]
+    with pytest.raises(f.FaultError):
+        f.with_schematic(ext, {"bgr_startup": sch})
+    with pytest.raises(f.FaultError):
+        f.with_schematic(ext, {"bgr_mirror": "* no subcircuit\n"})

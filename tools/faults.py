@@ -11,7 +11,11 @@ when the bench's verdict `pass` is not 1. A run that fails to simulate is counte
 
 As a sign-off command bench it reads $SIGNOFF_HEADER (models, corner, .param vdd) and
 $SIGNOFF_NETLIST (the cells) and works in $SIGNOFF_DIR. On its own (`make faults`) it builds
-the same from the kit's typical models and the project's cells.
+the same from the kit's typical models and the project's cells. The faults are counted on the
+schematic's devices, as the specification counts them (every MOSFET of the core, mirror and
+op-amp): where $SIGNOFF_NETLIST holds a drawn leaf's extracted netlist (every finger and dummy a
+device of its own), the four leaves of bgr are taken from their schematics in cells/ instead, and
+the run says so.
 
 Prints: detected_pct, faults_total, faults_detected, escapes; writes escapes.csv (fault,
 device, class) and faults.csv (every fault with its verdict) in its folder.
@@ -26,6 +30,7 @@ import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 TARGETS = ("bgr_core", "bgr_mirror", "bgr_opamp")
+BGR_LEAVES = ("bgr_core", "bgr_mirror", "bgr_opamp", "bgr_startup")
 KINDS = ("short_gd", "short_gs", "short_ds", "open_d", "open_s", "open_g")
 FET = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_01v8\S*)(.*)$",
                  re.IGNORECASE)
@@ -70,6 +75,22 @@ def enumerate_devices(text, targets=TARGETS):
                 names.add(m.group(1).upper())
                 out.append((cell, m.group(1), m.group(2), m.group(3), m.group(4)))
     return out
+
+
+def with_schematic(text, cells):
+    """The netlist with each subcircuit named in `cells` ({name: schematic text}) replaced by
+    the schematic's subcircuit of that name. Every named cell must be in both."""
+    lines = text.splitlines()
+    spans = subckt_spans(text)
+    cut = []
+    for name, sch in cells.items():
+        if name not in spans:
+            raise FaultError(f"netlist lacks the cell {name}")
+        if name not in subckt_spans(sch):
+            raise FaultError(f"schematic of {name} lacks its subcircuit")
+        cut.append(spans[name])
+    keep = [ln for i, ln in enumerate(lines) if not any(a <= i <= b for a, b in cut)]
+    return "\n".join(keep) + "\n" + "".join(cells[n] + "\n" for n in cells)
 
 
 def apply_fault(text, cell, device, kind):
@@ -161,6 +182,9 @@ def main(argv=None):
         if os.environ.get("SIGNOFF_HEADER"):
             header = open(os.environ["SIGNOFF_HEADER"]).read()
             netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
+            netlist = with_schematic(netlist, {c: open(os.path.join(ROOT, "cells", c + ".spice")).read()
+                                               for c in BGR_LEAVES})
+            print("# faults planted in the schematics of " + ", ".join(BGR_LEAVES))
         else:
             pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
             header = (f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
