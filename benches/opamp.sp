@@ -1,4 +1,4 @@
-* bgr_opamp block bench: open-loop gain, unity-gain frequency, supply current, tail margin, VG range, zero state, offset
+* bgr_opamp block bench: open-loop gain, unity-gain frequency, supply current, tail margin, VG range, zero state, offset, bias start-up and VG floor at rest
 * The op-amp alone at its operating point: OPN at 0.42 V through 10 kohm; OPP held at DC by a
 * servo (0.6 x VA through a 1 MH inductor, open above a few mHz) and driven in AC through 1 F.
 * The output drives bgr_mirror with its three legs into 140 kohm (VA about 0.7 V), so VG sits at
@@ -60,6 +60,17 @@ let t = v(vg)
 echo "vg_op_v = $&t"
 let t = (abs(@m.x1.xpt.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.x1.xpt.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
 echo "tail_margin_op_mv = $&t"
+* the bias start-up at the working point: its reference current (drawn twice: the reference and
+* its mirror on sw), sw (near VDD: the injector is off) and the injector's leakage into vbn
+let t = @m.x1.xsrd.msky130_fd_pr__nfet_01v8[id]*1e6
+echo "bias_ref_ua = $&t"
+let t = $vdds - v(x1.sw)
+echo "bias_sw_below_vdd_v = $&t"
+let t = -@m.x1.xss.msky130_fd_pr__pfet_01v8_lvt[id]*1e9
+echo "bias_inj_leak_na = $&t"
+* the VG floor XVF at the working point (off: its current flows into o1)
+let t = @m.x1.xvf.msky130_fd_pr__nfet_01v8[id]*1e9
+echo "vg_floor_leak_na = $&t"
 
 * offset contributions: input-referred shift for a 1 mV step added to each matched device's Vt,
 * times that device's sigma(Vt) = Avt/sqrt(W L) (nfet_01v8 3.356 mV um, pfet_01v8_lvt 10.89),
@@ -186,6 +197,8 @@ alter vvt dc = 0.2
 op
 let t = v(vg)
 echo "vg_low_v = $&t"
+let t = @m.x1.xvf.msky130_fd_pr__nfet_01v8[id]*1e9
+echo "vg_floor_leak_vg02_na = $&t"
 ac lin 1 1 1
 let t = db(v(vg)/v(opp))
 echo "gain_vg02_db = $&t"

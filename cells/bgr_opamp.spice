@@ -12,16 +12,21 @@
 *     resistor Rz that puts the compensation zero in the left half plane.
 *   Bias: beta multiplier (nfet pair 1:8 in weak inversion, res_high_po RB, pfet_01v8_lvt
 *     mirror), about 0.46 uA a branch at tt; vrb is the top of RB (vrb = Ib * RB).
-*   Start-up of the bias: level-sensitive, no RC timing. Flag sw low = bias off: the injector
-*     XSS (pfet, gate sw) pushes current into vbn. A copy of the bias (XSC, 4x the bias pfet)
-*     pulls sw up against the latch pull-down XSD1..5 (on while su is high); once the bias
-*     passes about 25 to 50% of its value sw rises, su falls, XSD and XSS turn off and the
-*     start-up carries only leakage (under 1 nA at ff 105 C, pA at 27 C). XSPD, an off
-*     transistor, leaks sw low whenever the copy stops, so the only DC solution is the running
-*     bias; XSCAP holds sw to VSS while VDD ramps.
+*   Start-up of the bias: a current comparison at node sw, no latch, no timing. A fixed reference
+*     current (XSR1..5 into XSRD, mirrored by XSRM) pulls sw down; a copy of the bias (XSC, four
+*     times the bias pfet) pulls it up. While the bias is under about 3 to 15% of its value the
+*     reference wins, sw sits near VSS and the injector XSS (pfet, gate sw) pushes current into
+*     vbn; above that XSC holds sw near VDD and XSS is off. Any current pushed into vbn makes the
+*     beta multiplier's only solution a bias at or above its running value, and a dead bias
+*     leaves sw low by DC: the running bias is the only DC state, with no race between leakages
+*     and no stored charge. The reference draws 0.06 to 0.22 uA in each of its two branches.
+*   Anti-windup: XVF (gate vbn, source VG, drain o1) keeps M2 conducting when the loop wants the
+*     mirror harder on than the supply allows (a slow supply ramp, VG at the rail): o1 does not
+*     wind up to VDD, and the loop takes hold without overshoot once the supply suffices.
 *   IBN: gate line of an nfet_01v8 W=2 L=8 diode carrying 0.5 uA, live while MON_EN = 1;
 *     pulled to VSS, with its current off, while MON_EN = 0.
-* Supply current at tt, 1.8 V, 27 C: about 8.4 uA with MON_EN = 0 (budget 10 uA).
+* Supply current at tt, 1.8 V, 27 C: 8.9 uA with MON_EN = 0 (budget 10 uA), of which 0.25 uA is
+* the bias start-up's reference (opamp bench).
 * Junction areas: 0.29 um diffusion extension (ad = as = 0.29 w per side; multi-finger devices
 * share inner diffusions). Estimated wire loads (not drawn yet) at the end.
 *
@@ -38,32 +43,36 @@ XBR vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58
 * L = 8 gives the nfet copies of vbn (second-stage sink above all) a high output resistance.
 XBN1 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XBN2 vbp vbn vrb VSS sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=12.8 as=14.5 pd=100 ps=118
-* RB: two res_high_po w=0.5 l=115 in series, about 150 kohm: 0.46 uA at tt.
-XRB1 vrb rb1 VSS sky130_fd_pr__res_high_po w=0.5 l=115
-XRB2 rb1 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=115
+* RB: two res_high_po_0p69 l=163.3 in series, 155 kohm (the value of the first cut's two
+* w=0.5 l=115): 0.46 uA at tt. 0.69 um, the kit's second drawn width, for a bar of drawable
+* length; two bars of 163 um.
+XRB1 vrb rb1 VSS sky130_fd_pr__res_high_po_0p69 l=163.3
+XRB2 rb1 VSS VSS sky130_fd_pr__res_high_po_0p69 l=163.3
 
 * ---- start-up of the bias -----------------------------------------------------------------
-* XSC: bias copy (W/L four times XBR's): about 2 uA when the bias runs, enough to beat XSD.
+* XSR1..5: the reference current, five pfet_01v8 W=0.5 L=20 in series with their gates on VSS:
+* 0.06 to 0.22 uA over process, supply and temperature (mostly VDD - |Vt|). Thick oxide for a
+* small overdrive, so that a short stack gives a small current; W=0.5 because 0.42 at L=20 falls
+* in a model bin that ss rejects. It sets nothing but the threshold: it only has to stay well
+* above the leakage of a dead bias (nA at 105 C) and well under the running copy.
+XSR1 sr VSS sr1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSR2 sr1 VSS sr2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSR3 sr2 VSS sr3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSR4 sr3 VSS sr4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSR5 sr4 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* XSRD, XSRM: nfet 1:1 mirror (W=0.5 L=8, long for a flat output) that turns the reference into
+* the pull-down on sw.
+XSRD sr sr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSRM sw sr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* XSC: copy of the bias from vbp, W/L four times XBR's (W=4 L=5): 1.5 to 2.3 uA when the bias
+* runs, seven times the largest reference or more, so it holds sw within tens of mV of VDD; the
+* threshold, reference / 4, lies at 3 to 15% of the bias. It copies XBR, the branch that the
+* injector does not feed, so it sees only current that the bias loop itself carries.
 XSC sw vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* XSD1..5: latch pull-down on sw while su is high; five W=0.6 L=20 in series (L = 100 um)
-* sink a fraction of a uA, so the copy takes sw over at a quarter to a half of the bias.
-XSD1 sw su sd1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XSD2 sd1 su sd2 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XSD3 sd2 su sd3 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XSD4 sd3 su sd4 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XSD5 sd4 su VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-* XSPD: off transistor (gate on VSS), short L so that its leakage exceeds the copy's leakage
-* when the bias is off: sw cannot rest high with the bias dead. Carries 4 pA at 27 C, 0.8 nA
-* at ff 105 C once the bias runs.
-XSPD sw VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* XSCAP: nfet gate capacitor (about 0.1 pF) holding sw to VSS against the copy's junction
-* capacitance to the well while VDD ramps.
-XSCAP VSS sw VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Inverter sw -> su: minimum devices, rail-to-rail input, no static current.
-XSIN su sw VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSIP su sw VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* XSS: injector into vbn while sw is low; W=0.42 L=8 limits it to a few uA. It feeds vbn,
-* not vbp, so the copy XSC only sees current that the bias loop itself carries.
+* XSS: injector into vbn while sw is low; W=0.42 L=8 limits it to a few uA, enough to charge
+* the nfet gates on vbn (about 14 pF) in a few us; lvt for a strong drive at 1.62 V, -40 C.
+* Running, its VSG is about 10 mV (XSC holds sw there): it leaks under 1 nA at 105 C (0.65 nA at
+* fs, 1.62 V), 0.2% of the bias.
 XSS vbn sw VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- bias legs ------------------------------------------------------------------------------
@@ -81,9 +90,13 @@ XNSB3 nsb2 vbs VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.5
 XPC vcn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 ad=0.23 as=0.23 pd=2.18 ps=2.18
 XNCB vcn vcn ncb VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
 XNCB2 ncb vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-* Top-source bias: nfet copy of vbn (0.14 uA) into a diode equal to the top sources.
-XTBN vbt vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTBP vbt vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Top-source bias: nfet copy of vbn (W=6 L=8, 0.28 uA) into a diode equal to the top sources
+* (W=20 L=20): the top sources carry the diode's current, 1:1. The leg's current is what pulls
+* vbt down from VDD after power-up, across 1000 um2 of pfet gate: at 0.14 uA (W=3 into a diode
+* of W=10, 1:2, the first cut) vbt took 15 us at ss, -40 C, and the top sources with it; the
+* start-up with 20 pF on VREF took 45 to 47 us there, 39 us at 0.28 uA.
+XTBN vbt vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XTBP vbt vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * pfet cascode bias: 0.09 uA into a narrow, long diode (VSG about 0.25 V above the cascodes'),
 * so the top sources sit at VSD 0.2 to 0.3 V, just in saturation, leaving room above o1.
 XPBN vpc vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -112,7 +125,7 @@ XMR2 x2 dn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4
 * nfet cascodes, 0.26 uA, weak inversion (W=16); L = 4 keeps DIBL small (o1 and dn differ by 0.5 V).
 XC1 o1 vcn x1 VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XC2 dn vcn x2 VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* Top sources, 0.26 uA (2x the bias diode XTBP): W=20 L=20 (400 um2). The fold current sets
+* Top sources, 0.26 uA (equal to the bias diode XTBP): W=20 L=20 (400 um2). The fold current sets
 * o1's slew into Cc, and with it the restart after the zero state and the start-up at ss,
 * -40 C with 20 pF on VREF (0.13 uA at W=10 took 73 us and 54 us). Their current density is
 * that of the diode, so VSDsat stays low (0.07 to 0.15 V) and they fit under o1 at ff 105 C
@@ -132,9 +145,11 @@ XM2 VG o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=26
 * XMO: sink load, 10x XBN1 (4.6 uA); VDSsat 0.1 V lets VG reach 0.2 V; L = 8 for a high output
 * resistance, so VG keeps following VDD.
 XMO VG vbn VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=8 nf=10 ad=14.5 as=17.4 pd=125 ps=150
-* Rz: res_high_po w=0.5 l=200, about 130 kohm: zero near 0.3 MHz in the left half plane, lifts
-* the phase at the loop's crossover (pm 70 deg instead of 55 with Rz = 1/gm2).
-XRZ o1 ncz VSS sky130_fd_pr__res_high_po w=0.5 l=200
+* Rz: res_high_po_0p35 l=133.9, 134 kohm (the value of the first cut's w=0.5 l=200): zero near
+* 0.3 MHz in the left half plane, lifts the phase at the loop's crossover (pm 70 deg instead of
+* 55 with Rz = 1/gm2). The narrowest drawn width keeps the bar short (134 um) and its
+* capacitance to the substrate, on o1 and ncz, small.
+XRZ o1 ncz VSS sky130_fd_pr__res_high_po_0p35 l=133.9
 * XCL: o1 clamp for the zero state. With VG railed high, o1 would fall to about 0.07 V and
 * leave about 2.4 V across Cc to be recharged by the fold current on release (75 us at
 * tt, 125 us at ss, -40 C). The nfet, drain VDD, gate VG, source o1, holds o1 about one VGS
@@ -142,9 +157,25 @@ XRZ o1 ncz VSS sky130_fd_pr__res_high_po w=0.5 l=200
 * -0.55 to -0.75 V at every corner (loop bench operating points), so it is off there.
 * W = 1 L = 1: sources the first stage's full pull-down (under 1 uA) with little overdrive.
 XCL VDD VG o1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Cc: MIM 45 x 45 um, about 4 pF: loop crossover 150 to 260 kHz over corners. In layout the
-* bottom plate (met3), with its substrate capacitance, goes to the low-impedance VG.
-XCC VG ncz sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* XVF: anti-windup for a supply too low for the mirror (a slow ramp), when the loop wants the
+* mirror harder on than the supply allows and VG sits at the rail. Its gate is vbn (= vrb + the
+* VGS of XBN2), its source VG, its drain o1: once VG falls to within about 0.1 V of VSS it draws
+* part of the first stage's push out of o1 into VG, so M2 keeps conducting (o1 stays 0.6 to
+* 0.7 V under VDD at ss, -40 C, instead of winding up to VDD) and the loop is in its linear range
+* when the supply crosses the mirror's need: no overshoot (without it VREF peaked at 1.11 V at
+* tt and 1.21 to 1.25 V at -40 C after the 1 ms ramp). Size: W=4 L=8. W=2 left 1.17 V at ss,
+* -40 C (too weak); W=40 cost gain where VG regulates lowest (ss, res low, -40 C, 1.62 V: VG
+* 0.26 to 0.27 V): with W=4 the open-loop gain stays at 80 dB or more down to VG = 0.23 V there
+* and XVF carries 3 pA at the working point (opamp bench at that corner).
+XVF o1 vbn VG VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Cc: four MIM squares 22.5 x 22.5 um in parallel (the generator's squares are at most 30 um),
+* 2025 um2 in all, about 4 pF: loop crossover 150 to 260 kHz over corners. The bottom plate (met3,
+* the kit's c1, the second terminal), with its capacitance to the substrate, is on VG, the
+* low-impedance output; the top plate (c0) is on ncz.
+XCC1 ncz VG sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCC2 ncz VG sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCC3 ncz VG sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCC4 ncz VG sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * ---- IBN bias line for the monitors and Iz ------------------------------------------------------
 * MON_EN inverter: minimum devices (logic level in, no static current).
@@ -157,11 +188,4 @@ XIS IBN enb ic VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 XID IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * XIP: pulls IBN to VSS while MON_EN = 0.
 XIP IBN enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* ---- estimated wire loads (not drawn yet) ----------------------------------------------------------
-* IBN runs to the comparators and the start-up's Iz copy; VG to the mirror, the start-up copy
-* leg and the VG comparators (the mirror cell carries its own share); vbn across the block.
-CW_IBN IBN VSS 50f
-CW_VG VG VSS 10f
-CW_VBN vbn VSS 10f
 .ends bgr_opamp

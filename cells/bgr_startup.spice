@@ -1,13 +1,17 @@
 * bgr_startup: start-up of the Thule-ref core, and the self-test stimulus
 *
-* Start-up (design review R3). A copy leg on VG (1/10 of a mirror leg) drives Rs: VS = Icopy * Rs
-* is a measure of the core current itself, not of a diode voltage. While VS is under the detector's
-* threshold (about 60% of the nominal core current) the detector's node ND stays high, NI low, and
-* the injector, a current-limited pfet, sources about 1 uA into OPNT. Through the tap resistance
-* (about 57 kohm) that lifts the op-amp's inverting input some 50 mV above OPP, far beyond any
-* offset, so the op-amp pulls VG down and the core current rises until VS passes the threshold.
-* The detector is level-sensitive: no edge, no RC. The injector feeds OPNT, not VG, so it never
-* fights the op-amp's output stage.
+* Start-up (design review R3, R12). A copy leg on VG (1/5 of a mirror leg) drives Rs, so that
+* VS = Icopy * Rs measures the core current itself, not a diode voltage. A follower clamp MX
+* (gate VC = VBE + VGS, source VS) holds VS at about VBE while the copy alone would leave it
+* lower, and the current it adds, VBE/Rs - Icopy, is the injection: mirrored from NI into OPNT
+* (5x) and into OPP (4.2x). The difference lifts OPNT above OPP (35 to 60 mV with the core off,
+* tapering to nothing); the common part lifts the op-amp's inputs to 0.18 to 0.38 V so that its
+* pair steers with the core off. The injection falls in proportion to the core current and is
+* gone from about VBE / (Icopy * Rs at its nominal current): about 35% (105 C) to 55% (-40 C) of
+* the nominal current, just above the current at which the core's own error turns positive,
+* which follows VBE the same way (25% at 105 C, 55% at -40 C). No step, no edge, no RC: the op-amp
+* leaves its slewing range before the core reaches its working point, and VREF does not
+* overshoot. With the core off the injector is on by DC, so a dead core is not a DC state.
 *
 * Stimulus. TM = 0: S1 joins OPN to OPNT (normal mode) and S3 lets the hold capacitor CH track
 * OPNT. TM = 1: S1 and S3 open and S2 joins OPN to VTS, the held sample of OPNT: the loop keeps
@@ -23,36 +27,60 @@
 * --- current sense ---------------------------------------------------------------------------
 * Copy leg: same L as the mirror legs (12 um) so it tracks them, W = 8 um: 1/5 of a leg, 1 uA.
 XMCP VS VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Rs: 10 units of res_high_po at its narrowest, w = 0.35 um (about 1 kohm per um of length),
-* l = 100 um: 0.1 Mohm a unit, 1 Mohm in all: VS = 1 uA x 1 Mohm = 1.0 V at the nominal current.
-XRS1 VS rs1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRS2 rs1 rs2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRS3 rs2 rs3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRS4 rs3 rs4 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRS5 rs4 rs5 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRS6 rs5 rs6 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRS7 rs6 rs7 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRS8 rs7 rs8 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRS9 rs8 rs9 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRS10 rs9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
-* --- detector --------------------------------------------------------------------------------
-* MDET: nfet_01v8 at L = 2 um, W = 1 um: turns on at VS just above its Vt (0.5 to 0.75 V over
-* corners), i.e. at about 50 to 75% of the nominal core current.
-XMDET ND VS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MPU: weak pull-up, pfet_01v8 W = 0.5 um (0.42 um at L = 20 um falls in a model bin that ss
-* rejects), L = 20 um, gate on VSS: 0.3 to 1.5 uA, well below what
-* MDET sinks once on, so ND falls sharply at the threshold.
-XMPU ND VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* MTS: TS0 = 1 pulls ND low, which holds the injector off in the zero state.
-XMTS ND TS0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* INV1: ND -> NI, minimum-size CMOS inverter (no static current).
-XMI1N NI ND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMI1P NI ND VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* --- injector --------------------------------------------------------------------------------
-* MINJ: switch, on while NI is low. MLIM: pfet_01v8 W = 0.42 um, L = 8 um with its gate on VSS
-* limits the injected current to about 0.5 to 2 uA over corners.
-XMINJ inj NI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMLIM OPNT VSS inj VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Rs: 14 units of res_high_po_0p35 (the narrowest drawn width, about 1 kohm per um), l = 100 um:
+* 100.5 kohm a unit, 1.41 Mohm in all. VS would be 1.4 V at the nominal current; at 1.62 V the
+* copy leg leaves saturation near 1.4 V, which only matters far above the clamp level. Rs is the
+* same material as the core's R2, so the threshold VBE / Rs moves with the core's current over
+* the resistor corners.
+XRS1 VS rs1 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS2 rs1 rs2 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS3 rs2 rs3 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS4 rs3 rs4 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS5 rs4 rs5 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS6 rs5 rs6 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS7 rs6 rs7 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS8 rs7 rs8 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS9 rs8 rs9 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS10 rs9 rs10 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS11 rs10 rs11 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS12 rs11 rs12 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS13 rs12 rs13 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS14 rs13 VSS VSS sky130_fd_pr__res_high_po_0p35 l=100
+* --- reference VC = VBE + VGS ----------------------------------------------------------------
+* XMR1..5: bias of the reference, five pfet_01v8 W=0.5 L=20 in series with their gates on VSS:
+* 0.06 to 0.22 uA (thick oxide for a small overdrive; W=0.5 because 0.42 at L=20 falls in a model
+* bin that ss rejects). Its value moves VC only logarithmically.
+XMR1 VC VSS mr1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMR2 mr1 VSS mr2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMR3 mr2 VSS mr3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMR4 mr3 VSS mr4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMR5 mr4 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* XMD: nfet_01v8_lvt diode, the same device as MX (W=10 L=1, weak inversion), so that the clamp
+* level VC - VGS(MX) is VBE to within nVT ln(I_MX / I_ref); lvt so that VC (1.38 V at ss,
+* -40 C) fits under 1.62 V with the bias's headroom.
+XMD VC VC VE VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* XQR: the kit's small pnp (0.68 x 0.68 um emitter) at the reference current: about Q1's current
+* density, so its VBE is about VA and moves with the core's own onset over temperature.
+XQR VSS VSS VE sky130_fd_pr__pnp_05v5_W0p68L0p68
+* XMTS: TS0 = 1 pulls VC to VSS: MX off, no injection in the zero state. W=0.42 L=0.5 sinks far
+* more than the reference bias.
+XMTS VC TS0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* --- follower clamp and injector ----------------------------------------------------------------
+* MX: the follower clamp, nfet_01v8_lvt W=10 L=1 (as XMD): in weak inversion from 0.7 uA down, so
+* VS is clamped within a few nVT; it carries VBE/Rs - Icopy (0.3 to 0.7 uA with the core off).
+XMX NI VC VS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* XMPD: the injector's mirror diode, pfet_01v8_lvt W=1.2 L=4: NI sits 0.5 to 0.9 V under VDD with
+* the core off. At -40 C and 1.62 V that leaves MX only 10 to 30 mV of drain voltage, so there the
+* first injection (0.45 uA) is set by the headroom rather than by the clamp; near the release,
+* where the clamp sets the taper, the current is small, NI high and MX saturated. NI at VDD
+* means the injector is off.
+XMPD NI NI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=4 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* XMPI, XMPP: 5x into OPNT, 4.2x into OPP (W=6 and W=5, L=4 as the diode). The 0.8x difference
+* is the error; the common 4.2x lifts both inputs. Running, their VSG is zero, and at 105 C an
+* lvt pfet of L=4 leaks 0.3 to 2.6 nA per um of width (into a node 1.3 V below VDD): OPNT's 6 um
+* are balanced by OPP's 5 um plus Iz's XMZP (below), so the leakage moves both taps alike.
+XMPI OPNT NI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPP OPP NI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * --- stimulus --------------------------------------------------------------------------------
 * INV2: TM -> TMB for the switches that close in normal mode.
 XMI2N TMB TM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -67,18 +95,19 @@ XS2 OPN TM VTS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * (about 0.3 fF x 0.9 V) moves VTS by under 1 mV on CH.
 XS3 VTS TMB OPNT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * CH: hold capacitor, MIM 16 x 16 um (about 0.5 pF): 16 cycles of hold lose well under 1 mV to
-* the switches' leakage.
+* the switches' leakage. Bottom plate (met3, c1) on VSS, where its capacitance to the substrate
+* does nothing; the top plate (c0) on VTS.
 XCH VTS VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * S0: TS0 pulls VTS to VSS (the 0 V stimulus).
 XS0 VTS TS0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Iz: IBN copy (nfet_01v8 W = 2 um, L = 8 um, as the bias line's own diode: 0.5 uA), switched by
-* TS0 in series, into a pfet_01v8_lvt mirror that sources it into OPP. L = 4 um keeps the copy
-* within a few percent; lvt so it still sources with OPP near 0 V at 1.62 V.
+* TS0 in series, into a 1:1 pfet_01v8_lvt mirror that sources it into OPP. L = 8 um keeps the copy
+* within a few percent; lvt so it still sources with OPP near 0 V at 1.62 V; W = 1 um so that
+* XMZP's leakage (its VSG is near zero in normal mode, and the off switch XMZS pulls zd a little
+* below VDD) completes the injector's leakage balance: at 105 C, 1.62 V (fs) OPNT gets 7.2 nA
+* and OPP 7.5 nA.
 XMZN zn IBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMZS zd TS0 zn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMZD zd zd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMZP OPP zd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Estimated wire loads (not drawn yet): the copy leg's node and OPN run a short way.
-CW_VS VS VSS 5f
-CW_OPN OPN VSS 10f
+XMZD zd zd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZP OPP zd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bgr_startup

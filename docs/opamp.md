@@ -2,6 +2,8 @@
 
 `cells/bgr_opamp.spice`, `.subckt bgr_opamp VDD VSS OPP OPN VG MON_EN IBN`. OPP is the
 non-inverting input: VG rises when OPP - OPN rises, and VG rising lowers the mirror current.
+The core's own start-up (cells/bgr_startup.spice) is described here as well, under "Start-up
+and overshoot", since the two blocks share that job.
 
 ## Circuit
 
@@ -9,102 +11,182 @@ non-inverting input: VG rises when OPP - OPN rises, and VG rising lowers the mir
  VDD ──┬────────┬──────────┬─────────────┬──────────────┐
       XPT      XT1 (vbt)  XT2 (vbt)      M2 (gate o1)   bias: beta multiplier
   vs ─┤        XTC1 (vpc) XTC2 (vpc)     │              XBL/XBR, XBN1:XBN2 = 1:8,
- OPP─XP1  XP2─OPN  │          │          VG ── mirror   RB (vrb on top), start-up,
-      x1   x2      o1 ──Rz──Cc── VG      │              legs vbs, vcn, vbt, vpc
-      │    │       XC1 (vcn)  XC2 (vcn)  XMO (vbn)
+ OPP─XP1  XP2─OPN  │          │          VG ── mirror   RB (vrb on top), start-up
+      x1   x2      o1 ──Rz──Cc── VG      │              (XSR, XSC, XSS), legs vbs,
+      │    │       XC1 (vcn)  XC2 (vcn)  XMO (vbn)      vcn, vbt, vpc
       │    └─────────x2       x1──┘ dn ─ gates of XMR1, XMR2
    fixed sinks XN1*, XN2* (vbs)  +  mirror part XMR1, XMR2 (dn)
  VSS ─────────────────────────────────────────────────────
+   anti-windup XVF: drain o1, gate vbn, source VG;  clamp XCL: drain VDD, gate VG, source o1
 ```
 
 - **Stage 1**, p-input folded cascode. The pfet_01v8_lvt pair (W=100 L=16, 1600 um2 each, weak
   inversion, well on the common source) folds into nfet sinks. Each sink is split: a large
   fixed part (three W=3 L=20 in series on the bias node vbs, 0.67 uA) that carries most of the
-  current and sets the matching, and a small mirror part (W=1 L=20, 0.1 to 0.2 uA, gate dn)
-  that turns the two fold currents into one output. The mirror's node dn then carries only
-  0.1 pF of gate, so its pole stays near 1 MHz; a full-size matched mirror put it near
-  0.2 MHz. nfet cascodes (W=8 L=4) carry 0.13 uA up to o1 and dn; cascoded pfet current
-  sources (XT W=10 L=20 under XTC W=8 L=4, one gate bias vpc for both) sit above them, so both
-  top sources see the same drain voltage and o1 is a VDD-referred node.
+  current and sets the matching, and a small mirror part (W=2 L=20, gate dn) that turns the two
+  fold currents into one output. nfet cascodes (W=16 L=4) carry 0.26 uA up to o1 and dn;
+  cascoded pfet current sources (XT W=20 L=20 under XTC W=16 L=4, one gate bias vpc for both)
+  sit above them, so both top sources see the same drain voltage and o1 is a VDD-referred node.
 - **Stage 2**, pfet_01v8_lvt common source M2 (W=20 L=2, 4.7 uA) from VDD into VG with an nfet
   sink XMO (W=100 L=8, 10x the beta multiplier's XBN1). With the first stage referred to VDD and
-  M2's source on VDD, VG follows VDD at 10 kHz (review R5). XMO's L = 8 matters: at L = 2 its
-  output resistance tied VG to VSS and the supply rejection lost 8 dB.
-- **Compensation**: Cc, MIM 45 x 45 um (about 4 pF), in series with Rz, res_high_po w=0.5
-  l=200 (about 130 kohm). Rz puts the zero in the left half plane near 0.3 MHz, above the
-  crossover; it lifts the normal-mode margin from 55 to 70 deg.
+  M2's source on VDD, VG follows VDD at 10 kHz (review R5).
+- **Compensation**: Cc, four MIM squares of 22.5 x 22.5 um in parallel (2025 um2, about 4 pF;
+  the kit's generator draws squares of at most 30 um), in series with Rz, res_high_po_0p35
+  l=133.9 (134 kohm, the value of the first cut's w=0.5 l=200). Each square's bottom plate (c1,
+  met3, with its capacitance to the substrate) is on VG, the low-impedance output; the top
+  plates (c0) are on ncz (review R14). Rz puts the zero in the left half plane near 0.3 MHz.
 - **Bias**: beta multiplier in weak inversion, Ib = n VT ln 8 / RB = 0.46 uA at tt (RB two
-  res_high_po w=0.5 l=115, about 150 kohm). vrb is the top of RB (75 mV at tt, 61 mV at ss
-  -40 C, 93 mV at ff 105 C). The pfet mirror XBL/XBR (W=4 L=20, strong inversion) feeds every
-  pfet copy (tail 3x, vbs leg, vcn leg, IBN); the nfet XBN1 (W=10 L=8) feeds the second-stage
-  sink and the vbt and vpc legs.
-- **Start-up of the bias**, level-sensitive, no RC timing. Node sw low means the bias is off:
-  the injector XSS (pfet W=0.42 L=8, gate sw) then pushes a few uA into vbn. XSC, a bias copy
-  four times XBR, pulls sw up against the latch pull-down XSD1..5 (five W=0.6 L=20 in series,
-  on while su = not sw is high); at a quarter to a half of the bias, sw rises, su falls and
-  XSD and XSS turn off. Running, the start-up carries only leakage: 4 pA at tt, under 1 nA at ff
-  105 C. Three details make it robust: the injector feeds vbn, not vbp, so the copy sees only
-  current that the bias loop itself carries (injecting at vbp let the copy see the injector's
-  own current and release at nanoamps); XSPD, an off transistor with short L, leaks sw low
-  whenever the copy stops, so a dead bias with sw high is not a DC solution; XSCAP (nfet gate,
-  about 0.1 pF) holds sw at VSS while VDD ramps, against the copy's well junction.
+  res_high_po_0p69 l=163.3 in series, 155 kohm, the first cut's value on a drawn width). vrb is
+  the top of RB (75 mV at tt, 60 mV at ss -40 C, 94 mV at ff 105 C). The pfet mirror XBL/XBR
+  (W=4 L=20) feeds every pfet copy (tail 3x, vbs leg, vcn leg, IBN); the nfet XBN1 (W=10 L=8)
+  feeds the second-stage sink and the vbt and vpc legs. The vbt leg now runs 0.28 uA (XTBN
+  W=6 into a diode XTBP W=20 L=20 equal to the top sources, 1:1); the first cut ran 0.14 uA
+  into a diode of half the top sources' width. The top sources carry the same 0.26 uA as before,
+  at the same current density; only the leg that pulls vbt down after power-up is twice as
+  strong (see "Start-up and overshoot").
+- **Start-up of the bias** (review R10), a current comparison, no latch and no timing:
+
+  ```
+   VDD ─┬───────────────┬─────────────┬──────────┐
+      XSR1..5 (gate VSS) XSC (gate vbp) XSS (gate sw) ── into vbn
+        sr ── XSRD        sw ── XSRM (gate sr)
+   VSS ─┴────────────────┴───────────────────────
+  ```
+
+  XSR1..5, five pfet_01v8 W=0.5 L=20 in series with their gates on VSS, make a reference
+  current of 0.06 to 0.22 uA (mostly set by VDD - |Vt|); the nfet mirror XSRD/XSRM (W=0.5 L=8)
+  pulls node sw down with it. XSC, a copy of the bias from vbp with four times XBR's W/L,
+  pulls sw up with 1.5 to 2.3 uA when the bias runs. While the bias is under about 3 to 15% of
+  its value the reference wins, sw sits near VSS and the injector XSS (pfet_01v8_lvt W=0.42
+  L=8, a few uA) pushes current into vbn; above it XSC holds sw within 10 mV of VDD (opamp
+  bench, tt) and XSS is off. Why this has one DC state: with any current I_inj pushed into vbn,
+  XBN1 carries I2 + I_inj while XBN2 carries I2, so I2 RB = n VT ln(8 (1 + I_inj/I2)): the bias
+  runs at or above its design value whenever the injector is on at all. A bias under the
+  threshold leaves sw low by DC, so it cannot rest there. Nothing depends on a capacitor's
+  charge or on which of two leakages wins. The copy senses XBR, the branch that the injector
+  does not feed. Cost: the reference's two branches, 0.25 uA at tt; the injector leaks under
+  1 nA into vbn at 105 C (0.65 nA at fs, 1.62 V).
+- **Anti-windup** (review R12): XVF, nfet_01v8 W=4 L=8, drain o1, gate vbn, source VG. After a
+  slow supply ramp the mirror is short of headroom until VDD is about its VSG (1.3 V at ss,
+  -40 C): the loop rails VG at VSS, M2 turns off and o1 winds up to VDD. When the supply
+  crosses the mirror's need, o1 had to come back 0.4 to 0.5 V before M2 could lift VG, and VREF
+  rose with VDD meanwhile: 1.11 V at tt and 1.21 to 1.25 V at -40 C after the 1 ms ramp. XVF's
+  gate is vbn = vrb + VGS(XBN2): once VG is within about 0.1 V of VSS it draws part of the first
+  stage's push out of o1 into VG, so M2 keeps conducting (o1 stays 0.6 to 0.7 V under VDD at
+  ss, -40 C) and the loop is linear when the supply suffices. Its size is a trade: W=2 left
+  1.17 V at ss, -40 C; W=40 took open-loop gain where VG regulates lowest (the first stage's
+  output is a node of about a gigaohm, so nA count). With W=4 the op-amp's gain is 80 dB or
+  more down to VG = 0.23 V at ss, res low, -40 C, 0.28 V at tt and 0.35 V at 105 C (opamp
+  bench; 0.05 to 0.07 V without XVF); at the working point XVF carries pA. The lowest
+  regulating VG of all crossings, 0.24 V at sf, res low, -40 C, 1.62 V, keeps a loop gain of
+  81.5 dB there (103 dB without XVF; VREF moves 19 uV).
+- **XCL**, an nfet clamp (drain VDD, gate VG, source o1) that holds o1 about one VGS below VG in
+  the zero state, so the restart after the zero state has less charge to move on Cc.
 - **IBN**: XIC (a copy of XBR) through the switch XIS into the diode XID (nfet_01v8 W=2 L=8):
-  0.49 uA at tt (0.41 ss -40 C, 0.57 ff 105 C) while MON_EN = 1. With MON_EN = 0 the switch is
-  open and XIP holds IBN at VSS: no current. The MON_EN inverter is inside.
+  0.49 uA at tt while MON_EN = 1. With MON_EN = 0 the switch is open and XIP holds IBN at VSS.
 
 Every MOSFET has junction areas; estimated wire loads (IBN 50 fF, VG 10 fF, vbn 10 fF) are
 plain capacitors at the end of the cell.
 
-## Since the first cut
+## Start-up and overshoot (with bgr_startup)
 
-Two changes came after the figures below were taken (docs/failures.md has both):
+The core start-up senses the core current with a copy leg (XMCP, 1/5 of a mirror leg) into Rs
+(14 units of res_high_po_0p35 l=100, 1.41 Mohm) and injects into the op-amp's taps in
+proportion to the shortfall:
 
-- XCL, an nfet clamp (drain VDD, gate VG, source o1) that holds o1 about one VGS below VG in
-  the zero state, so the restart after the zero state has less charge to move on Cc.
-- The fold current doubled: top sources XT1, XT2 W = 20 um (0.26 uA), pfet and nfet cascodes
-  W = 16 um, mirror part XMR1, XMR2 W = 2 um. The restart after the zero state went from 29 to
-  72 us down to 16 to 39 us, and the start-up at ss, -40 C with 20 pF on VREF from 54 to 45 us.
+```
+ VDD ─┬──────────┬───────────────┬─────────────┬────────────┐
+    XMCP (VG)  XMR1..5 (VSS)   XMPD (diode)   XMPI (NI)    XMPP (NI)
+      VS         VC              NI             │ 5x         │ 4.2x
+      │        XMD (diode)       │              OPNT         OPP
+     Rs          VE ── XQR (pnp) XMX: gate VC, drain NI, source VS
+      │                          XMTS: TS0 pulls VC to VSS
+ VSS ─┴──────────────────────────────────────────────────────
+```
 
-After them: supply current 8.41 uA at tt and 7.00 uA at ss, -40 C, 1.62 V; offset sigma over
-the bench's seeds 0.54 mV at tt and 0.51 mV at ss (opamp bench, development runs); and from the
-whole sign-off run of commit 7749e50, phase margin 64.1 to 73.5 degrees in normal mode and 89.2
-to 93.6 degrees in test mode, VREF supply rejection at 10 kHz 44.9 to 45.6 dB (loop and psrr
-benches, three corners). The mirror parts were named XM1, XM2 in the first cut, one of them
-the same as the second stage's XM2; they are XMR1, XMR2 now.
+VC is VBE (a small pnp at about Q1's current density) plus one VGS of an nfet_01v8_lvt equal to
+MX, so MX, a follower, holds VS at about VBE while the copy alone would leave it lower, and
+carries VBE/Rs - Icopy: 0.3 to 0.7 uA with the core off. That current, mirrored into OPNT (5x)
+and OPP (4.2x), lifts both inputs to 0.18 to 0.38 V and OPNT 35 to 60 mV above OPP with the
+core off, and falls in proportion to the core current, to nothing at about VBE/(Icopy Rs at
+the nominal current): about 35% of the nominal current at 105 C and 55% at -40 C. The core's
+own error turns positive at about the current where I R2 reaches VBE: 25% at 105 C, 55% at
+-40 C, so the threshold follows it over temperature, and over the resistor corners (Rs is the
+same material as R2).
 
-## First-cut figures (schematic, nominal devices unless said)
+Why the first cut overshot (R12): its injector, a current-limited pfet switched by a digital
+detector, pushed about 1.3 uA into OPNT until the core reached about 60% of its current, which
+held the first stage railed (OPNT 120 to 250 mV above OPP). VG slewed down at the fold current
+over Cc (50 to 90 mV/us) right up to the release; at that speed the last e-fold of the mirror
+current (26 to 45 mV of VG) takes under a microsecond, less than the loop needs to brake, and
+VREF peaked at 1.25 V (tt) and 1.39 to 1.43 V (ff, 105 C). Development runs with an ideal
+injector in place of the transistor one showed the mechanism: a step release at 20% of the
+current gave no overshoot at tt, ff and ss, at 40% VREF peaked at 1.05 to 1.09 V, at 60% at
+1.13 to 1.17 V; a release proportional to the shortfall, 0.6 uA at zero current falling to
+nothing at 70%, peaked at 0.999 V at all three. A release as early as 20% is not safe, though:
+below the current where the core's own error turns positive (55% at -40 C) only the op-amp's
+offset moves the core (an injection cut at a fixed time, at 20% of the current, left VREF at
+0.2 V at tt), so the injection must reach past that current at every corner, but fade there.
+The proportional follower above does this with transistors. Three more mechanisms were met
+and mended on the way (docs/failures.md): the common mode of the inputs at fs, 105 C (the pair
+in triode below about 0.15 V, hence the common part of the injection), the windup after the 1 ms
+ramp (XVF above), and the vbt leg (0.14 uA into 1000 um2 of gate took 15 us at ss, -40 C, now
+0.28 uA).
 
-Corners: tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 105 C (nominal res and cap models; the loop
-was also run with res/cap high at ss and low at ff: pm 74.5 and 67.5 deg, psrr_10k 44.1 and 44.7 dB).
+The injector's lvt pfets leak at 105 C with their VSG at zero (0.3 to 2.6 nA per um at L=4):
+OPNT carries 6 um (XMPI), OPP 5 um (XMPP) plus Iz's mirror output XMZP (W=1 L=8), so the taps
+see nearly equal leakage (7.2 and 7.5 nA at fs, 105 C, 1.62 V). The first cut's XMZP alone put
+3.7 to 5 nA on OPP.
 
-| figure | bench | tt | ss -40 C 1.62 V | ff 105 C 1.98 V | target |
-|---|---|---|---|---|---|
-| supply current, MON_EN = 0 | opamp `idd_opamp_ua` | 8.15 uA | 6.80 uA | 9.64 uA | 10 uA at tt |
-| supply current, MON_EN = 1 | opamp `idd_mon_on_ua` | 9.05 uA | 7.71 uA | 10.5 uA | |
-| open-loop DC gain | opamp `gain_db` | 108 dB | 109 dB | 105 dB | |
-| unity-gain frequency (mirror load) | opamp `ugf_khz` | 606 kHz | 612 kHz | 654 kHz | |
-| input-referred supply rejection, 10 kHz | opamp `psrr_in_10k_db` | 69.4 dB | 69.9 dB | 68.7 dB | |
-| tail VSD - VSDsat, inputs 0.51 V | opamp `tail_margin_mv` | 531 mV | 225 mV | 835 mV | > 0 at ss (R2) |
-| VG range with >= 80 dB gain | opamp `vg_min_v`, `vg_max_v` | 0.07 to 1.67 V | 0.05 to 1.53 V | 0.10 to 1.80 V | 0.2 to VDD - 0.5 V |
-| gain at VG = 0.2 V / VDD - 0.5 V | opamp `gain_vg02_db`, `gain_vgtop_db` | 106 / 108 dB | 109 / 109 dB | 100 / 104 dB | |
-| zero state (OPN 0 V, OPP 60 mV) | opamp `vg_zero_v` | 1.794 V | 1.615 V | 1.973 V | at the rail |
-| systematic offset | opamp `vos_sys_mv` | -0.12 mV | -0.02 mV | -0.27 mV | |
-| offset sigma, Pelgrom sum | opamp `sig_total_mv` | 0.44 mV | 0.43 mV | 0.45 mV | 0.55 mV |
-| offset sigma, 10 seeds | opamp `vos_sigma_mv` | 0.48 mV | 0.45 mV | 0.50 mV | 0.55 mV |
-| loop DC gain | loop `gain_db` | 103 dB | 105 dB | 98 dB | |
-| loop crossover | loop `ugf_khz` | 203 kHz | 260 kHz | 168 kHz | |
-| phase margin, normal mode | loop `pm_deg` | 72.3 deg | 69.9 deg | 72.7 deg | >= 50 (aim 60) |
-| gain margin, normal mode | loop `gain_margin_db` | 11.0 dB | 10.6 dB | 11.2 dB | |
-| phase margin, test mode | loop `pm_test_deg` | 89.7 deg | 89.3 deg | 89.7 deg | >= 50 |
-| loop gain at 10 kHz | loop `loopgain_10k_db` | 25.5 dB | 27.3 dB | 24.0 dB | |
-| VREF supply rejection, 10 kHz | loop `psrr_10k_db` | 44.8 dB | 45.6 dB | 43.9 dB | >= 40 dB |
-| VREF supply rejection, DC | loop `psrr_dc_db` | 50.3 dB | 56.4 dB | 47.8 dB | |
-| bias start, 10 us ramp (vrb within 5%, from VDD = 1.62 V) | transient | 0.8 us | 2.6 us | 11 us | 50 us |
-| bias start, 1 ms ramp | transient | settled before 1.62 V | same | same | 50 us |
+## What was run, and the figures (schematic)
 
-Offset contributions (input-referred sigma, each matched device's sensitivity times its
-Avt/sqrt(WL)), tt: pair 0.34 mV, fixed sinks 0.12, mirror part 0.17, top sources 0.17,
-cascodes 0.05; total 0.44 mV. The pair dominates as planned; every load group is under half of it.
+All runs with the kit's combined models through `signoff sim` (one run at a time), or plain
+ngspice for the block bench; every figure below is from the hand-written netlists. The locked
+configuration's core and mirror are now drawn; the runs below with `--schematic` use every leaf's
+schematic, and a hand-made check with the extracted core and mirror and these two schematics
+gave the same start-up figures to 0.1 us and 0.1 mV at tt, ss_cold and ff_hot.
+
+Locked corners (signoff/thule.toml, `--schematic`), both ramps, 2 pF and 20 pF:
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| start-up, 10 us ramp, 2 pF / 20 pF | 16.8 / 31.7 us | 23.6 / 39.3 us | 13.7 / 27.9 us | 50 us |
+| start-up, 1 ms ramp | settled at 1.62 V | same | same | 50 us |
+| bias start-up (t_bias), 10 us ramp | 5.8 us | 6.4 us | 6.0 us | 50 us |
+| bias from its design value | 0.3% | 3.8% | -0.5% | +/- 25% |
+| largest VREF, 10 us ramp, 2 pF / 20 pF | 0.9997 / 0.9997 V | 0.9971 / 0.9971 V | 0.9973 / 0.9966 V | 1.06 V |
+| largest VREF, 1 ms ramp, 2 pF / 20 pF | 1.0005 / 1.0005 V | 0.9973 / 0.9973 V | 0.9983 / 0.9983 V | 1.06 V |
+| restart after the zero state, largest VREF, 2 pF / 20 pF | 1.011 / 1.001 V | 1.008 / 0.998 V | 1.011 / 0.998 V | 1.06 V |
+| VREF after BUSY falls, largest error, 2 pF / 20 pF | 0.04 / 0.13 mV | 0.01 / 0.15 mV | 0.02 / 0.15 mV | 2 mV |
+| whole self-test (selftest bench) | pass | pass | pass | |
+| phase margin, normal / test mode | 70.1 / 91.3 deg | 74.7 / 93.9 deg | 63.8 / 89.5 deg | 50 deg |
+| VREF supply rejection, 10 kHz | 44.7 dB | 44.7 dB | 44.4 dB | 40 dB |
+| start-up over 20 seeds, 10 us ramp | 16.2 to 17.2 us | 22.4 to 23.9 us | 12.7 to 14.4 us | 50 us |
+
+Crossings (crossings/crossings.toml: tt, ss, ff, sf, fs, each with res and cap low and high, at
+1.62 and 1.98 V and -40 and 105 C, both ramps, 2 pF; 80 start-up runs): every row met. Start-up
+12 to 28 us (longest fs, res high, 105 C, 1.62 V), bias start-up at most 7.9 us, bias -4.5 to
++10.1% from its design value, final VREF 0.993 to 1.002 V, largest VREF at most 1.003 V (ss, res
+low, 105 C, 1.62 V). In the first run of this configuration, before the repair, the bias
+stayed dead at fs, 105 C (both supplies, 10 us ramp) and at ss, 105 C (1 ms ramp), and VREF
+was 1 to 2 uV there. The loop at
+all 40 crossings: phase margin 60.4 to 77.2 deg normal, 88.1 to 95.1 deg test. The self-test
+passes at the eight fs crossings, where it failed at 105 C before; its restart peaks at 1.006 to
+1.012 V there.
+
+Mismatch, 20 seeds each, at the two crossings where the bias stayed dead: fs, res low, 105 C,
+1.62 V, 10 us ramp: start-up 16.8 to 20.5 us, bias 6.7 to 6.9 us and -1.1 to -0.1% from design,
+final VREF 0.974 to 1.025 V, largest VREF at most 1.027 V; ss, res low, 105 C, 1.62 V, 1 ms ramp:
+settled before VDD reached 1.62 V in every seed, bias -2.1 to -1.0%, VREF 0.979 to 1.029 V.
+
+Block bench (benches/opamp.sp, tt, 1.8 V, 27 C): supply current 8.90 uA with MON_EN = 0
+(10.36 uA with it on; 8.41 uA in the first cut, and now 0.25 uA more for the bias start-up's
+reference and 0.14 uA more in the vbt leg); systematic offset -0.14 mV; offset sigma 0.51 mV
+by the Pelgrom sum, 0.42 mV over the bench's 10 seeds; unity-gain frequency 752 kHz; input-referred supply rejection 69.5 dB at 10
+kHz; VG range with 80 dB of gain or more 0.28 to 1.63 V; zero state VG 1.771 V; tail margin 531
+mV; the start-up reference 0.124 uA a branch, sw 9.7 mV under VDD, the injector's leakage 0.3
+pA. The supply current of the whole circuit in normal mode (idd bench with the sequencer in
+transistors, extracted core and mirror, these two schematics): 25.3 uA at tt.
 
 ## Benches
 
@@ -112,25 +194,32 @@ cascodes 0.05; total 0.44 mV. The pair dominates as planned; every load group is
   0.6 VA (1 MH inductor) and driven in AC through 1 F; output into bgr_mirror with its legs in
   140 kohm. Nominal figures with mismatch switched off by `alterparam`, then offsets for seeds
   rndseed to rndseed + 9 with `MC_MM_SWITCH=1`. The VG range uses a second servo (a bench B
-  source) that places VG at set levels and reads the open-loop gain there.
-- `benches/loop.sp` (a sign-off bench): the bgr's four blocks as in cells/bgr.spice, loop
-  broken at VG by Tian's probe (voltage and current injection, two AC runs, exact return ratio
-  with loading kept). Normal mode (TM = 0) and test mode (TM = 1, the held level set for the
-  operating point by a 1 Mohm feed through 1 MH, open at the loop's frequencies). The working
-  point comes from `.nodeset`; the start-up block is in the circuit and its injector's state is
-  printed. (The first cut of this bench used the core, mirror and op-amp only, with a
-  bench-only start aid into OPNT.)
+  source) that places VG at set levels and reads the open-loop gain there. It also prints the
+  bias start-up's state at the working point (reference current, sw, injector leakage) and the
+  anti-windup device's current at the working point and at VG = 0.2 V.
+- `benches/loop.sp` (a sign-off bench): the bgr's four blocks, loop broken at VG by Tian's
+  probe, normal and test mode; prints the core start-up's NI (VDD: injector off).
+- `benches/startup.sp` (a sign-off bench): supply ramps of 10 us and 1 ms, VREF, the bias
+  resistor's voltage and VDD; tools/measure.py gives the settling times, levels and the largest
+  VREF.
 
 ## Limits and notes
 
-- The systematic offset is -0.27 mV at ff 105 C (about 4 mV on VREF): the nfet and pfet cascodes'
-  drain voltages differ by 0.5 to 0.9 V between o1 and dn. Longer cascodes (L = 4 now) reduced it
-  from -0.53 mV.
-- Gain margin is 10.6 to 11.2 dB (phase reaches -180 deg at 0.67 to 0.81 MHz: output pole, mirror
-  node, tap poles of the core with the pair's 4 pF input).
-- In test mode the loop crossover is about half the normal one; both modes are stable.
-- PSRR at 10 kHz has 4 to 5.6 dB of margin. What is left comes through the op-amp's own
-  input-referred supply sensitivity (about 0.35 mV/V at 10 kHz) times the core's offset gain
-  (about 15), and through the VREF leg's own Early effect.
-- Start-up: released at a quarter to a half of the bias current; settles 0.8 to 11 us after
-  VDD reaches 1.62 V on the 10 us ramp.
+- Mismatch at one crossing: at ss, res low, -40 C, 1.98 V (10 us ramp) 2 of 20 seeds peaked over
+  1.06 V (1.075 and 1.082 V, 5.5 and 6.8% over their own final VREF); without mismatch that
+  crossing peaks at 0.996 V. The cause is the cold plant (the mirror current e-folds every 26 mV
+  of VG) with the op-amp's linear range of about 16 mV at -40 C: a seed whose op-amp offset and
+  injector mismatch (the 0.8x error is the difference of two larger currents) add 5 to 10 mV of
+  error in the approach reaches the working point still slewing. Fewer common-mode units (3.4
+  instead of 4.2 in OPP) lowered the worst overshoot over 20 seeds from 6.8 to 5.1% but slowed
+  fs, res high, 105 C, 1.62 V from 28 to 39 us (55 us with 20 pF): not taken.
+- Start-up with 20 pF at fs, res high, 105 C, 1.62 V: 45 us (not a row; 2 pF there: 28 us).
+- At ss, -40 C, 1.62 V the first injection is set by headroom (NI comes within 10 to 30 mV of
+  VS), not by the clamp; near the release MX is saturated.
+- The systematic offset is -0.14 mV at tt (about 2 mV on VREF).
+- Gain margin is 10.6 to 11.0 dB (locked corners, normal mode).
+- The anti-windup device costs open-loop DC gain where VG regulates near its floor: loop gain
+  81.5 dB at sf, res low, -40 C, 1.62 V (VG 0.24 V), 103 dB without it; VREF moves 19 uV, and the
+  supply rejection there is 47.3 dB at 10 kHz and 52.2 dB at DC (45.1 and 50.0 dB without it).
+- The first cut's figures (first-stage gain, unity-gain frequency, VG range and the rest at the
+  three corners) are in this file as of commit cf06d78.
