@@ -28,7 +28,8 @@
 * Supply current at tt, 1.8 V, 27 C: 8.9 uA with MON_EN = 0 (budget 10 uA), of which 0.25 uA is
 * the bias start-up's reference (opamp bench).
 * Junction areas: 0.29 um diffusion extension (ad = as = 0.29 w per side; multi-finger devices
-* share inner diffusions). Estimated wire loads (not drawn yet) at the end.
+* share inner diffusions). No estimated wire loads: the leaf is drawn (layout/opamp.tcl) and its
+* extraction carries them.
 *
 * Ports: VDD VSS OPP OPN VG MON_EN IBN
 .subckt bgr_opamp VDD VSS OPP OPN VG MON_EN IBN

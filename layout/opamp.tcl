@@ -1,13 +1,14 @@
 # bgr_opamp (cells/bgr_opamp.spice): ports VDD VSS OPP OPN VG MON_EN IBN.
 # Drawn in rows from the netlist (see draw_rows in bgr.tcl): the device list below is the whole
 # placement; nets and sizes come from the netlist.
-#   Input pair XP1/XP2: sixteen single fingers in four rows of one n-well tied to vs, a dummy at
-#   each row end, rows ABBA / BAAB / ABBA / BAAB (common centroid in both directions).
+#   Input pair XP1/XP2: sixteen single fingers in four rows, each row in an n-well tied to vs, a
+#   dummy at each row end, rows ABBA / BAAB / ABBA / BAAB (common centroid in both directions).
 #   Fold sinks XN1x/XN2x interleaved ABBAAB in one row; top sources XT1/XT2, their cascodes
 #   XTC1/XTC2, the nfet cascodes XC1/XC2 and the mirror XMR1/XMR2 side by side in pairs.
-#   Rows hold devices of like width; the bias start-up (XSR1..5, XSRD, XSRM, XSC, XSS) and the VG
-#   floor XVF keep to rows of their own or the rows' ends. RB (two bars) and Rz lie along x in
-#   one stack on top.
+#   Rows hold devices of like width: the bias start-up's reference stack XSR1..5 has a pfet row of
+#   its own, its nfet mirror XSRD/XSRM shares a short nfet row with the anti-windup XVF, and the
+#   bias copy XSC and injector XSS end the row of the bias legs. RB (two bars) and Rz lie along x
+#   in one stack on top.
 #   The Miller capacitor (four MIM squares, two columns of two) sits right of the pair's rows: top
 #   plates joined over it, bottom plates (VG) joined under it, both led to their risers on metal4.
 

@@ -1,8 +1,15 @@
 # bgr_startup (cells/bgr_startup.spice): ports VDD VSS VG OPNT OPN OPP TM TS0 IBN.
 # Drawn in rows from the netlist (see draw_rows in bgr.tcl): the device list below is the whole
-# placement; nets and sizes come from the netlist. Rs (fourteen 100 um bars) lies along x, folded
-# into one stack; MD and MX, the clamp's matched pair, sit side by side; the hold capacitor CH
-# (MIM) sits beside the first row.
+# placement; nets and sizes come from the netlist. Rows, bottom up:
+#   nfet row on a VSS substrate tap: MD and MX, the clamp's matched pair (same device, W=10 L=1),
+#   side by side; the reference pnp XQR beside them (the kit's fixed W0p68L0p68 cell: collector
+#   is the substrate, base tied in li to the row's VSS tap, emitter VE up to MD's source); then
+#   the TS0 pull-down, Iz's copy and switch, the TM inverter's nfet and the switches S0..S3.
+#   pfet rows on VDD n-wells: the reference's bias stack XMR1..5 with the copy leg XMCP (same
+#   L as the mirror legs); then the injector's mirror XMPD, XMPI, XMPP side by side (their 5 :
+#   4.2 ratio sets the start-up error), Iz's mirror XMZD/XMZP and the TM inverter's pfet.
+#   Rs (fourteen 100 um bars) lies along x on top, folded into one stack.
+# The hold capacitor CH (MIM) sits beside the first row.
 
 # rows, bottom up: n (substrate tap, VSS) or p (n-well tap) with the tap's net, then the devices
 set rows {
