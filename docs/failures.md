@@ -231,3 +231,56 @@ said otherwise).
 - Symptom: the psrr bench's new VREF-leg part stopped with `RHS "v(vdd) - v(vg)" invalid`.
 - Cause: the deck's `.save` list did not hold v(vdd).
 - Fix: v(vdd) saved.
+
+## selftest bench: a figure printed twice
+- Symptom: `vref_restart_peak_v` came out as a range ("0.99984..0.99984") in `signoff sim`.
+- Cause: the measure's vector had the name of the echoed figure, so the log held the line twice.
+- Fix: the measure is m_restart_peak; only the echo carries the figure's name. Every new
+  measure of the deck starts from a value that reads as a failure (999 mV, 9.99 V), so a measure
+  that fails cannot keep an old value.
+
+## Op-amp bias dead, hot, at 1.62 V (design review R10)
+- Symptom: VREF about 1 uV 150 us after the ramp at fs, 105 C (10 us ramp) and at ss, 105 C
+  (1 ms ramp) in the first crossing run; bias_err -99%.
+- Cause: the bias start-up's flag node rode up with VDD through the copy's well capacitance;
+  the start-up rested on a leakage race (XSPD against XSC) and on XSCAP's charge.
+- Fix: a DC current comparison at the flag: a fixed reference current (a long pfet_01v8 stack
+  into an nfet mirror) pulls it down, a copy of the bias from vbp pulls it up. Any injected
+  current makes the beta multiplier's only solution a bias at or above its running value, and a
+  dead bias leaves the flag low by DC. Every crossing starts (docs/crossings.md).
+- On the way: a first comparator with an nfet copy of vbn and the injector pulling vbp saw the
+  injector's own current (the bias overshot 150%); the copy moved to vbp, the branch the
+  injector does not feed. An nfet W=0.42 L=20 was rejected at ss (`Pclm is not positive`):
+  other sizes.
+
+## Start-up overshoot of 25 to 43% (design review R12)
+- Symptom: VREF peaked at 1.25 V at tt and 1.40 to 1.43 V at ff_hot after the 10 us ramp,
+  1.22 V at ss_cold after the 1 ms ramp; the restart after the zero state peaked at 1.24 V (tt),
+  1.41 V (ff_hot) in the selftest bench.
+- Cause: the step injector held the op-amp's first stage railed until the core current passed
+  about 60%; o1 then had to slew back across Cc at the fold current while VG kept falling. On
+  the 1 ms ramp, o1 wound up to VDD while the supply was too low for the mirror.
+- Fix: a proportional injector (a follower on VBE of a small pnp against the copy leg's Rs
+  voltage) whose error tapers to zero as the core current nears the point where the core's own
+  error turns positive; a common-mode part of the injection keeps the input pair out of triode
+  at fs, 105 C; an anti-windup nfet XVF on o1. Peaks now 0.997 to 1.011 V at the locked corners
+  (schematic, startup and selftest benches) and at most 1.015 V over the crossings.
+- On the way: the proportional injector first leaked 5 nA into OPNT at fs, 105 C (+2 mV on
+  VREF): an equal lvt device on OPP balances it. XVF at W=40 cut the op-amp's gain at low VG
+  (o1 is about a gigaohm): W=4. ss_cold with 20 pF took 47 to 49 us: the top-source bias leg's
+  current doubled (39 us). Rejected: a flag-gated kick on the bias legs (the legs overshot,
+  68 us) and a 4x-area injector mirror (a slower node, worse cold overshoot over the seeds).
+
+## Layout: first DRC and LVS runs
+- Mirror capacitor: capm.11 (MIM spacing to unrelated metal3) from a metal3 bridge to the bottom
+  plate. Fix: the plate is reached through the generator's via3/metal4 contact strip.
+- met3.6 (minimum area) at isolated via stacks: 0.5 um metal3 and metal4 pads.
+- The core's resistors extracted as res_generic_po: Magic's DRC switches the output style, so a
+  GDS written after a DRC run lacks the RPM layer. Fix: every GDS is written first, DRC last.
+- mcon.2 at the corners of the pnp array's VSS ring: the upright contact rows stop short.
+- met1.2 from a 0.12 um gap between a tap strip and its extension: they overlap.
+- LU.3 (p-diffusion over 15 um from a well tap) on 20 um pfets: a second li tap strip.
+- A short of zd to VSS in the start-up (met3.2): a capacitor lead's via stack dropped inside a
+  track channel. Fix: leads run where no track passes.
+- LVS refused the op-amp and start-up while their netlists held the estimated wire loads (ideal
+  capacitors): they went once the leaves were drawn; the extraction carries the wiring.
