@@ -4,7 +4,7 @@
 * VS = Icopy * Rs measures the core current itself, not a diode voltage. A follower clamp MX
 * (gate VC = VBE + VGS, source VS) holds VS at about VBE while the copy alone would leave it
 * lower, and the current it adds, VBE/Rs - Icopy, is the injection: mirrored from NI into OPNT
-* (5x) and into OPP (4.2x). The difference lifts OPNT above OPP (35 to 60 mV with the core off,
+* (4.1x) and into OPP (2.1x). The difference lifts OPNT above OPP (about 100 mV with the core off,
 * tapering to nothing); the common part lifts the op-amp's inputs to 0.18 to 0.38 V so that its
 * pair steers with the core off. The injection falls in proportion to the core current and is
 * gone from about VBE / (Icopy * Rs at its nominal current): about 35% (105 C) to 55% (-40 C) of
@@ -69,18 +69,25 @@ XMTS VC TS0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 * MX: the follower clamp, nfet_01v8_lvt W=10 L=1 (as XMD): in weak inversion from 0.7 uA down, so
 * VS is clamped within a few nVT; it carries VBE/Rs - Icopy (0.3 to 0.7 uA with the core off).
 XMX NI VC VS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* XMPD: the injector's mirror diode, pfet_01v8_lvt W=1.2 L=4: NI sits 0.5 to 0.9 V under VDD with
+* XMPD: the injector's mirror diode, pfet_01v8_lvt W=1.45 L=4 (it sets the injection's scale:
+* at W=1.2 the larger 2:1 error below overshot to 1.14 V at ss_cold, at W=2.4 the start-up at fs,
+* 105 C, 1.62 V with 20 pF took 63 us; startup bench on the extracted leaves). NI sits 0.5 to 0.9 V under VDD with
 * the core off. At -40 C and 1.62 V that leaves MX only 10 to 30 mV of drain voltage, so there the
 * first injection (0.45 uA) is set by the headroom rather than by the clamp; near the release,
 * where the clamp sets the taper, the current is small, NI high and MX saturated. NI at VDD
 * means the injector is off.
-XMPD NI NI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=4 ad=0.35 as=0.35 pd=2.98 ps=2.98
-* XMPI, XMPP: 5x into OPNT, 4.2x into OPP (W=6 and W=5, L=4 as the diode). The 0.8x difference
-* is the error; the common 4.2x lifts both inputs. Running, their VSG is zero, and at 105 C an
-* lvt pfet of L=4 leaks 0.3 to 2.6 nA per um of width (into a node 1.3 V below VDD): OPNT's 6 um
-* are balanced by OPP's 5 um plus Iz's XMZP (below), so the leakage moves both taps alike.
+XMPD NI NI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.45 l=4 ad=0.42 as=0.42 pd=3.48 ps=3.48
+* XMPI, XMPP: 4.1x into OPNT, 2.1x into OPP (W=6 and W=3, L=4 as the diode). The 2.1x
+* difference is the error; the common 2.1x lifts both inputs. The difference is five sigmas of the two
+* devices' mismatch at -40 C (sigma(dVt) 3.9 mV, about 15% of the current in weak inversion):
+* a 0.8x difference (W=5 on OPP, W=1.2 diode) let 2 of 20 seeds at ss_cold rest with the core at 38% of its
+* current (startup bench, extracted leaves). Running, their VSG is zero, and at 105 C an lvt pfet
+* of L=4 leaks 0.3 to 2.6 nA per um of width (into a node 1.3 V below VDD): OPNT's 6 um are
+* balanced by OPP's 3 um, XMPL's 2 um and Iz's XMZP (below), so the leakage moves both taps alike.
 XMPI OPNT NI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMPP OPP NI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPP OPP NI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* XMPL: leakage balance only, an lvt pfet W=2 L=4 held off (gate on VDD) on OPP.
+XMPL OPP VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- stimulus --------------------------------------------------------------------------------
 * INV2: TM -> TMB for the switches that close in normal mode.
 XMI2N TMB TM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -94,10 +101,13 @@ XS2 OPN TM VTS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * S3: VTS tracks OPNT in normal mode; minimum width so that the charge it injects when it opens
 * (about 0.3 fF x 0.9 V) moves VTS by under 1 mV on CH.
 XS3 VTS TMB OPNT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* CH: hold capacitor, MIM 16 x 16 um (about 0.5 pF): 16 cycles of hold lose well under 1 mV to
-* the switches' leakage. Bottom plate (met3, c1) on VSS, where its capacitance to the substrate
+* CH: hold capacitor, MIM 30 x 30 um (about 1.8 pF, the generator's largest square). It holds the
+* level against the charge that TM's edge couples into VTS and OPN through the wiring (about
+* 5 fF in the extracted layout); with 0.5 pF that step, which OPN's coupling to the input pair's
+* source then grows, moved VTS by 10 mV and VREF by 11% at ss_cold. 16 cycles of hold lose well
+* under 1 mV to the switches' leakage. Bottom plate (met3, c1) on VSS, where its capacitance to the substrate
 * does nothing; the top plate (c0) on VTS.
-XCH VTS VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCH VTS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * S0: TS0 pulls VTS to VSS (the 0 V stimulus).
 XS0 VTS TS0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Iz: IBN copy (nfet_01v8 W = 2 um, L = 8 um, as the bias line's own diode: 0.5 uA), switched by

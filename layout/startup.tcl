@@ -6,8 +6,9 @@
 #   is the substrate, base tied in li to the row's VSS tap, emitter VE up to MD's source); then
 #   the TS0 pull-down, Iz's copy and switch, the TM inverter's nfet and the switches S0..S3.
 #   pfet rows on VDD n-wells: the reference's bias stack XMR1..5 with the copy leg XMCP (same
-#   L as the mirror legs); then the injector's mirror XMPD, XMPI, XMPP side by side (their 5 :
-#   4.2 ratio sets the start-up error), Iz's mirror XMZD/XMZP and the TM inverter's pfet.
+#   L as the mirror legs); then the injector's mirror XMPD, XMPI, XMPP side by side (their 2 :
+#   1 ratio sets the start-up error), the off leakage-balance pfet XMPL, Iz's mirror XMZD/XMZP
+#   and the TM inverter's pfet.
 #   Rs (fourteen 100 um bars) lies along x on top, folded into one stack.
 # The hold capacitor CH (MIM) sits beside the first row.
 
@@ -15,7 +16,7 @@
 set rows {
     {n VSS  XMD XMX XQR XMTS XMZN XMZS XMI2N XS0 XS3 XS1 XS2}
     {p VDD  XMR1 XMR2 XMR3 XMR4 XMR5 XMCP}
-    {p VDD  XMPD XMPI XMPP XMZD XMZP XMI2P}
+    {p VDD  XMPD XMPI XMPP XMPL XMZD XMZP XMI2P}
     {n VSS  stack:XRS1,XRS2,XRS3,XRS4,XRS5,XRS6,XRS7,XRS8,XRS9,XRS10,XRS11,XRS12,XRS13,XRS14}
 }
 
