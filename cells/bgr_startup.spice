@@ -5,7 +5,7 @@
 * (gate VC = VBE + VGS, source VS) holds VS at about VBE while the copy alone would leave it
 * lower, and the current it adds, VBE/Rs - Icopy, is the injection: mirrored from NI into OPNT
 * (4.1x) and into OPP (2.1x). The difference lifts OPNT above OPP (about 100 mV with the core off,
-* tapering to nothing); the common part lifts the op-amp's inputs to 0.18 to 0.38 V so that its
+* tapering to nothing); the common part lifts the op-amp's inputs so that its
 * pair steers with the core off. The injection falls in proportion to the core current and is
 * gone from about VBE / (Icopy * Rs at its nominal current): about 35% (105 C) to 55% (-40 C) of
 * the nominal current, just above the current at which the core's own error turns positive,

@@ -23,3 +23,26 @@ Also from the review: the RESTART wait. The architecture leaves it "timed so tha
 part has recovered and a slow one has not"; a stimulus run of bgr and monitor alone (outside
 sign-off) gave recoveries of 16 to 39 us over the corners at both supplies, and RESTART is 96
 cycles (96 us at 1 MHz).
+
+# Review of the first landing: R10 to R16
+
+The review of commit 1f8a8ab (the architecture's amendments) found two crossings inside the
+specification's ranges where the reference never started, and defects that a customer would
+see. Each line names its run. "Crossing run" is `make crossings` (crossings/crossings.toml, the
+schematic; docs/crossings.md records every figure, the first run's too); "the sign-off run" is
+the whole `signoff run` of both configurations made by `.ci/run` on a clean clone (its commit
+and figures: the README's results table; the four leaves of bgr extracted from their layout).
+
+| finding | run | figure | result |
+|---|---|---|---|
+| R10: the op-amp's bias could stay dead, hot at 1.62 V; start-up by construction | startup bench at the 40 crossings, both ramps (crossing run); 20 seeds at the two failing crossings (fs, res low, 105 C, 1.62 V, 10 us ramp; ss, res low, 105 C, 1.62 V, 1 ms ramp; development runs of the startup bench, schematic); the configuration's corners fs_hot and ss_hot (sign-off run) | first crossing run: VREF about 1 uV, bias -99.9%, at fs and ss hot. Now every crossing starts: start-up at most 28.2 us, bias start-up at most 7.8 us, bias within -4.5 to +10.1% of its design value; over the seeds start-up 16.8 to 20.5 us, bias -2.1 to -0.1% | met |
+| R11: box TC above 60 ppm/C at skewed crossings, curve peaking near 5 C | tc bench at the 20 crossings (crossing run) and at the five corners (sign-off run) | first crossing run 65.8 to 82.2 ppm/C at fs; R2 51 units (from 49), R3 41: worst crossing 38.2 ppm/C; what droops at fs, hot: the op-amp's input difference (docs/crossings.md) | met |
+| R12: start-up overshoot 25 to 43% | startup bench (vref_peak_v, project row startup_peak: both ramps, 2 and 20 pF, five corners) and selftest bench (vref_restart_peak_v, row restart_peak), sign-off run; every crossing (crossing run) | crossings: startup peak at most 1.003 V, restart peak at most 1.015 V; the sign-off run's rows in the README | met at every corner and crossing; over 20 seeds at one crossing (ss, res low, -40 C, 1.98 V, 10 us ramp) 2 seeds peaked at 1.075 and 1.082 V (development run, schematic): listed in signoff/pending |
+| R13: BUSY fell while VREF was disturbed | sequencer's OFF state (16 cycles, monitors off, BUSY high); RTL bench (make rtl-test, 120 checks); selftest bench settle_err_mv (row settle_err, 2 and 20 pF, five corners) | crossings: at most 0.10 mV after BUSY falls (limit 2 mV) | met |
+| R14: Miller capacitor's plates | netlist read: XCC1..4 bottom plate (c1) on VG; XCG (mirror) bottom plate on VDD, where its substrate capacitance only decouples the supply; the start-up's CH bottom plate on VSS | LVS of the drawn leaves matches these terminals (signoff/bgr.toml) | mended |
+| R15: no whole self-test with the logic's clock as a real edge | not built (the logic's sign-off work) | | open, listed in signoff/pending |
+| R16: fault coverage 57.6% (stretch 90%) | faults bench at tt (sign-off run), faults on the schematic's devices | the README's row fault_coverage | open (stretch), listed in signoff/pending |
+
+Also from this review: the crossing run found the mirror gate 23.8 mV over its low window edge
+at sf, res low, -40 C, 1.62 V; the edge moved from 0.13 to 0.12 VDD (46.3 mV there now), and
+the loop bench's sweep now starts at 10 mHz (docs/failures.md).
