@@ -284,3 +284,27 @@ said otherwise).
   track channel. Fix: leads run where no track passes.
 - LVS refused the op-amp and start-up while their netlists held the estimated wire loads (ideal
   capacitors): they went once the leaves were drawn; the extraction carries the wiring.
+
+## The start-up's first cut rested at 38% of the current on two seeds (extracted leaves)
+- Symptom: the first sign-off run on the extracted leaves (clean clone of commit feede15) gave
+  startup_seeds 150 us at ss_cold for samples 4 and 10 (VREF 0.379 V, the bias running), and the
+  window bench's margin -352 to -472 mV for the same samples.
+- Cause: the injector's error was the 0.8x difference of two mirrored currents of 5x and 4.2x,
+  about 1.3 sigmas of their mismatch at -40 C; a seed could cancel it with the core still short
+  of the current where its own error turns positive.
+- Fix: OPP's share 2.1x against OPNT's 4.1x (a 2.1x error, five sigmas), an off pfet for the
+  leakage balance, and the diode XMPD W=1.45 for the scale (W=1.2 overshot to 1.14 V at
+  ss_cold, W=2.4 took 63 us at fs_hot with 20 pF). The seed overshoot is not fixed (pending).
+
+## Test mode moved VREF by 11% on the extracted leaves
+- Symptom: the same run failed window_verdict in 46 of 120 runs and function at ss_cold: PASS
+  read 0 with VREF back at 0.997 V. The monitor's bits showed VREF over its high edge in the TEST
+  state (1.107 V at ss_cold).
+- Cause: TM's edge couples into VTS and OPN through the extracted wiring (4.3 fF to VTS,
+  0.6 fF to OPN): VTS stepped 3.9 mV on 0.5 pF and then grew to 10 mV (OPN's capacitance to the
+  input pair's source follows the loop). The schematic, without the wiring, moved 0.4 mV.
+- Fix: the hold capacitor CH 30 x 30 um (about 1.8 pF): ss_cold passes.
+
+## Supply rejection at the new corner fs_hot close to its limit
+- Symptom: psrr_10k 39.95 dB at fs_hot in that run (40 asked); 40.08 dB with the start-up as
+  now (psrr bench, extracted, development run). Not mended: it stands at the limit.

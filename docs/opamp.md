@@ -97,7 +97,7 @@ proportion to the shortfall:
 ```
  VDD ─┬──────────┬───────────────┬─────────────┬────────────┐
     XMCP (VG)  XMR1..5 (VSS)   XMPD (diode)   XMPI (NI)    XMPP (NI)
-      VS         VC              NI             │ 5x         │ 4.2x
+      VS         VC              NI             │ 4.1x       │ 2.1x
       │        XMD (diode)       │              OPNT         OPP
      Rs          VE ── XQR (pnp) XMX: gate VC, drain NI, source VS
       │                          XMTS: TS0 pulls VC to VSS
@@ -106,9 +106,8 @@ proportion to the shortfall:
 
 VC is VBE (a small pnp at about Q1's current density) plus one VGS of an nfet_01v8_lvt equal to
 MX, so MX, a follower, holds VS at about VBE while the copy alone would leave it lower, and
-carries VBE/Rs - Icopy: 0.3 to 0.7 uA with the core off. That current, mirrored into OPNT (5x)
-and OPP (4.2x), lifts both inputs to 0.18 to 0.38 V and OPNT 35 to 60 mV above OPP with the
-core off, and falls in proportion to the core current, to nothing at about VBE/(Icopy Rs at
+carries VBE/Rs - Icopy: 0.3 to 0.7 uA with the core off. That current, mirrored into OPNT (4.1x)
+and OPP (2.1x), lifts both inputs and OPNT about 100 mV above OPP with the core off, and falls in proportion to the core current, to nothing at about VBE/(Icopy Rs at
 the nominal current): about 35% of the nominal current at 105 C and 55% at -40 C. The core's
 own error turns positive at about the current where I R2 reaches VBE: 25% at 105 C, 55% at
 -40 C, so the threshold follows it over temperature, and over the resistor corners (Rs is the
@@ -204,6 +203,17 @@ transistors, extracted core and mirror, these two schematics): 25.3 uA at tt.
   VREF.
 
 ## Limits and notes
+
+- After the first sign-off run on the extracted leaves: the first cut of this injector (5x into
+  OPNT, 4.2x into OPP, a 0.8x error) let 2 of 20 seeds at ss_cold rest with the core at 38% of
+  its current (VREF 0.379 V; startup bench, extracted): its error was the difference of two
+  larger currents, about 1.3 sigmas of their mismatch at -40 C. The error is now 2.1x (XMPP
+  W=3, an off pfet XMPL for the leakage balance) and the diode XMPD W=1.45 scales the whole
+  injection (W=1.2: 1.14 V overshoot at ss_cold; W=2.4: 63 us at fs_hot with 20 pF). Over the 20
+  seeds at ss_cold every start-up ends at the working point (at most 26.4 us); without mismatch
+  the peak is 1.017 V, but over the seeds VREF peaks at up to 1.130 V after the 10 us ramp
+  (startup bench, extracted; listed in signoff/pending). The seed figures below were taken with
+  the first cut.
 
 - Mismatch at one crossing: at ss, res low, -40 C, 1.98 V (10 us ramp) 2 of 20 seeds peaked over
   1.06 V (1.075 and 1.082 V, 5.5 and 6.8% over their own final VREF); without mismatch that
