@@ -1,33 +1,32 @@
 # CI budget: count x time
 
-One run's time is the wall time of `signoff sim signoff/thule.toml BENCH --corner C --samples 0`
-on the idle 8-core build machine, one ngspice thread a run (2026-12-24, the benches of commit
-7749e50). Where a bench has several cases at one
-corner (parameters such as tramp and cload) signoff runs them side by side and the time is
-that of the group. The whole-circuit runs use the sequencer as XSPICE gates
-(cells/thule_seq_dig.spice).
+CI runs `make test`: the sequencer's and the layout's builds (seconds), the tests, the RTL
+bench, then `signoff run` on signoff/bgr.toml and on signoff/thule.toml. Since the four leaves of
+bgr are drawn, every row of signoff/thule.toml runs on their extracted netlists (C parasitics,
+about 1,150 capacitors in all), and the configuration has five corners (tt, ss_cold, ff_hot and
+the crossings fs_hot and ss_hot): every row without a corners list of its own runs at all five.
+The rows with their own lists (vref_27c, window_margin, window_verdict, startup_seeds: three
+corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as before.
 
-| bench | rows | runs in CI | one run (tt / ss_cold) | CPU time |
-|---|---|---|---|---|
-| vref | vref_27c (3 corners x 20 seeds) | 60 | 1.5 s / 1.3 s | 1.5 min |
-| tc | tc_box | 3 | 10.4 s / 10.2 s (a -40 to 105 C sweep) | 0.5 min |
-| psrr | psrr_10k | 3 | 1.4 s / 1.3 s | 0.1 min |
-| loop | loop_pm, loop_pm_test | 3 | 1.1 s / 2.0 s | 0.1 min |
-| startup | startup, bias_startup, startup_level, bias_level, startup_20p, startup_seeds | 12 + 120 | under 2 s for the four cases of one corner | 4 min |
-| idd | idd_normal (tt) | 1 | 120 s (sequencer in transistors, 120 us) | 2 min |
-| window | window_margin (3 corners x 2 supplies x 20 seeds) | 120 | 3.0 s / 3.0 s | 6 min |
-| selftest | window_verdict (120), function (3), function_tt (shares tt), selftest_20p (3) | 126 | 9.9 s / 10.1 s (the 2 pF and 20 pF cases side by side) | 21 min |
-| faults | fault_coverage (stretch, tt) | 1 command: 330 fault runs + 1 fault-free run, 6 at a time | one selftest, about 10 s | 55 min |
-| [[fault]] opamp_inputs_swapped | startup at 3 corners on a patched copy | 12 | as startup | 0.5 min |
+| item | runs in CI | time |
+|---|---|---|
+| make layout (Magic, four leaves) | 1 | 4 s |
+| signoff run signoff/bgr.toml (DRC in KLayout and Magic, LVS, extraction, the VREF row at three corners, the planted layout fault) | 1 | 15 to 25 s |
+| vref | 60 (vref_27c) | a few s each |
+| tc, psrr, loop | 5 each | tc about 10 s each, the others a few s |
+| startup | 5 corners x (2 ramps x 2 loads) + 120 seeds | about 2 s each |
+| window | 120 | about 3 s each (schematic part: the monitor) |
+| selftest | 120 (window_verdict) + 5 corners x 3 (function, 2 pF, 20 pF) | 20 to 30 s each with eight side by side, bgr extracted (about 10 s each before, schematic) |
+| idd | 1 (sequencer in transistors) | about 2 min |
+| faults | 1 command: 324 fault runs and a fault-free one, six at a time, faults in the schematics | the longest item |
+| [[fault]] opamp_inputs_swapped | startup at five corners on a patched copy | under a minute |
 
-Total about 90 CPU minutes; on 8 cores about 12 minutes if every core were busy all the time.
-
-Measured: the whole `.ci/run` on a clean clone of commit 7749e50 took 17 min 44 s (115 min of
-user CPU; `make test` 1062 s), of which the sign-off's spec check took 1015 s. The run of commit
-d8f01a4 before it took 18 min 10 s. The target is 30 minutes.
-The longest single item is the fault command, which runs its 331 whole-circuit simulations six
-at a time alongside the other benches.
+Measured: the whole `.ci/run` on a clean clone of commit f7b3728 took 28 min 28 s (`make test`
+1707 s; the spec check of signoff/thule.toml 1664 s), on the 8-core build machine while a
+crossing run (`make crossings`, about 8 minutes of all cores) ran beside it for part of the
+time; the closing note of this work names the last clean-clone run and its time. The target is
+30 minutes. The run of commit 1f8a8ab (three corners, all schematic) took 17 min 36 s.
 
 For comparison (design review R7): one whole-circuit run with the sequencer's netlist in
 transistors took 5 min 38 s at tt (240 us of simulated time); as RTL under d_cosim about 20 s;
-as XSPICE gates about 10 s, within the review's 15 s at tt and 30 s at ss_cold.
+as XSPICE gates about 10 s on the schematic.
