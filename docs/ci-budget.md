@@ -25,7 +25,7 @@ Measured: the whole `.ci/run` on a clean clone of commit f7b3728 took 28 min 28 
 1707 s; the spec check of signoff/thule.toml 1664 s), on the 8-core build machine while a
 crossing run (`make crossings`, about 8 minutes of all cores) ran beside it for part of the
 time; the closing note of this work names the last clean-clone run and its time. The target is
-30 minutes. The run of commit 1f8a8ab (three corners, all schematic) took 17 min 36 s.
+30 minutes. The run of commit cf770ed (three corners, all schematic) took 17 min 36 s.
 
 For comparison (design review R7): one whole-circuit run with the sequencer's netlist in
 transistors took 5 min 38 s at tt (240 us of simulated time); as RTL under d_cosim about 20 s;
