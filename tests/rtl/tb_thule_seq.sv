@@ -159,6 +159,19 @@ module tb_thule_seq;
     end
   endtask
 
+  // Start a run and wait, 100 ns after an edge, for the OFF state: BUSY high, monitors off.
+  task automatic run_to_off();
+    int lat, n;
+    cycles(10);
+    start_run(lat);
+    #300 START = 0;
+    n = 0;
+    while (!(BUSY === 1'b1 && MON_EN === 1'b0) && n < 400) begin
+      @(posedge CLK);
+      #100 n++;
+    end
+  endtask
+
   // One self-test from START to DONE; checks the state outputs and the verdict.
   task automatic run(input bit exp_pass, input string name);
     int lat, n;
@@ -295,14 +308,7 @@ module tb_thule_seq;
 
     // 8. A START rising edge in OFF (monitors off, BUSY still high) is ignored: the run ends
     //    in DONE as usual and stays there with START held high.
-    cycles(10);
-    start_run(lat);
-    #300 START = 0;
-    n = 0;
-    while (!(BUSY === 1'b1 && MON_EN === 1'b0) && n < 400) begin
-      @(posedge CLK);
-      #100 n++;
-    end
+    run_to_off();
     check(BUSY === 1 && MON_EN === 0 && TM === 0 && TS0 === 0 && DONE === 0,
           "OFF reached: BUSY high, monitors off, normal mode");
     cycles(3);
@@ -319,14 +325,7 @@ module tb_thule_seq;
 
     // 9. Reset in OFF returns to idle at once: DONE does not rise, and the next START runs
     //    a whole test.
-    cycles(10);
-    start_run(lat);
-    #300 START = 0;
-    n = 0;
-    while (!(BUSY === 1'b1 && MON_EN === 1'b0) && n < 400) begin
-      @(posedge CLK);
-      #100 n++;
-    end
+    run_to_off();
     cycles(4);
     #400 RST_N = 1'b0;
     #5;
