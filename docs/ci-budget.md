@@ -21,11 +21,10 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 | faults | 1 command: 324 fault runs and a fault-free one, six at a time, faults in the schematics | the longest item |
 | [[fault]] opamp_inputs_swapped | startup at five corners on a patched copy | under a minute |
 
-Measured: the whole `.ci/run` on a clean clone of commit f7b3728 took 28 min 28 s (`make test`
-1707 s; the spec check of signoff/thule.toml 1664 s), on the 8-core build machine while a
-crossing run (`make crossings`, about 8 minutes of all cores) ran beside it for part of the
-time; the closing note of this work names the last clean-clone run and its time. The target is
-30 minutes. The run of commit cf770ed (three corners, all schematic) took 17 min 36 s.
+Measured: the whole `.ci/run` on a clean clone of commit cc438cf took 23 min 15 s on the idle
+8-core build machine (`make test` 1394 s; the spec check of signoff/thule.toml 1354 s). The run
+of f7b3728 before it took 28 min 28 s with a crossing run beside it for part of the time. The
+target is 30 minutes. The run of commit cf770ed (three corners, all schematic) took 17 min 36 s.
 
 For comparison (design review R7): one whole-circuit run with the sequencer's netlist in
 transistors took 5 min 38 s at tt (240 us of simulated time); as RTL under d_cosim about 20 s;
