@@ -120,9 +120,10 @@ zero_ok: VREF under its low edge, VG over its high edge), RESTART 96 (normal mod
 restarts through the start-up), CHECK (rec_ok), OFF 16 (monitors off, BUSY still high: the
 comparators' input gates kick VREF by up to 36 mV when they let go, and VREF settles), DONE
 (BUSY falls and DONE rises on one edge); PASS = win_ok & test_ok & zero_ok & rec_ok. About 226
-cycles. BUSY low means VREF is valid: from BUSY's fall on, VREF stays within 0.17 mV of its
-final value (settle_err_mv of the selftest bench, worst of tt, ss_cold and ff_hot with 2 and
-20 pF; the architecture allows 2 mV).
+cycles. BUSY low means VREF is valid: from BUSY's fall on, VREF stays within 2 mV of its final
+value (project row settle_err, 2 and 20 pF, five corners; its worst figure is in the table above).
+The kick when the monitors let go (up to 36 mV with 2 pF) was seen in development runs of the
+selftest bench with a longer OFF wait, schematic, at tt, ss_cold and ff_hot.
 
 ## Design notes
 
