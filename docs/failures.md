@@ -285,7 +285,7 @@ said otherwise).
 - LVS refused the op-amp and start-up while their netlists held the estimated wire loads (ideal
   capacitors): they went once the leaves were drawn; the extraction carries the wiring.
 
-## The start-up's first cut rested at 38% of the current on two seeds (extracted leaves)
+## The proportional injector of e53d26b rested at 38% of the current on two seeds (extracted leaves)
 - Symptom: the first sign-off run on the extracted leaves (clean clone of commit feede15) gave
   startup_seeds 150 us at ss_cold for samples 4 and 10 (VREF 0.379 V, the bias running), and the
   window bench's margin -352 to -472 mV for the same samples.

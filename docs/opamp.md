@@ -139,6 +139,10 @@ see nearly equal leakage (7.2 and 7.5 nA at fs, 105 C, 1.62 V). The first cut's 
 
 ## What was run, and the figures (schematic)
 
+These runs were made on the netlists of commit e53d26b: the injector at 5x and 4.2x with a
+0.5 pF hold capacitor, before the change described under Limits and notes. The final
+figures, on the extracted leaves, are in the README's results table.
+
 All runs with the kit's combined models through `signoff sim` (one run at a time), or plain
 ngspice for the block bench; every figure below is from the hand-written netlists. The locked
 configuration's core and mirror are now drawn; the runs below with `--schematic` use every leaf's
@@ -204,7 +208,8 @@ transistors, extracted core and mirror, these two schematics): 25.3 uA at tt.
 
 ## Limits and notes
 
-- After the first sign-off run on the extracted leaves: the first cut of this injector (5x into
+- After the first sign-off run on the extracted leaves: the proportional injector as committed in
+  e53d26b (5x into
   OPNT, 4.2x into OPP, a 0.8x error) let 2 of 20 seeds at ss_cold rest with the core at 38% of
   its current (VREF 0.379 V; startup bench, extracted): its error was the difference of two
   larger currents, about 1.3 sigmas of their mismatch at -40 C. The error is now 2.1x (XMPP
@@ -213,7 +218,7 @@ transistors, extracted core and mirror, these two schematics): 25.3 uA at tt.
   seeds at ss_cold every start-up ends at the working point (at most 26.4 us); without mismatch
   the peak is 1.017 V, but over the seeds VREF peaks at up to 1.130 V after the 10 us ramp
   (startup bench, extracted; listed in signoff/pending). The seed figures below were taken with
-  the first cut.
+  the injector of e53d26b.
 
 - Mismatch at one crossing: at ss, res low, -40 C, 1.98 V (10 us ramp) 2 of 20 seeds peaked over
   1.06 V (1.075 and 1.082 V, 5.5 and 6.8% over their own final VREF); without mismatch that

@@ -35,9 +35,9 @@ and figures: the README's results table; the four leaves of bgr extracted from t
 
 | finding | run | figure | result |
 |---|---|---|---|
-| R10: the op-amp's bias could stay dead, hot at 1.62 V; start-up by construction | startup bench at the 40 crossings, both ramps (crossing run); 20 seeds at the two failing crossings (fs, res low, 105 C, 1.62 V, 10 us ramp; ss, res low, 105 C, 1.62 V, 1 ms ramp; development runs of the startup bench, schematic); the configuration's corners fs_hot and ss_hot (sign-off run) | first crossing run: VREF about 1 uV, bias -99.9%, at fs and ss hot. Now every crossing starts: start-up at most 28.2 us, bias start-up at most 7.8 us, bias within -4.5 to +10.1% of its design value; over the seeds (with the start-up's first cut) start-up 16.8 to 20.5 us, bias -2.1 to -0.1%; the configuration's row startup_seeds (20 seeds at tt, ss_cold, ff_hot, extracted): the README | met |
+| R10: the op-amp's bias could stay dead, hot at 1.62 V; start-up by construction | startup bench at the 40 crossings, both ramps (crossing run); 20 seeds at the two failing crossings (fs, res low, 105 C, 1.62 V, 10 us ramp; ss, res low, 105 C, 1.62 V, 1 ms ramp; development runs of the startup bench, schematic); the configuration's corners fs_hot and ss_hot (sign-off run) | first crossing run: VREF about 1 uV, bias -99.9%, at fs and ss hot. Now every crossing starts: start-up at most 28.2 us, bias start-up at most 7.8 us, bias within -4.5 to +10.1% of its design value; over the seeds (with the injector of commit e53d26b) start-up 16.8 to 20.5 us, bias -2.1 to -0.1%; the configuration's row startup_seeds (20 seeds at tt, ss_cold, ff_hot, extracted): the README | met |
 | R11: box TC above 60 ppm/C at skewed crossings, curve peaking near 5 C | tc bench at the 20 crossings (crossing run) and at the five corners (sign-off run) | first crossing run 65.8 to 82.2 ppm/C at fs; R2 51 units (from 49), R3 41: worst crossing 38.2 ppm/C; what droops at fs, hot: the op-amp's input difference (docs/crossings.md) | met |
-| R12: start-up overshoot 25 to 43% | startup bench (vref_peak_v, project row startup_peak: both ramps, 2 and 20 pF, five corners) and selftest bench (vref_restart_peak_v, row restart_peak), sign-off run; every crossing (crossing run) | crossings: startup peak at most 1.003 V, restart peak at most 1.015 V; the sign-off run's rows in the README | met at every corner and crossing without mismatch; over 20 seeds VREF still peaks above 1.06 V after the 10 us ramp: up to 1.130 V at ss_cold (development run, extracted), and with the start-up's first cut 1.075 and 1.082 V in 2 seeds at ss, res low, -40 C, 1.98 V (schematic): listed in signoff/pending |
+| R12: start-up overshoot 25 to 43% | startup bench (vref_peak_v, project row startup_peak: both ramps, 2 and 20 pF, five corners) and selftest bench (vref_restart_peak_v, row restart_peak), sign-off run; every crossing (crossing run) | crossings: startup peak at most 1.003 V, restart peak at most 1.015 V; the sign-off run's rows in the README | met at every corner and crossing without mismatch; over 20 seeds VREF still peaks above 1.06 V after the 10 us ramp: up to 1.130 V at ss_cold (development run, extracted), and with the injector of commit e53d26b 1.075 and 1.082 V in 2 seeds at ss, res low, -40 C, 1.98 V (schematic): listed in signoff/pending |
 | R13: BUSY fell while VREF was disturbed | sequencer's OFF state (16 cycles, monitors off, BUSY high); RTL bench (make rtl-test, 120 checks); selftest bench settle_err_mv (row settle_err, 2 and 20 pF, five corners) | crossings: at most 0.10 mV after BUSY falls (limit 2 mV) | met |
 | R14: Miller capacitor's plates | netlist read: XCC1..4 bottom plate (c1) on VG; XCG (mirror) bottom plate on VDD, where its substrate capacitance only decouples the supply; the start-up's CH bottom plate on VSS | LVS of the drawn leaves matches these terminals (signoff/bgr.toml) | mended |
 | R15: no whole self-test with the logic's clock as a real edge | not built (the logic's sign-off work) | | open, listed in signoff/pending |
