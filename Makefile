@@ -1,7 +1,9 @@
 # Thule-ref: build, test and sign-off.
 #   make demo    the whole self-test at typical: prints VREF and the verdict
 #   make test    what CI runs: builds from source (sequencer, layout), unit tests, RTL bench,
-#                sign-off of every configuration in signoff/, open items
+#                sign-off of every configuration in signoff/, the datasheet's generator on
+#                that run (build/datasheet/), open items
+#   make datasheet RUN=... RUN_NAME=...  docs/datasheet.md and its plots from one named run
 #   make faults  the fault-injection run on its own (writes build/faults/)
 #   make blocks  the op-amp's and the monitor's block benches at tt (plain ngspice, build/blocks/)
 #   make crossings  the shortest benches at the specification's crossings (outside CI), recorded
@@ -10,12 +12,13 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all test demo unit signoff pending faults blocks crossings clean
+.PHONY: all test demo unit signoff pending faults blocks crossings datasheet clean
 
 all: seq
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/datasheet.mk
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -32,8 +35,13 @@ pending:
 
 # Every configuration in signoff/ is run, whatever the verdict of the one before; signoff/pending
 # is printed whatever the verdicts.
+# The datasheet's generator then runs on the same run (into build/datasheet/, not docs/): a run
+# whose data leave a hole in the datasheet fails here too.
 test: seq layout unit rtl-test
 	@rc=0; for c in signoff/bgr.toml signoff/thule.toml; do signoff run $$c || rc=1; done; \
+	mkdir -p build/datasheet && cp docs/bgr_layout.png build/datasheet/ && \
+	$(PYTHON) tools/datasheet.py --name "the run of make test" --out build/datasheet/datasheet.md \
+	  build/signoff/thule || rc=1; \
 	$(MAKE) --no-print-directory pending; exit $$rc
 
 demo: seq layout

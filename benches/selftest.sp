@@ -93,5 +93,19 @@ echo "t_done_us = $&t_done_us"
 echo "t_busy_us = $&t_busy_us"
 echo "settle_err_mv = $&settle_err_mv"
 echo "vref_restart_peak_v = $&vref_restart_peak_v"
+* the datasheet's waveform (tools/datasheet.py): the saved vectors on a 1 us grid, in a plot of
+* their own, into selftest.dat (about 60 kB)
+set tp = $curplot
+setplot new
+compose time start=0 stop=290u step=1u
+setscale time
+let w_vdd = interpolate({$tp}.v(vdd))
+let w_vref = interpolate({$tp}.v(vref))
+let w_vg = interpolate({$tp}.v(xdut.xana.vg))
+let w_ts0 = interpolate({$tp}.v(xdut.ts0))
+let w_busy = interpolate({$tp}.v(busy))
+let w_done = interpolate({$tp}.v(done))
+let w_pass = interpolate({$tp}.v(pass))
+wrdata selftest.dat w_vdd w_vref w_vg w_ts0 w_busy w_done w_pass
 .endc
 .end

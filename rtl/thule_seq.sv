@@ -12,6 +12,14 @@
 // START are asynchronous to CLK and pass through two-flop synchronisers; the bits
 // are used only at the latch points, each at the end of a wait.
 //
+// Latched results, all five needed for PASS: win_ok (SAMPLE: every node inside its window),
+// test_ok (end of TEST: the same in test mode), zero_ok (end of ZERO: VREF below its low edge
+// and VG above its high edge), rec_ok (CHECK: every node inside again after the timed
+// recovery) and off_ok (end of OFF: every bit low, as the comparators hold their outputs low
+// while the monitors are off). off_ok is the check of the monitor itself: a comparator whose
+// output is stuck high reads like a good one in every state with the monitors on (x_lo of a
+// node inside its window, g_lo in the zero state), and only the off state shows it.
+//
 // Waits are counts of CLK cycles (1 MHz nominal).
 //
 // W_OFF: when MON_EN falls, the six comparator input gates kick VREF (a node of about
@@ -136,13 +144,15 @@ module thule_seq #(
   end
 
   // ---- latched results ----------------------------------------------------------
-  logic win_ok, test_ok, zero_ok, rec_ok;
-  logic win_ok_n, test_ok_n, zero_ok_n, rec_ok_n;
+  logic win_ok, test_ok, zero_ok, rec_ok, off_ok;
+  logic win_ok_n, test_ok_n, zero_ok_n, rec_ok_n, off_ok_n;
   always_comb begin
     win_ok_n  = (state == S_SAMPLE) ? all_in : win_ok;
     test_ok_n = (state == S_TEST && last) ? all_in : test_ok;
     zero_ok_n = (state == S_ZERO && last) ? zero_seen : zero_ok;
     rec_ok_n  = (state == S_CHECK) ? all_in : rec_ok;
+    // W_OFF cycles after MON_EN fell: the synchronisers have long passed the held-low bits.
+    off_ok_n  = (state == S_OFF && last) ? (bits_s == '0) : off_ok;
   end
 
   // ---- registered outputs, decoded from the next state -------------------------
@@ -152,7 +162,7 @@ module thule_seq #(
   wire tm_n   = (state_n == S_TEST) || (state_n == S_ZERO);
   wire ts0_n  = (state_n == S_ZERO);
   wire done_n = (state_n == S_DONE);
-  wire pass_n = done_n & win_ok_n & test_ok_n & zero_ok_n & rec_ok_n;
+  wire pass_n = done_n & win_ok_n & test_ok_n & zero_ok_n & rec_ok_n & off_ok_n;
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
@@ -162,6 +172,7 @@ module thule_seq #(
       test_ok <= 1'b0;
       zero_ok <= 1'b0;
       rec_ok  <= 1'b0;
+      off_ok  <= 1'b0;
       MON_EN  <= 1'b0;
       BUSY    <= 1'b0;
       TM      <= 1'b0;
@@ -175,6 +186,7 @@ module thule_seq #(
       test_ok <= test_ok_n;
       zero_ok <= zero_ok_n;
       rec_ok  <= rec_ok_n;
+      off_ok  <= off_ok_n;
       MON_EN  <= mon_n;
       BUSY    <= busy_n;
       TM      <= tm_n;

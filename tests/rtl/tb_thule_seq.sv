@@ -15,6 +15,7 @@
 //   F_ZERO_G     VG does not rail in the zero state (g_hi = 0)                -> zero_ok = 0
 //   F_ZERO_R     VREF does not fall in the zero state (r_lo = 1)              -> zero_ok = 0
 //   F_REC        recovery takes 150 us, longer than RESTART (96 us)           -> rec_ok = 0
+//   F_OFF        g_lo stuck high, also while the monitors are off              -> off_ok = 0
 // Every run also checks the end of the test (review R13): MON_EN falls N_OFF cycles before
 // BUSY falls, DONE rises on the edge where BUSY falls, and in between MON_EN = 0 with BUSY
 // high and the core in normal mode (TM = TS0 = 0).
@@ -61,7 +62,7 @@ module tb_thule_seq;
   endtask
 
   // ---- reference and monitor model -----------------------------------------------
-  enum {F_NONE, F_WIN, F_WIN_EARLY, F_TEST, F_ZERO_G, F_ZERO_R, F_REC} fault = F_NONE;
+  enum {F_NONE, F_WIN, F_WIN_EARLY, F_TEST, F_ZERO_G, F_ZERO_R, F_REC, F_OFF} fault = F_NONE;
   int rec_us = 20;
   longint t_mon = 0, t_ts0_up = 0, t_ts0_dn = 0;
   bit seen_tm = 0, collapsed = 0;
@@ -95,6 +96,7 @@ module tb_thule_seq;
         if (fault == F_WIN_EARLY && !seen_tm && $time - t_mon < 40000) r_hi = 1;
         if (fault == F_TEST && TM === 1'b1 && TS0 !== 1'b1) a_lo = 0;
       end
+      if (fault == F_OFF) g_lo = 1;
       #250;
     end
   end
@@ -238,6 +240,7 @@ module tb_thule_seq;
     fault = F_ZERO_G;    cycles(10); run(0, "zero fault, VG does not rail");
     fault = F_ZERO_R;    cycles(10); run(0, "zero fault, VREF does not fall");
     fault = F_REC;       cycles(10); run(0, "slow recovery");
+    fault = F_OFF;       cycles(10); run(0, "g_lo stuck high, also with the monitors off");
     fault = F_WIN_EARLY; cycles(10); run(1, "window fault cleared before SAMPLE");
     fault = F_NONE;
 
