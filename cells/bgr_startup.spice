@@ -102,9 +102,11 @@ XS2 OPN TM VTS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * (about 0.3 fF x 0.9 V) moves VTS by under 1 mV on CH.
 XS3 VTS TMB OPNT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * CH: hold capacitor, MIM 30 x 30 um (about 1.8 pF, the generator's largest square). It holds the
-* level against the charge that TM's edge couples into VTS and OPN through the wiring (about
-* 5 fF in the extracted layout); with 0.5 pF that step, which OPN's coupling to the input pair's
-* source then grows, moved VTS by 10 mV and VREF by 11% at ss_cold. 16 cycles of hold lose well
+* level against the charge that TM's edge couples into VTS and OPN through the wiring; with
+* 0.5 pF and 4.3 fF from TM, that step, which OPN's coupling to the input pair's source then
+* grows, moved VTS by 10 mV and VREF by 11% at ss_cold. Every 1 fF from TM moves VTS about 1 mV
+* and VREF about 10 mV: layout/startup.tcl keeps TM's track and riser away from VTS and OPN
+* (under 1 fF in all, extracted). 16 cycles of hold lose well
 * under 1 mV to the switches' leakage. Bottom plate (met3, c1) on VSS, where its capacitance to the substrate
 * does nothing; the top plate (c0) on VTS.
 XCH VTS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -1,20 +1,27 @@
 # bgr_startup (cells/bgr_startup.spice): ports VDD VSS VG OPNT OPN OPP TM TS0 IBN.
 # Drawn in rows from the netlist (see draw_rows in bgr.tcl): the device list below is the whole
 # placement; nets and sizes come from the netlist. Rows, bottom up:
-#   nfet row on a VSS substrate tap: MD and MX, the clamp's matched pair (same device, W=10 L=1),
-#   side by side; the reference pnp XQR beside them (the kit's fixed W0p68L0p68 cell: collector
-#   is the substrate, base tied in li to the row's VSS tap, emitter VE up to MD's source); then
-#   the TS0 pull-down, Iz's copy and switch, the TM inverter's nfet and the switches S0..S3.
+#   nfet row on a VSS substrate tap: the TM inverter's nfet (flipped, so that its VSS source
+#   comes first), Iz's copy and switch; MD and MX, the clamp's matched pair (same device, W=10
+#   L=1), side by side; the reference pnp XQR beside them (the kit's fixed W0p68L0p68 cell:
+#   collector is the substrate, base tied in li to the row's VSS tap, emitter VE up to MD's
+#   source); the TS0 pull-down; then the switches S1, S3, S0, S2.
+#   The order sets the channel's tracks and the risers (one a net, in the order that the nets
+#   first appear): VSS, TMB and TM come first, at the far end of the channel and the riser
+#   column from the hold node, and OPN, OPNT and VTS come last, side by side, their neighbours
+#   static nets (VS, OPNT, VDD). With TM's track and riser beside VTS's (the order MD MX XQR
+#   XMTS XMZN XMZS XMI2N XS0 XS3 XS1 XS2), 6.6 fF from TM to VTS stepped VTS up 5.1 mV when
+#   TM rose and VREF 54 mV in test mode (extracted, tt); now 0.3 fF, and VREF moves -2.5 mV.
 #   pfet rows on VDD n-wells: the reference's bias stack XMR1..5 with the copy leg XMCP (same
 #   L as the mirror legs); then the injector's mirror XMPD, XMPI, XMPP side by side (their 2 :
 #   1 ratio sets the start-up error), the off leakage-balance pfet XMPL, Iz's mirror XMZD/XMZP
 #   and the TM inverter's pfet.
 #   Rs (fourteen 100 um bars) lies along x on top, folded into one stack.
-# The hold capacitor CH (MIM) sits beside the first row.
+# The hold capacitor CH (MIM) sits beside the first row when it fits there, else above the rows.
 
 # rows, bottom up: n (substrate tap, VSS) or p (n-well tap) with the tap's net, then the devices
 set rows {
-    {n VSS  XMD XMX XQR XMTS XMZN XMZS XMI2N XS0 XS3 XS1 XS2}
+    {n VSS  XMI2N~ XMZN XMZS XMD XMX XQR XMTS XS1 XS3 XS0 XS2}
     {p VDD  XMR1 XMR2 XMR3 XMR4 XMR5 XMCP}
     {p VDD  XMPD XMPI XMPP XMPL XMZD XMZP XMI2P}
     {n VSS  stack:XRS1,XRS2,XRS3,XRS4,XRS5,XRS6,XRS7,XRS8,XRS9,XRS10,XRS11,XRS12,XRS13,XRS14}

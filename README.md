@@ -47,8 +47,11 @@ netlists. Every row of signoff/thule.toml ran with the four leaves of bgr as the
 layout (C parasitics, made by the run itself): signoff names a run "configured" when every cell
 of its bench is such a netlist, and "schematic" when the bench also holds the monitor or the
 sequencer, which stay schematic (window, selftest, idd, faults; the faults bench plants its
-faults in the schematics of the bgr leaves, as the specification counts them). No figure comes
-from the model yet. The drawn leaves themselves: signoff/bgr.toml, SIGNOFF PASS in the same run
+faults in the schematics of the bgr leaves, as the specification counts them). The rows
+model_match, model_margin, model_verdict and false_fail come from the real-number model
+(model/thule_model.sv), fitted in the same run at the same corner to block simulations of the
+extracted bgr and the schematic monitor; logic_bench and logic_reset from Icarus; the flow rows
+from the kit's stock OpenROAD flow on the sequencer. The drawn leaves themselves: signoff/bgr.toml, SIGNOFF PASS in the same run
 (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match; areas: core
 5665 um2, mirror 3307 um2, start-up 14472 um2, op-amp 40903 um2).
 
@@ -91,8 +94,8 @@ Other figures, each from one run named beside it (schematic, nominal devices):
 
 | figure | value | run |
 |---|---|---|
-| sequencer netlist | 108 sky130_fd_sc_hd cells (1303.75 um2) and 6 output buffers: 114 cells, 1492 transistors | `make seq` (synth/thule_seq.ys) |
-| RTL bench | 120 checks passed, 0 failed | `make rtl-test` |
+| sequencer netlist | 118 sky130_fd_sc_hd cells (1397.59 um2) and 6 output buffers: 124 cells, 1604 transistors | `make seq` (synth/thule_seq.ys) |
+| RTL bench | 133 checks passed, 0 failed | `make rtl-test` |
 | one whole-circuit run, sequencer in transistors | 5 min 38 s at tt | the first selftest bench (2026-12-23: sequencer netlist in transistors, 240 us simulated), `signoff sim ... selftest --corner tt` |
 | one whole-circuit run, sequencer as XSPICE gates | 31 s for the three cases of ss_cold (2 pF, 20 pF, the row's own), run side by side, bgr extracted | `signoff sim signoff/thule.toml selftest --corner ss_cold --samples 0`, 2026-12-24, the machine otherwise idle, on the leaves before the last start-up change (hold capacitor and injector ratio) |
 
@@ -119,7 +122,10 @@ Self-test sequence (rtl/thule_seq.sv, waits in CLK cycles): ON 64 (monitors on),
 zero_ok: VREF under its low edge, VG over its high edge), RESTART 96 (normal mode; the core
 restarts through the start-up), CHECK (rec_ok), OFF 16 (monitors off, BUSY still high: the
 comparators' input gates kick VREF by up to 36 mV when they let go, and VREF settles), DONE
-(BUSY falls and DONE rises on one edge); PASS = win_ok & test_ok & zero_ok & rec_ok. About 226
+(BUSY falls and DONE rises on one edge); PASS = win_ok & test_ok & zero_ok & rec_ok & off_ok,
+where off_ok, latched at the end of OFF, says that all six comparator bits read low with the
+monitors off (the comparators hold their outputs low while off): a comparator stuck high reads
+like a good one in every state with the monitors on, and only this check shows it. About 226
 cycles. BUSY low means VREF is valid: from BUSY's fall on, VREF stays within 2 mV of its final
 value (project row settle_err, 2 and 20 pF, five corners; its worst figure is in the table above).
 The kick when the monitors let go (up to 36 mV with 2 pF) was seen in development runs of the
@@ -151,6 +157,27 @@ selftest bench with a longer OFF wait, schematic, at tt, ss_cold and ff_hot.
   1 run of 120; the gates take about 10 s (docs/ci-budget.md). The idd bench keeps the netlist
   in transistors, for the logic's clock and leakage current, with CLK through 1 kohm and 5 ns
   edges; in the gate view CLK is a digital clock, since it reaches no analog block.
+- The real-number model (model/thule_model.sv) reads like its equations: each node
+  V27 + a1 (T - 27) + a2 (T - 27)^2 + s (VDD - 1.8), each window edge its tap fraction of VDD
+  (from the string's unit counts) plus its comparator's offset, the zero state's collapse and
+  the restart's time, and a test-mode shift of VREF. The command bench `model` (tools/model.py)
+  fits it at the corner to a DC temperature sweep of bgr at three supplies, the comparators'
+  trip points and a transient of the zero state and restart, compares it with the transistors
+  at every 5 C (fit at five temperatures), and runs the real sequencer on it; `falsefail`
+  (tools/falsefail.py) draws 10,000 parts from the spreads of 20 mismatch seeds simulated at
+  the corner and runs each through the real sequencer in one Icarus run.
+- The logic: tests/rtl/tb_thule_logic.sv is the self-checking bench around the sequencer and
+  the model (a good part at each corner's fitted parameters, stuck comparator bits, VREF stuck,
+  no collapse, a slow restart, START at reset release and while BUSY, reset in every state, the
+  settle wait); tests/rtl/tb_thule_reset.sv the reset test with every flip-flop unknown, on the
+  RTL and on the synthesised netlist; both run by tools/logic.py. flow/ takes the sequencer
+  through the kit's stock OpenROAD flow (slow and fast Liberty, 5% derate; docs/flow.md).
+- Design review R15, the whole self-test with the sequencer's netlist in transistors
+  (benches/selftest_tr.sp, project row selftest_transistors), reads fail: in ngspice the kit's
+  flip-flop netlists switch on the wrong clock edge (docs/failures.md); it stays in the run as
+  a listed miss, and the gate view stands in.
+- The datasheet (docs/datasheet.md, tools/datasheet.py) and VREF's error budget before trim
+  (tools/budget.py, the budget bench: the kit's mismatch switched on one device group at a time).
 - Design failures met on the way, with cause and fix: docs/failures.md. The design review's
   findings and their runs: docs/review.md; the second review's cases: doc/design_review.rst.
 - Block notes: docs/opamp.md (op-amp), docs/monitor.md (window monitor).
@@ -168,13 +195,16 @@ signed off while it says so.
 
 ## Commands
 
-On a fresh machine with ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout, the SKY130 kit
-(PDK_ROOT) and signoff:
+On a fresh machine with ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with its
+flow scripts (FLOW_HOME), the SKY130 kit (PDK_ROOT) and signoff:
 
     make demo    # the whole self-test at typical: prints VREF and the verdict
     make test    # what CI runs: builds the sequencer (transistors and gates) and the layout from
                  # source, runs the measurement tests and the RTL bench, runs signoff run whole on
-                 # signoff/bgr.toml and signoff/thule.toml, prints signoff/pending
+                 # signoff/bgr.toml and signoff/thule.toml, runs the datasheet's generator on that
+                 # run (build/datasheet/), prints signoff/pending
+    make datasheet RUN=build/signoff/thule RUN_NAME="words naming the run"
+                 # docs/datasheet.md and its plots from one sign-off run
 
 `.ci/run` installs the Python packages it uses and runs `make test` with an empty HOME.
 `make faults` runs the fault injection on its own (build/faults/: faults.csv, escapes.csv);
@@ -188,10 +218,12 @@ the picture in docs/; `make crossings` runs the crossings and records them in do
 |---|---|
 | cells/ | one block a file: bgr_core, bgr_mirror, bgr_opamp, bgr_startup, win_string, win_comp_p, win_comp_n; levels above: bgr, monitor, thule; thule_dig and thule_seq_dig (the sequencer's gate view for the whole-circuit benches) |
 | rtl/, synth/, mk/seq.mk | the sequencer, its Yosys script, and its build |
+| model/ | the real-number model of the analog part and its Icarus bench |
+| flow/ | the sequencer through the kit's stock OpenROAD flow: Makefile, config.mk, SDC, report.py (the flow bench) |
 | layout/, mk/layout.mk | the Magic script that draws the four leaves of bgr (bgr.tcl and one file a leaf), the PNG script, and their build |
 | crossings/ | the crossing configuration (outside signoff/, so CI does not run it) |
-| benches/ | ngspice decks: vref, tc, psrr, loop, startup, idd, window, selftest (sign-off benches); opamp, trip (block benches) |
-| tools/ | measure.py (figures the decks can't print), faults.py (fault injection), yosys2spice.py (netlist in transistors), yosys2xspice.py (netlist in XSPICE gates), results.py (the table above and the crossings' record) |
+| benches/ | ngspice decks: vref, tc, psrr, loop, startup, idd, window, selftest, selftest_tr (sign-off benches); opamp, trip (block benches) |
+| tools/ | measure.py (figures the decks can't print), faults.py (fault injection), model.py and falsefail.py (the model's benches), logic.py (logic bench and reset test), budget.py (VREF's error budget), datasheet.py, yosys2spice.py (netlist in transistors), yosys2xspice.py (netlist in XSPICE gates), results.py (the table above and the crossings' record) |
 | tests/ | tests of the tools, the RTL bench, test inputs (tests/cases), planted faults (tests/faults) |
 | signoff/ | thule.limits.toml (locked), thule.toml (the configuration), bgr.toml (the drawn leaves, kind analog), pending |
-| docs/, doc/ | notes, failures, review, crossings, CI budget, the layout's picture |
+| docs/, doc/ | the datasheet and its plots, notes, failures, review, crossings, CI budget, the flow, the layout's pictures |

@@ -20,8 +20,24 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 | idd | 1 (sequencer in transistors) | about 2 min |
 | faults | 1 command: 324 fault runs and a fault-free one, six at a time, faults in the schematics | the longest item |
 | [[fault]] opamp_inputs_swapped | startup at five corners on a patched copy | under a minute |
+| selftest_tr (design review R15) | 1 (tt, the sequencer's netlist in transistors, CLK through 1 kohm) | about 6 min alone, 11 min beside the rest |
+| model | 5 commands (DC temperature sweep of bgr at three supplies, the window bench, a 300 us transient, the model in Icarus) | 45 to 75 s each |
+| falsefail | 5 commands (the nominal fit, the window bench at 20 seeds, 10,000 draws in one Icarus run) | 2.5 to 3 min each alone, up to 6 min beside the rest |
+| budget | 1 command (tt: 20 seeds x five operating points of bgr) | about 1.5 min |
+| logic | 1 command, no corner (logic bench and four reset simulations in Icarus) | 2 s |
+| flow | 1 command, no corner (the stock OpenROAD flow on the sequencer and its KLayout DRC) | about 2 to 3 min |
+| [[fault]] seq_zero_check_edge | make -B seq on a patched copy, then the logic bench | seconds |
+| [[fault]] string_tap_six_units_low | model at five corners on a patched copy | about 2 min |
+| datasheet (make test, after the sign-off) | tools/datasheet.py on the run, into build/datasheet/ | seconds |
 
-Measured: the whole `.ci/run` on a clean clone of commit cc438cf took 23 min 15 s on the idle
+Measured: the whole `.ci/run` on a clean clone of commit ce245a8 (the model, logic, flow, budget
+and R15 benches added) took 36 min 18 s, with another simulation job of two ngspice runs beside
+it for most of the time (`make test` 2176 s; the spec check of signoff/thule.toml 2011 s; 229
+CPU-minutes in all). The faults bench was the critical path there: it began 9 min into the spec
+check, behind the rows that the locked file lists before it, and ran 24 min. The later run named
+in the README's table is the one to read for the present figure.
+
+Before: the whole `.ci/run` on a clean clone of commit cc438cf took 23 min 15 s on the idle
 8-core build machine (`make test` 1394 s; the spec check of signoff/thule.toml 1354 s). The run
 of f7b3728 before it took 28 min 28 s with a crossing run beside it for part of the time. The
 target is 30 minutes. The run of commit cf770ed (three corners, all schematic) took 17 min 36 s.

@@ -308,3 +308,71 @@ said otherwise).
 ## Supply rejection at the new corner fs_hot close to its limit
 - Symptom: psrr_10k 39.95 dB at fs_hot in that run (40 asked); 40.08 dB with the start-up as
   now (psrr bench, extracted, development run). Not mended: it stands at the limit.
+
+## The sequencer's netlist in transistors runs the self-test short (design review R15)
+- Symptom: benches/selftest_tr.sp (the whole self-test at tt with the sequencer's synthesised
+  netlist in transistors, CLK through 1 kohm with 5 ns edges) read fail: DONE rose at 163 us
+  instead of 258.5 us, PASS 0 (signoff sim at tt, extracted bgr). The sequencer alone in
+  transistors with constant comparator bits (a development deck, plain ngspice, tt) showed the
+  cause: flip-flops (sky130_fd_sc_hd__dfrtp_1, the kit's transistor netlists, no parasitics)
+  took D on the falling clock edge, or not at all, or raced through the two-flop synchronisers
+  in one edge; which of these happened changed with the integration settings.
+- Attempts, each on the sequencer alone (280 us, 7 to 12 minutes a run): (1) as built, default
+  time step: BUSY never rose; (2) junction areas on every cell transistor (ad = as = 0.29 w) and
+  an estimated wire load on every net (1 fF + 0.5 fF a pin): BUSY rose at the falling edge of
+  30.5 us and the waits ran short; (3) the same with gear integration: BUSY 2 us early and the ON
+  wait 12 cycles long. A 2 ns step limit was wrong too. Two flip-flops behind a clkbuf_4 were
+  right only with a step limit of 0.5 or 1 ns, which would make one whole run hours long.
+- Status: not mended. The project row selftest_transistors stays in the run and in
+  signoff/pending; the gate view (XSPICE gates behind kit buffers in transistors) holds the
+  verdict everywhere else, and the OpenROAD flow's static timing gives the sequencer 0.14 ns of
+  hold slack at ff, -40 C, 1.95 V (flow bench).
+
+## A comparator stuck high read like a good one
+- Symptom: the logic bench's first runs around the model read pass with a_lo stuck high and
+  with g_lo stuck high (development runs of tests/rtl/tb_thule_logic.sv).
+- Cause: both bits are 1 in every state that the sequencer sampled with the monitors on (VA is
+  above its low edge in normal and test mode and is not checked in the zero state; VG is above
+  its low edge always).
+- Fix: off_ok, latched at the end of the OFF state: all six bits must read low with the monitors
+  off, as the comparators hold their outputs low. Every stuck-high bit now reads fail. VA's and
+  VREF's high-edge bits stuck low still read pass (no state takes those nodes above their high
+  edges): listed misses of the logic bench, in signoff/pending.
+
+## Test mode still lifted VREF by 45 to 65 mV on the extracted leaves
+- Symptom: the model bench's dvref_tm_mv (extracted leaves, development runs at the five
+  corners): +54 mV at tt, +47 ss_cold, +65 ff_hot, +45 fs_hot, +54 ss_hot; 2.6 mV on the
+  schematic. In the falsefail bench (10,000 model draws at 1.62 V) every failing draw was VREF
+  over its high edge in the TEST state: false-fail rate 0.02 to 0.71% against the stretch row's
+  0.1% (clean-clone CI run of commit ce245a8).
+- Cause: in the start-up's first row, TM's metal3 track and metal2 riser ran beside those of
+  VTS, the hold node (the tracks and risers follow the order in which the nets first appear in
+  the row): 6.6 fF from TM to VTS stepped VTS up 5.1 mV when TM rose, and VREF follows VTS about
+  10.6 times. Removing that one coupling capacitor from the extracted netlist took back 61 mV;
+  TMB's 0.8 fF gave -7 mV, the switches' own charge -1.2 mV, the hold node's droop over the
+  test state under 2.4 mV (ff_hot).
+- Fix: the row's order in layout/startup.tcl puts VSS, TMB and TM first and OPN, OPNT and VTS
+  last, beside static nets: TM to VTS 0.3 fF. dvref_tm_mv -0.4 (tt), +1.4 (ss_cold), -6.4
+  (ff_hot), +0.3 (fs_hot), -0.2 mV (ss_hot); false-fail rate 0% at all five corners, the
+  model's least window margin over the draws 19.8 mV (ss_cold) to 40.9 mV (fs_hot) (model and
+  falsefail benches, extracted leaves, development runs).
+
+## VREF's mismatch is twice the plan
+- Symptom: the budget bench (extracted leaves, tt, 20 seeds, the kit's mismatch switched on one
+  device group at a time) gives 18.6 mV root sum square (op-amp devices 9.6, mirror 6.2,
+  res_high_po 14.7, pnp 0.5 mV) and 20.1 mV with all mismatch on, against the architecture's
+  11 mV.
+- Cause: the res_high_po units: bodies 10.8 mV, heads 8.4 mV (the heads' mismatch was not in the
+  plan), most of it the R2a/R2b tap ratio (30 of 51 units), which acts as an offset at the
+  op-amp's input and is amplified about 15 times.
+- Fix: open (stretch row vref_sigma_budget, signoff/pending); larger units or more of them about
+  the taps would shrink both terms. vref_27c is still met over the seeds.
+
+## The model's DC temperature sweep under sign-off's ngspice settings
+- Symptom: the model bench's DC sweep took about 40 s at tt (3 s in a bare ngspice run) and VREF
+  moved by up to 0.46 mV with the path the sweep took to reach a temperature.
+- Cause: sign-off's ngspice start-up file sets ngbehavior=hsa; the operating point then needs
+  about 8 times the Newton iterations when the temperature steps. An operating point of bgr with
+  MON_EN = 1 did not converge at all and fell back to a wrong transient state.
+- Fix: `dc temp` with reltol=1e-5 vntol=1e-7 in normal mode (MON_EN = 0), which gives the window
+  bench's VREF within 0.01 mV at tt.
