@@ -278,9 +278,9 @@ def cmd_loop(d):
             print(f"gain_margin{tag}_db = {gm:.4g}")
 
 
-def cmd_window(d):
-    # window.dat: one row per edge: node value and the swept input's trip, written by the deck
-    path = os.path.join(d, "window.txt")
+def read_name_values(path):
+    """{name: value} from a file of "name value" lines (blank lines allowed), such as the
+    window bench's window.txt; a missing file or any other line fails."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
     vals = {}
@@ -294,7 +294,14 @@ def cmd_window(d):
             try:
                 vals[s[0]] = float(s[1])
             except ValueError:
-                raise MeasureError(f"{path}:{n}: not a number")
+                raise MeasureError(f"{path}:{n}: not a number: {s[1]!r}")
+    return vals
+
+
+def cmd_window(d):
+    # window.txt: the node values and each edge's trip, written by the deck
+    path = os.path.join(d, "window.txt")
+    vals = read_name_values(path)
     names = ("vref", "va", "vg")
     try:
         nodes = {k: vals[k] for k in names}

@@ -38,7 +38,7 @@ import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, read_wrdata  # noqa: E402
+from measure import MeasureError, read_name_values, read_wrdata  # noqa: E402
 
 NODES = ("vref", "va", "vg")
 EDGES = ("r_lo", "r_hi", "a_lo", "a_hi", "g_lo", "g_hi")
@@ -331,20 +331,10 @@ def write_params(path, params, head):
 def read_window(path, kfrac, vdd):
     """Node values and trips from benches/window.sp's window.txt: ({node: v}, {edge: trip}).
     A trip more than 40 mV from its tap (the deck's sweep) is a failed measure."""
-    if not os.path.isfile(path):
-        raise ModelError(f"{path}: missing")
-    vals = {}
-    with open(path) as f:
-        for n, line in enumerate(f, 1):
-            s = line.split()
-            if not s:
-                continue
-            if len(s) != 2:
-                raise ModelError(f"{path}:{n}: expected 'name value'")
-            try:
-                vals[s[0]] = float(s[1])
-            except ValueError:
-                raise ModelError(f"{path}:{n}: not a number: {s[1]!r}")
+    try:
+        vals = read_name_values(path)
+    except MeasureError as e:
+        raise ModelError(str(e))
     names = {"r_lo": "vref_lo", "r_hi": "vref_hi", "a_lo": "va_lo", "a_hi": "va_hi",
              "g_lo": "vg_lo", "g_hi": "vg_hi"}
     try:

@@ -30,13 +30,17 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 | [[fault]] string_tap_six_units_low | model at five corners on a patched copy | about 2 min |
 | datasheet (make test, after the sign-off) | tools/datasheet.py on the run, into build/datasheet/ | seconds |
 
-Measured: the whole `.ci/run` on a clean clone of commit ce245a8 (the model, logic, flow, budget
+Measured: the whole `.ci/run` on a clean clone of commit 335e022 took 31 min 42 s on the idle
+8-core build machine (`make test` 1900 s; the spec check of signoff/thule.toml 1744 s; 218
+CPU-minutes in all, so about 27 minutes is the floor on eight cores). The README's table and
+the datasheet are from that run. The faults bench remains the longest item (about 24 minutes,
+six runs at a time), and it starts only after the rows that the locked file lists before it.
+
+Earlier: the whole `.ci/run` on a clean clone of commit ce245a8 (the model, logic, flow, budget
 and R15 benches added) took 36 min 18 s, with another simulation job of two ngspice runs beside
 it for most of the time (`make test` 2176 s; the spec check of signoff/thule.toml 2011 s; 229
 CPU-minutes in all). The faults bench was the critical path there: it began 9 min into the spec
-check, behind the rows that the locked file lists before it, and ran 24 min. The later run named
-in the README's table is the one to read for the present figure.
-
+check, behind the rows that the locked file lists before it, and ran 24 min. 
 Before: the whole `.ci/run` on a clean clone of commit cc438cf took 23 min 15 s on the idle
 8-core build machine (`make test` 1394 s; the spec check of signoff/thule.toml 1354 s). The run
 of f7b3728 before it took 28 min 28 s with a crossing run beside it for part of the time. The
