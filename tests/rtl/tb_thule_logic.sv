@@ -145,26 +145,19 @@ module tb_thule_logic;
     end
   endtask
 
-  // Forces bit b (0 a_lo ... 5 g_hi) to lvl on its net into the sequencer.
+  // Forces bit b (0 a_lo ... 5 g_hi) to lvl on its net into the sequencer; stuck_v holds the
+  // level for the whole case (new_part releases the force).
+  logic stuck_v;
   task automatic stick(input int b, input int lvl);
-    if (lvl != 0)
-      case (b)
-        0: force a_lo = 1'b1;
-        1: force a_hi = 1'b1;
-        2: force r_lo = 1'b1;
-        3: force r_hi = 1'b1;
-        4: force g_lo = 1'b1;
-        default: force g_hi = 1'b1;
-      endcase
-    else
-      case (b)
-        0: force a_lo = 1'b0;
-        1: force a_hi = 1'b0;
-        2: force r_lo = 1'b0;
-        3: force r_hi = 1'b0;
-        4: force g_lo = 1'b0;
-        default: force g_hi = 1'b0;
-      endcase
+    stuck_v = (lvl != 0);
+    case (b)
+      0: force a_lo = stuck_v;
+      1: force a_hi = stuck_v;
+      2: force r_lo = stuck_v;
+      3: force r_hi = stuck_v;
+      4: force g_lo = stuck_v;
+      default: force g_hi = stuck_v;
+    endcase
   endtask
 
   string corners[5] = '{"tt", "ss_cold", "ff_hot", "fs_hot", "ss_hot"};

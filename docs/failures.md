@@ -312,7 +312,8 @@ said otherwise).
 ## The sequencer's netlist in transistors runs the self-test short (design review R15)
 - Symptom: benches/selftest_tr.sp (the whole self-test at tt with the sequencer's synthesised
   netlist in transistors, CLK through 1 kohm with 5 ns edges) read fail: DONE rose at 163 us
-  instead of 258.5 us, PASS 0 (signoff sim at tt, extracted bgr). The sequencer alone in
+  instead of 258.5 us, PASS 0 (signoff sim at tt, extracted bgr); in the clean-clone CI run of
+  commit 335e022 BUSY fell at 32.0 us and DONE never rose. The sequencer alone in
   transistors with constant comparator bits (a development deck, plain ngspice, tt) showed the
   cause: flip-flops (sky130_fd_sc_hd__dfrtp_1, the kit's transistor netlists, no parasitics)
   took D on the falling clock edge, or not at all, or raced through the two-flop synchronisers
