@@ -226,6 +226,17 @@ def deck(header, netlist, configs, kit):
             + "\n".join(ctl) + "\n")
 
 
+def spiceinit_dir():
+    """The folder of ngspice's start-up file, which every run must start from as in signoff's
+    own decks (the kit's compatibility mode): signoff gives a command bench that folder in
+    SPICE_USERINIT_DIR, which the runs inherit."""
+    init = os.environ.get("SPICE_USERINIT_DIR")
+    if not init or not os.path.isfile(os.path.join(init, ".spiceinit")):
+        raise BudgetError("SPICE_USERINIT_DIR names no folder with a .spiceinit: ngspice "
+                          "would not run as in the sign-off decks")
+    return init
+
+
 def run_deck(folder, name, text, names):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as f:
@@ -260,12 +271,7 @@ def main(argv=None):
         p.error("at least two seeds")
     os.makedirs(a.out, exist_ok=True)
     try:
-        # ngspice must start as in signoff's own decks (the kit's compatibility mode): signoff
-        # gives a command bench its start-up file's folder, which the runs below inherit
-        init = os.environ.get("SPICE_USERINIT_DIR")
-        if not init or not os.path.isfile(os.path.join(init, ".spiceinit")):
-            raise BudgetError("SPICE_USERINIT_DIR names no folder with a .spiceinit: ngspice "
-                              "would not run as in the sign-off decks")
+        spiceinit_dir()
         header = open(a.header).read()
         netlist = open(a.netlist).read()
         kit = kit_mismatch_params(models_global_path(header))
