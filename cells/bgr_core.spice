@@ -8,10 +8,20 @@
 *   tt, 27 C (vref bench).
 *   R2a and R2b are tapped 30 units from the bottom: OPNT = k*VA, OPP = k*VB with k = 30/51 = 0.59,
 *   so the op-amp's input common mode is 0.30 to 0.50 V over corners (design review R2).
-*   The unit: the kit's drawn res_high_po of 0.69 um width, l = 9.4 um: 325 ohm/sq body plus the
-*   heads, 4.7 kohm nominal; unit mismatch 3.17%um/sqrt(0.69 x 9.4 um2) = 1.2%, averaged over each
-*   string (R2/R1 about 0.6%). 0.69 um is the narrowest drawn width whose units stay short
-*   enough for one compact array of all 148 units (layout: R2a and R2b interleaved).
+*   The unit: the kit's drawn res_high_po of 1.41 um width, l = 20.3 um: 325 ohm/sq body (4.74
+*   kohm) plus the heads (0.22 kohm), 4.96 kohm nominal, the same as the 0.69 x 9.4 um unit before
+*   it, so every current and VREF stay as they were. Why 1.41 um: VREF's mismatch is mostly the
+*   R2a/R2b tap ratio (30 of 51 units), about 27 mV of VREF for 1% between the two strings' ratios
+*   (schematic, tt). In the kit's model a unit's body draws 2.06%um/sqrt(W L) and its heads
+*   6.3%/sqrt(W um), whatever their length; at a fixed string resistance the body's share of the
+*   ratio's sigma goes as 1/W and the heads' as 1/(W sqrt(L)). One unit draws 0.44% (body 18
+*   ohm, heads 12 ohm) against 0.98% for the 0.69 um unit (37 and 31 ohm): the resistors' part
+*   of VREF's sigma falls from about 11 to about 5 mV. The next width, 2.85 um, would take four
+*   times the area again for the last 5 mV. Every resistor keeps the one unit, so that R2/R1 and
+*   R3/R2 stay unit counts over process and temperature (the heads' share of a unit, 4.5%, has
+*   no temperature coefficient in the kit's model and cancels in every ratio).
+*   All 148 units are one array (layout: R2a and R2b interleaved unit by unit, dummy bars at the
+*   ends of every row).
 *   Ports: VA (Q1 emitter, mirror leg A), VB (R1 top, mirror leg B), VREF (R3 top, VREF leg),
 *   OPNT (tap of R2a), OPP (tap of R2b), VSS.
 .subckt bgr_core VA VB VREF OPNT OPP VSS
@@ -28,157 +38,157 @@ XQ2_5 VSS VSS VC sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_6 VSS VSS VC sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_7 VSS VSS VC sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_8 VSS VSS VC sky130_fd_pr__pnp_05v5_W3p40L3p40
-* R1: 5 units (23.5 kohm) from VB to the Q2 emitters: PTAT current dVBE/R1 = 2.3 uA at 27 C.
-XR1_1 VB r1_1 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR1_2 r1_1 r1_2 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR1_3 r1_2 r1_3 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR1_4 r1_3 r1_4 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR1_5 r1_4 VC VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-* R2a: 51 units (240 kohm) from VA to VSS: CTAT current VBE/R2 = 2.7 uA at 27 C. Tap: OPNT,
+* R1: 5 units (24.8 kohm) from VB to the Q2 emitters: PTAT current dVBE/R1 = 2.2 uA at 27 C.
+XR1_1 VB r1_1 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR1_2 r1_1 r1_2 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR1_3 r1_2 r1_3 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR1_4 r1_3 r1_4 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR1_5 r1_4 VC VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+* R2a: 51 units (253 kohm) from VA to VSS: CTAT current VBE/R2 = 2.8 uA at 27 C. Tap: OPNT,
 * 30 units from the bottom.
-XR2A_1 VA r2a_1 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_2 r2a_1 r2a_2 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_3 r2a_2 r2a_3 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_4 r2a_3 r2a_4 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_5 r2a_4 r2a_5 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_6 r2a_5 r2a_6 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_7 r2a_6 r2a_7 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_8 r2a_7 r2a_8 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_9 r2a_8 r2a_9 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_10 r2a_9 r2a_10 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_11 r2a_10 r2a_11 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_12 r2a_11 r2a_12 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_13 r2a_12 r2a_13 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_14 r2a_13 r2a_14 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_15 r2a_14 r2a_15 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_16 r2a_15 r2a_16 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_17 r2a_16 r2a_17 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_18 r2a_17 r2a_18 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_19 r2a_18 r2a_19 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_20 r2a_19 r2a_20 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_21 r2a_20 OPNT VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_22 OPNT r2a_22 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_23 r2a_22 r2a_23 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_24 r2a_23 r2a_24 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_25 r2a_24 r2a_25 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_26 r2a_25 r2a_26 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_27 r2a_26 r2a_27 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_28 r2a_27 r2a_28 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_29 r2a_28 r2a_29 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_30 r2a_29 r2a_30 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_31 r2a_30 r2a_31 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_32 r2a_31 r2a_32 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_33 r2a_32 r2a_33 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_34 r2a_33 r2a_34 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_35 r2a_34 r2a_35 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_36 r2a_35 r2a_36 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_37 r2a_36 r2a_37 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_38 r2a_37 r2a_38 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_39 r2a_38 r2a_39 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_40 r2a_39 r2a_40 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_41 r2a_40 r2a_41 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_42 r2a_41 r2a_42 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_43 r2a_42 r2a_43 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_44 r2a_43 r2a_44 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_45 r2a_44 r2a_45 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_46 r2a_45 r2a_46 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_47 r2a_46 r2a_47 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_48 r2a_47 r2a_48 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_49 r2a_48 r2a_49 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_50 r2a_49 r2a_50 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2A_51 r2a_50 VSS VSS sky130_fd_pr__res_high_po_0p69 l=9.4
+XR2A_1 VA r2a_1 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_2 r2a_1 r2a_2 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_3 r2a_2 r2a_3 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_4 r2a_3 r2a_4 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_5 r2a_4 r2a_5 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_6 r2a_5 r2a_6 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_7 r2a_6 r2a_7 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_8 r2a_7 r2a_8 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_9 r2a_8 r2a_9 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_10 r2a_9 r2a_10 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_11 r2a_10 r2a_11 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_12 r2a_11 r2a_12 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_13 r2a_12 r2a_13 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_14 r2a_13 r2a_14 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_15 r2a_14 r2a_15 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_16 r2a_15 r2a_16 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_17 r2a_16 r2a_17 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_18 r2a_17 r2a_18 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_19 r2a_18 r2a_19 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_20 r2a_19 r2a_20 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_21 r2a_20 OPNT VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_22 OPNT r2a_22 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_23 r2a_22 r2a_23 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_24 r2a_23 r2a_24 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_25 r2a_24 r2a_25 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_26 r2a_25 r2a_26 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_27 r2a_26 r2a_27 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_28 r2a_27 r2a_28 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_29 r2a_28 r2a_29 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_30 r2a_29 r2a_30 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_31 r2a_30 r2a_31 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_32 r2a_31 r2a_32 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_33 r2a_32 r2a_33 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_34 r2a_33 r2a_34 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_35 r2a_34 r2a_35 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_36 r2a_35 r2a_36 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_37 r2a_36 r2a_37 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_38 r2a_37 r2a_38 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_39 r2a_38 r2a_39 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_40 r2a_39 r2a_40 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_41 r2a_40 r2a_41 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_42 r2a_41 r2a_42 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_43 r2a_42 r2a_43 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_44 r2a_43 r2a_44 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_45 r2a_44 r2a_45 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_46 r2a_45 r2a_46 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_47 r2a_46 r2a_47 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_48 r2a_47 r2a_48 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_49 r2a_48 r2a_49 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_50 r2a_49 r2a_50 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_51 r2a_50 VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 * R2b: 51 units from VB to VSS, the same string as R2a. Tap: OPP, 30 units from the bottom.
-XR2B_1 VB r2b_1 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_2 r2b_1 r2b_2 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_3 r2b_2 r2b_3 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_4 r2b_3 r2b_4 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_5 r2b_4 r2b_5 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_6 r2b_5 r2b_6 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_7 r2b_6 r2b_7 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_8 r2b_7 r2b_8 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_9 r2b_8 r2b_9 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_10 r2b_9 r2b_10 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_11 r2b_10 r2b_11 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_12 r2b_11 r2b_12 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_13 r2b_12 r2b_13 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_14 r2b_13 r2b_14 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_15 r2b_14 r2b_15 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_16 r2b_15 r2b_16 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_17 r2b_16 r2b_17 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_18 r2b_17 r2b_18 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_19 r2b_18 r2b_19 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_20 r2b_19 r2b_20 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_21 r2b_20 OPP VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_22 OPP r2b_22 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_23 r2b_22 r2b_23 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_24 r2b_23 r2b_24 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_25 r2b_24 r2b_25 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_26 r2b_25 r2b_26 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_27 r2b_26 r2b_27 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_28 r2b_27 r2b_28 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_29 r2b_28 r2b_29 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_30 r2b_29 r2b_30 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_31 r2b_30 r2b_31 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_32 r2b_31 r2b_32 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_33 r2b_32 r2b_33 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_34 r2b_33 r2b_34 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_35 r2b_34 r2b_35 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_36 r2b_35 r2b_36 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_37 r2b_36 r2b_37 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_38 r2b_37 r2b_38 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_39 r2b_38 r2b_39 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_40 r2b_39 r2b_40 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_41 r2b_40 r2b_41 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_42 r2b_41 r2b_42 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_43 r2b_42 r2b_43 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_44 r2b_43 r2b_44 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_45 r2b_44 r2b_45 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_46 r2b_45 r2b_46 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_47 r2b_46 r2b_47 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_48 r2b_47 r2b_48 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_49 r2b_48 r2b_49 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_50 r2b_49 r2b_50 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR2B_51 r2b_50 VSS VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-* R3: 41 units (193 kohm) from VREF to VSS.
-XR3_1 VREF r3_1 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_2 r3_1 r3_2 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_3 r3_2 r3_3 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_4 r3_3 r3_4 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_5 r3_4 r3_5 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_6 r3_5 r3_6 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_7 r3_6 r3_7 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_8 r3_7 r3_8 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_9 r3_8 r3_9 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_10 r3_9 r3_10 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_11 r3_10 r3_11 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_12 r3_11 r3_12 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_13 r3_12 r3_13 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_14 r3_13 r3_14 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_15 r3_14 r3_15 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_16 r3_15 r3_16 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_17 r3_16 r3_17 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_18 r3_17 r3_18 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_19 r3_18 r3_19 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_20 r3_19 r3_20 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_21 r3_20 r3_21 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_22 r3_21 r3_22 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_23 r3_22 r3_23 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_24 r3_23 r3_24 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_25 r3_24 r3_25 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_26 r3_25 r3_26 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_27 r3_26 r3_27 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_28 r3_27 r3_28 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_29 r3_28 r3_29 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_30 r3_29 r3_30 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_31 r3_30 r3_31 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_32 r3_31 r3_32 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_33 r3_32 r3_33 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_34 r3_33 r3_34 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_35 r3_34 r3_35 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_36 r3_35 r3_36 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_37 r3_36 r3_37 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_38 r3_37 r3_38 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_39 r3_38 r3_39 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_40 r3_39 r3_40 VSS sky130_fd_pr__res_high_po_0p69 l=9.4
-XR3_41 r3_40 VSS VSS sky130_fd_pr__res_high_po_0p69 l=9.4
+XR2B_1 VB r2b_1 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_2 r2b_1 r2b_2 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_3 r2b_2 r2b_3 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_4 r2b_3 r2b_4 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_5 r2b_4 r2b_5 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_6 r2b_5 r2b_6 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_7 r2b_6 r2b_7 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_8 r2b_7 r2b_8 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_9 r2b_8 r2b_9 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_10 r2b_9 r2b_10 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_11 r2b_10 r2b_11 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_12 r2b_11 r2b_12 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_13 r2b_12 r2b_13 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_14 r2b_13 r2b_14 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_15 r2b_14 r2b_15 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_16 r2b_15 r2b_16 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_17 r2b_16 r2b_17 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_18 r2b_17 r2b_18 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_19 r2b_18 r2b_19 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_20 r2b_19 r2b_20 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_21 r2b_20 OPP VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_22 OPP r2b_22 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_23 r2b_22 r2b_23 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_24 r2b_23 r2b_24 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_25 r2b_24 r2b_25 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_26 r2b_25 r2b_26 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_27 r2b_26 r2b_27 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_28 r2b_27 r2b_28 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_29 r2b_28 r2b_29 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_30 r2b_29 r2b_30 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_31 r2b_30 r2b_31 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_32 r2b_31 r2b_32 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_33 r2b_32 r2b_33 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_34 r2b_33 r2b_34 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_35 r2b_34 r2b_35 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_36 r2b_35 r2b_36 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_37 r2b_36 r2b_37 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_38 r2b_37 r2b_38 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_39 r2b_38 r2b_39 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_40 r2b_39 r2b_40 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_41 r2b_40 r2b_41 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_42 r2b_41 r2b_42 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_43 r2b_42 r2b_43 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_44 r2b_43 r2b_44 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_45 r2b_44 r2b_45 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_46 r2b_45 r2b_46 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_47 r2b_46 r2b_47 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_48 r2b_47 r2b_48 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_49 r2b_48 r2b_49 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_50 r2b_49 r2b_50 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_51 r2b_50 VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+* R3: 41 units (203 kohm) from VREF to VSS.
+XR3_1 VREF r3_1 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_2 r3_1 r3_2 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_3 r3_2 r3_3 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_4 r3_3 r3_4 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_5 r3_4 r3_5 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_6 r3_5 r3_6 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_7 r3_6 r3_7 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_8 r3_7 r3_8 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_9 r3_8 r3_9 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_10 r3_9 r3_10 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_11 r3_10 r3_11 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_12 r3_11 r3_12 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_13 r3_12 r3_13 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_14 r3_13 r3_14 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_15 r3_14 r3_15 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_16 r3_15 r3_16 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_17 r3_16 r3_17 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_18 r3_17 r3_18 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_19 r3_18 r3_19 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_20 r3_19 r3_20 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_21 r3_20 r3_21 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_22 r3_21 r3_22 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_23 r3_22 r3_23 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_24 r3_23 r3_24 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_25 r3_24 r3_25 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_26 r3_25 r3_26 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_27 r3_26 r3_27 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_28 r3_27 r3_28 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_29 r3_28 r3_29 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_30 r3_29 r3_30 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_31 r3_30 r3_31 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_32 r3_31 r3_32 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_33 r3_32 r3_33 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_34 r3_33 r3_34 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_35 r3_34 r3_35 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_36 r3_35 r3_36 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_37 r3_36 r3_37 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_38 r3_37 r3_38 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_39 r3_38 r3_39 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_40 r3_39 r3_40 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_41 r3_40 VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 .ends bgr_core

@@ -1,6 +1,6 @@
 # bgr_core (cells/bgr_core.spice): ports VA VB VREF OPNT OPP VSS.
 #
-# Resistors. Every unit is one res_high_po_0p69 bar, l = 9.4 um, and all units sit in one array of
+# Resistors. Every unit is one res_high_po_1p41 bar, l = 20.3 um, and all units sit in one array of
 # rows. Each row holds three interleaved lanes, A B C A B C ..., and one dummy bar at each end:
 # lane A carries R2a, lane B R2b (so the two are interleaved unit by unit, with the same tap), lane
 # C carries R3 and then R1. A lane runs as a serpentine: left to right in even rows, right to left
@@ -39,10 +39,14 @@ foreach {pre tap} {XR2A_ OPNT XR2B_ OPP} {
 
 leaf bgr_core
 
-set bp  1.17      ;# bar pitch of the generator (0.69 um bars, 0.48 um apart)
-set rp  16.8      ;# row pitch: 13.56 um bar with its end contacts, and room for four tracks
-set hy  5.7       ;# end-contact centre from the bar centre (metal1 pads 4.645 to 6.75)
-array set tky {0 5.7 1 7.28 2 7.98}   ;# joint track of lanes A, B, C from the row centre
+set rdev sky130_fd_pr__res_high_po_1p41   ;# the unit, as in the netlist
+set rw  1.41      ;# its drawn width
+set rl  20.3      ;# its length
+set bp  1.89      ;# bar pitch of the generator (1.41 um bars, 0.48 um apart)
+set rp  27.7      ;# row pitch: 24.46 um bar with its end contacts, and room for four tracks
+set hy  11.15     ;# end-contact centre from the bar centre (metal1 pads 10.095 to 12.2)
+array set tky {0 11.15 1 12.73 2 13.43}   ;# joint track of lanes A, B, C from the row centre
+set ye  14.45     ;# tap strips above the top row and below the bottom row, from its centre
 set nb   [expr {3*$k + 2}]            ;# bars a row, with the two end dummies
 set used [list $nR2 $nR2 [expr {$nR3 + $nR1}]]
 set rows [expr {int(ceil(max($nR2, $nR3 + $nR1) / double($k)))}]
@@ -78,12 +82,12 @@ proc terminal {l s sd} {
 # ---- resistor array ---------------------------------------------------------------------------
 set xmid [expr {($nb - 1) * $bp / 2.0}]
 for {set r 0} {$r < $rows} {incr r} {
-    dev sky130_fd_pr__res_high_po_0p69 XRR$r $xmid [yrow $r] w 0.69 l 9.4 nx $nb guard 0
+    dev $rdev XRR$r $xmid [yrow $r] w $rw l $rl nx $nb guard 0
 }
 set xL -1.6
 set xR [expr {($nb - 1) * $bp + 1.6}]
-set yT [expr {[yrow 0] + 9.0}]
-set yB [expr {[yrow [expr {$rows-1}]] - 9.0}]
+set yT [expr {[yrow 0] + $ye}]
+set yB [expr {[yrow [expr {$rows-1}]] - $ye}]
 
 # strings: lane, first slot, units, the net at each end (the first end is in the top row)
 set strings [list \
