@@ -138,19 +138,35 @@ def test_readme_ports():
         d.readme_ports("# x\n\nno table\n")
 
 
-def test_corner_spread_known_answer():
-    vals = {"vref_27c": items(("tt temp=27 sample 1", 0.99), ("tt temp=27 sample 2", 1.01),
-                              ("ss_cold temp=27 sample 1", 1.02), ("ss_cold temp=27 sample 2", 1.04))}
-    s = d.corner_spread(vals)
-    assert s["tt"][0] == pytest.approx(1.0)
-    assert s["tt"][1] == pytest.approx(math.sqrt(2) * 0.01)
-    assert s["ss_cold"][0] == pytest.approx(1.03)
-    text = d.budget_section({"opamp_mv": 8, "mirror_mv": 5, "res_mv": 2, "pnp_mv": 4,
-                             "rss_mv": 10.4, "all_mv": 10.0}, s, "run x")
-    # worst corner mean 30 mV off plus three sigmas of 10 mV
-    assert "30.0 mV" in text and "60.0 mV against" in text
+def seeds_log(folder, mean, sigma, three, n=100):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "command.log").write_text(f"seeds = {n}\nvref_mean_v = {mean}\n"
+                                        f"vref_sigma_mv = {sigma}\nvref_3sigma_mv = {three}\n")
+
+
+def test_seed_spread_and_its_line(tmp_path):
+    run = tmp_path / "run"
+    seeds_log(run / "spec" / "vref_seeds" / "tt_temp_27", 0.997, 11.0, 36.0)
+    seeds_log(run / "spec" / "vref_seeds" / "ss_cold_temp_27", 1.008, 12.0, 44.0)
+    vals = {"vref_3sigma": items(("tt temp=27", 36.0), ("ss_cold temp=27", 44.0))}
+    s = d.seed_spread([str(run)], vals)
+    assert s == {"tt": (0.997, 11.0, 36.0, 100), "ss_cold": (1.008, 12.0, 44.0, 100)}
+    figs = {"opamp_mv": 8, "mirror_mv": 5, "res_mv": 2, "pnp_mv": 4, "rss_mv": 10.4, "all_mv": 10.0}
+    # the largest of the corners, whichever order they come in
+    for spread in (s, dict(reversed(list(s.items())))):
+        text = d.budget_section(figs, spread, "run x")
+        assert "44.0 mV at ss_cold, against" in text
+        assert "| ss_cold | 1.0080 | 12 | 44 | 100 |" in text
+    # the log must agree with the row, hold every figure and be there at all
     with pytest.raises(d.DatasheetError):
-        d.corner_spread({})
+        d.seed_spread([str(run)], {"vref_3sigma": items(("tt temp=27", 30.0))})
+    (run / "spec" / "vref_seeds" / "tt_temp_27" / "command.log").write_text("vref_3sigma_mv = 36\n")
+    with pytest.raises(d.DatasheetError):
+        d.seed_spread([str(run)], vals)
+    with pytest.raises(d.DatasheetError):
+        d.seed_spread([str(run)], {"vref_3sigma": items(("ff_hot temp=27", 36.0))})
+    with pytest.raises(d.DatasheetError):
+        d.seed_spread([str(run)], {})
 
 
 # ---- a whole datasheet from a small synthetic run --------------------------------------------
@@ -196,7 +212,8 @@ def fake_run(root, with_tc=True):
         "# opamp: bgr_opamp 86, bgr_startup 16 devices\n# mirror: bgr_mirror 16 devices\n"
         "# res: bgr_core 159 devices\n# pnp: bgr_core 25 devices\n"
         "opamp_mv = 9\nmirror_mv = 6\nres_mv = 14\npnp_mv = 0.5\nrss_mv = 17.7\nall_mv = 20\n")
-    rows = ["row,where,value,unit,netlist",
+    seeds_log(spec / "vref_seeds" / "tt_temp_27", 0.998, 11.5, 36.5)
+    rows = ["row,where,value,unit,netlist", "vref_3sigma,tt temp=27,36.5,mV,configured",
             "vref_27c,tt temp=27 sample 1,0.99,V,configured", "vref_27c,tt temp=27 sample 2,1.01,V,configured",
             "tc_box,tt,10,ppm/C,configured", "psrr_10k,tt,50,dB,configured",
             "loop_pm,tt,70,deg,configured", "startup,tt tramp=1e-05,20,us,configured",
@@ -221,7 +238,8 @@ def test_whole_datasheet_and_missing_data(tmp_path):
         assert part in md
     assert "| model_match | <= 5 mV |" in md and "no value in this run" in md
     assert "| bgr_opamp 86, bgr_startup 16 | 9 | 8.5 |" in md
-    assert "| tt | 1.0000 | 14.14 | 2 |" in md  # the corners' part from vref_27c's seeds
+    assert "| tt | 0.9980 | 11.5 | 36.5 | 100 |" in md  # the spread from the vref_seeds bench
+    assert "36.5 mV at tt" in md
     for p in ("plot_vref_temp", "plot_psrr", "plot_loop", "plot_startup", "plot_selftest",
               "plot_window"):
         assert 1000 < os.path.getsize(out / f"{p}.png") < d.PLOT_MAX_BYTES

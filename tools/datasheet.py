@@ -19,8 +19,9 @@ be given (globs too). The datasheet holds:
   extracted netlist) or "layout" is "extracted"; "schematic" (a bench that also holds a block
   as its schematic) is "schematic";
 - the error budget of VREF before trim: each device group's mismatch sigma from the budget
-  bench (tools/budget.py), against the 20-seed sigma with all mismatch on and the corners'
-  spread from the vref_27c row's values;
+  bench (tools/budget.py, 20 seeds at tt), and VREF's spread at every corner, its mean, sigma
+  and |mean - 1.000 V| + 3 sigma, from the vref_seeds bench (tools/vref_seeds.py, 100 seeds a
+  corner: the row vref_3sigma);
 - the plots (docs/plot_*.png, each under 100 kB): VREF against temperature (tc), supply
   rejection (psrr), loop gain and phase (loop), start-up after both ramps (startup), the
   self-test's waveform at tt (selftest), window margins against supply (window), and the
@@ -397,19 +398,34 @@ def budget_figures(runs):
     return figs
 
 
-def corner_spread(values):
-    """{corner: (mean, sigma, n)} of the vref_27c row's values (V)."""
-    items = values.get("vref_27c", [])
+SEED_FIGURES = ("vref_mean_v", "vref_sigma_mv", "vref_3sigma_mv", "seeds")
+
+
+def seed_spread(runs, values):
+    """{corner: (mean V, sigma mV, |mean - 1 V| + 3 sigma mV, seeds)} from the vref_seeds
+    bench's log at each corner where the row vref_3sigma has a value; the log's
+    vref_3sigma_mv must be the row's value."""
+    items = values.get("vref_3sigma", [])
     if not items:
-        raise DatasheetError("no vref_27c value in the runs: the corners' spread is unknown")
-    by = {}
-    for w, v, *_ in items:
-        by.setdefault(parse_where(w)[0], []).append(v)
+        raise DatasheetError("no vref_3sigma value in the runs: VREF's spread is unknown")
+    folders = bench_folders(runs, "vref_seeds")
     out = {}
-    for c, vs in by.items():
-        m = sum(vs) / len(vs)
-        s = math.sqrt(sum((x - m) ** 2 for x in vs) / (len(vs) - 1)) if len(vs) > 1 else float("nan")
-        out[c] = (m, s, len(vs))
+    for w, v, *_ in items:
+        corner = parse_where(w)[0]
+        f = folders.get(folder_name(w))
+        if f is None:
+            raise DatasheetError(f"vref_3sigma at {w}: no vref_seeds folder {folder_name(w)}")
+        log = os.path.join(f, "command.log")
+        figs = figures_of_log(log)
+        missing = [n for n in SEED_FIGURES if n not in figs]
+        if missing:
+            raise DatasheetError(f"{log}: {', '.join(missing)} not in it")
+        if not math.isclose(figs["vref_3sigma_mv"], v, rel_tol=1e-3):
+            raise DatasheetError(f"{log}: vref_3sigma_mv = {figs['vref_3sigma_mv']:g}, the row "
+                                 f"has {v:g}")
+        if corner in out:
+            raise DatasheetError(f"vref_3sigma: two values at {corner}")
+        out[corner] = tuple(figs[n] for n in SEED_FIGURES)
     return out
 
 
@@ -422,22 +438,27 @@ def budget_section(figs, spread, name):
     lines.append(f"| root sum square of the four | | {fmt(figs['rss_mv'])} | "
                  f"{fmt(BUDGET_PLAN_MV['rss'])} |")
     lines.append(f"| all mismatch on, 20 seeds | | {fmt(figs['all_mv'])} | |")
-    ctab = ["| corner | mean VREF (V) | sigma (mV) | seeds |", "|---|---|---|---|"]
-    for c, (m, s, n) in spread.items():
-        ctab.append(f"| {c} | {m:.4f} | {'' if math.isnan(s) else fmt(s * 1e3)} | {n} |")
-    worst_off = max(abs(m - 1.0) for m, _, _ in spread.values()) * 1e3
-    est = worst_off + 3 * figs["all_mv"]
+    ctab = ["| corner | mean VREF (V) | sigma (mV) | abs(mean - 1.000 V) + 3 sigma (mV) | seeds |",
+            "|---|---|---|---|---|"]
+    for c, (m, s, three, n) in spread.items():
+        ctab.append(f"| {c} | {m:.4f} | {fmt(s)} | {fmt(three)} | {n:.0f} |")
+    worst = max(spread, key=lambda c: spread[c][2])
     text = (
         f"From {name}, the budget bench (tools/budget.py, at tt on the netlists named in the "
         "electrical table's budget row): one operating point of bgr a seed, 20 seeds, with the "
         "kit's mismatch on for one device group at a time (MC_MM_SWITCH = 1 and every other "
         "sw_mm_* parameter of the kit's models set to 0); the groups go by device model, so each "
-        "takes in the devices of that model in every leaf of bgr:\n\n" + "\n".join(lines) + "\n\n"
-        "The corners' part, from the vref_27c row's values (each corner's mismatch seeds at 27 C):\n\n"
+        "takes in the devices of that model in every leaf of bgr. Twenty seeds fix a sigma only "
+        "to about 16%: this table splits the spread, and the next one sizes it.\n\n"
+        + "\n".join(lines) + "\n\n"
+        "VREF's spread at every corner, from the vref_seeds bench of the same run "
+        "(tools/vref_seeds.py, row vref_3sigma: an operating point of bgr at each fixed mismatch "
+        "seed, every device's mismatch on, at 27 C and the corner's process and supply, on the "
+        "netlists named in the electrical table's vref_3sigma row):\n\n"
         + "\n".join(ctab) + "\n\n"
-        f"Largest distance of a corner's mean from 1.000 V: {worst_off:.1f} mV; with three sigmas "
-        f"of the all-on mismatch that makes {est:.1f} mV against the specification's 60 mV "
-        "before trim (the plan: corners 20 mV plus three sigmas of 11 mV, 42 mV).")
+        f"Largest abs(mean - 1.000 V) + 3 sigma: {spread[worst][2]:.1f} mV at {worst}, against "
+        "the specification's 60 mV before trim (the plan: corners 20 mV plus three sigmas of "
+        "11 mV, 42 mV).")
     return text
 
 
@@ -646,7 +667,7 @@ def build(runs, name, config, readme, rtl, outdir):
         waits = rtl_waits(f.read())
     seq, total = sequence_table(waits)
     main, by_corner, kinds = electrical_tables(rows, values, corners)
-    budget = budget_section(budget_figures(runs), corner_spread(values), name)
+    budget = budget_section(budget_figures(runs), seed_spread(runs, values), name)
     plt = _plt()
     pngs, plot_md = [], []
     for fname, bench, brows, fn, caption in PLOTS:
