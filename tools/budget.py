@@ -258,17 +258,28 @@ def run_deck(folder, name, text, names):
     return got
 
 
-def main(argv=None):
-    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def seed_bench_parser(description, seeds):
+    """The arguments of a command bench over mismatch seeds: --out, --header and --netlist
+    (default: signoff's SIGNOFF_DIR, _HEADER and _NETLIST) and --seeds."""
+    p = argparse.ArgumentParser(description=description)
     p.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     p.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     p.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    p.add_argument("--seeds", type=int, default=SEEDS)
+    p.add_argument("--seeds", type=int, default=seeds)
+    return p
+
+
+def seed_bench_args(p, argv):
     a = p.parse_args(argv)
     if not (a.out and a.header and a.netlist):
         p.error("give --out, --header and --netlist or set SIGNOFF_DIR, _HEADER and _NETLIST")
     if a.seeds < 2:
         p.error("at least two seeds")
+    return a
+
+
+def main(argv=None):
+    a = seed_bench_args(seed_bench_parser(__doc__.splitlines()[0], SEEDS), argv)
     os.makedirs(a.out, exist_ok=True)
     try:
         spiceinit_dir()

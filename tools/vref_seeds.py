@@ -28,7 +28,6 @@ bgr) and works in $SIGNOFF_DIR; ngspice starts from the .spiceinit in $SPICE_USE
 signoff's own decks. A failed simulation, a seed outside the working state, a missing or
 unreadable log ends it with exit status 1 and no figure.
 """
-import argparse
 import concurrent.futures
 import csv
 import os
@@ -74,17 +73,11 @@ def run_seeds(folder, header, netlist, seeds, jobs):
 
 
 def main(argv=None):
-    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
-    p.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    p.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    p.add_argument("--seeds", type=int, default=SEEDS)
+    p = budget.seed_bench_parser(__doc__.splitlines()[0], SEEDS)
     p.add_argument("--jobs", type=int, default=int(os.environ.get("VREF_SEEDS_JOBS", JOBS)))
-    a = p.parse_args(argv)
-    if not (a.out and a.header and a.netlist):
-        p.error("give --out, --header and --netlist or set SIGNOFF_DIR, _HEADER and _NETLIST")
-    if a.seeds < 2 or a.jobs < 1:
-        p.error("at least two seeds and one job")
+    a = budget.seed_bench_args(p, argv)
+    if a.jobs < 1:
+        p.error("at least one job")
     os.makedirs(a.out, exist_ok=True)
     try:
         budget.spiceinit_dir()
