@@ -29,13 +29,13 @@ Vtm tm0 0 dc 0
 Rtm tm0 tm 1k
 Vts ts00 0 dc 0
 Rts ts00 ts0 1k
-Xamp vdd 0 opp opn vg en ibn bgr_opamp
+Xamp vdd 0 opp opn vg en ibn vbn bgr_opamp
 * Tian probe at VG
 Vinj vgm vg dc 0 ac 1
 Iinj 0 vgm dc 0 ac 0
 XM vdd vgm va vb vref bgr_mirror
 XC va vb vref opnt opp 0 bgr_core
-XS vdd 0 vgm opnt opn opp tm ts0 ibn bgr_startup
+XS vdd 0 vgm opnt opn opp tm ts0 ibn vbn bgr_startup
 * the monitor's two VG comparator inputs (estimated gate and wire load)
 Cmon vgm 0 20f
 Cl vref 0 2p

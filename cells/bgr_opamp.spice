@@ -16,11 +16,11 @@
 *     current (XSR1..5 into XSRD, mirrored by XSRM) pulls sw down; a copy of the bias (XSC, four
 *     times the bias pfet) pulls it up. While the bias is under about 3 to 15% of its value the
 *     reference wins, sw sits near VSS and the injector XSS (pfet, gate sw) pushes current into
-*     vbn; above that XSC holds sw near VDD and XSS is off. Any current pushed into vbn makes the
+*     VBN; above that XSC holds sw near VDD and XSS is off. Any current pushed into VBN makes the
 *     beta multiplier's only solution a bias at or above its running value, and a dead bias
 *     leaves sw low by DC: the running bias is the only DC state, with no race between leakages
 *     and no stored charge. The reference draws 0.06 to 0.22 uA in each of its two branches.
-*   Anti-windup: XVF (gate vbn, source VG, drain o1) keeps M2 conducting when the loop wants the
+*   Anti-windup: XVF (gate VBN, source VG, drain o1) keeps M2 conducting when the loop wants the
 *     mirror harder on than the supply allows (a slow supply ramp, VG at the rail): o1 does not
 *     wind up to VDD, and the loop takes hold without overshoot once the supply suffices.
 *   IBN: gate line of an nfet_01v8 W=2 L=8 diode carrying 0.5 uA, live while MON_EN = 1;
@@ -31,19 +31,19 @@
 * share inner diffusions). No estimated wire loads: the leaf is drawn (layout/opamp.tcl) and its
 * extraction carries them.
 *
-* Ports: VDD VSS OPP OPN VG MON_EN IBN
-.subckt bgr_opamp VDD VSS OPP OPN VG MON_EN IBN
+* Ports: VDD VSS OPP OPN VG MON_EN IBN VBN (VBN: the bias line VBN, for the start-up's sink)
+.subckt bgr_opamp VDD VSS OPP OPN VG MON_EN IBN VBN
 
 * ---- beta multiplier ----------------------------------------------------------------------
 * XBL, XBR: pfet_01v8_lvt W=4 L=20, strong inversion (VSG about 0.8 V) so that every pfet copy
 * below (same L, width ratio) is an accurate multiple of the bias; lvt leaves headroom for
 * XBR + XBN2 + RB at 1.62 V and -40 C.
-XBL vbn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBL VBN vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBR vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * XBN1 (1x) and XBN2 (8x): weak inversion, so Ib = n*VT*ln(8)/RB, about 75 mV over RB.
-* L = 8 gives the nfet copies of vbn (second-stage sink above all) a high output resistance.
-XBN1 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XBN2 vbp vbn vrb VSS sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=12.8 as=14.5 pd=100 ps=118
+* L = 8 gives the nfet copies of VBN (second-stage sink above all) a high output resistance.
+XBN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XBN2 vbp VBN vrb VSS sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=12.8 as=14.5 pd=100 ps=118
 * RB: two res_high_po_0p69 l=163.3 in series, 155 kohm (the value of the first cut's two
 * w=0.5 l=115): 0.46 uA at tt. 0.69 um, the kit's second drawn width, for a bar of drawable
 * length; two bars of 163 um.
@@ -70,11 +70,11 @@ XSRM sw sr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=
 * threshold, reference / 4, lies at 3 to 15% of the bias. It copies XBR, the branch that the
 * injector does not feed, so it sees only current that the bias loop itself carries.
 XSC sw vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* XSS: injector into vbn while sw is low; W=0.42 L=8 limits it to a few uA, enough to charge
-* the nfet gates on vbn (about 14 pF) in a few us; lvt for a strong drive at 1.62 V, -40 C.
+* XSS: injector into VBN while sw is low; W=0.42 L=8 limits it to a few uA, enough to charge
+* the nfet gates on VBN (about 14 pF) in a few us; lvt for a strong drive at 1.62 V, -40 C.
 * Running, its VSG is about 10 mV (XSC holds sw there): it leaks under 1 nA at 105 C (0.65 nA at
 * fs, 1.62 V), 0.2% of the bias.
-XSS vbn sw VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSS VBN sw VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- bias legs ------------------------------------------------------------------------------
 * XPT: tail, 3x XBR (1.4 uA at tt). VSD - VSDsat stays above 0.2 V at ss, -40 C, 1.62 V with
@@ -91,16 +91,16 @@ XNSB3 nsb2 vbs VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.5
 XPC vcn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 ad=0.23 as=0.23 pd=2.18 ps=2.18
 XNCB vcn vcn ncb VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
 XNCB2 ncb vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-* Top-source bias: nfet copy of vbn (W=6 L=8, 0.28 uA) into a diode equal to the top sources
+* Top-source bias: nfet copy of VBN (W=6 L=8, 0.28 uA) into a diode equal to the top sources
 * (W=20 L=20): the top sources carry the diode's current, 1:1. The leg's current is what pulls
 * vbt down from VDD after power-up, across 1000 um2 of pfet gate: at 0.14 uA (W=3 into a diode
 * of W=10, 1:2, the first cut) vbt took 15 us at ss, -40 C, and the top sources with it; the
 * start-up with 20 pF on VREF took 45 to 47 us there, 39 us at 0.28 uA.
-XTBN vbt vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XTBN vbt VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XTBP vbt vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * pfet cascode bias: 0.09 uA into a narrow, long diode (VSG about 0.25 V above the cascodes'),
 * so the top sources sit at VSD 0.2 to 0.3 V, just in saturation, leaving room above o1.
-XPBN vpc vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPBN vpc VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPBP vpc vpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- first stage ----------------------------------------------------------------------------
@@ -145,7 +145,7 @@ XTC2 dn vpc t2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58
 XM2 VG o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=26 ps=39
 * XMO: sink load, 10x XBN1 (4.6 uA); VDSsat 0.1 V lets VG reach 0.2 V; L = 8 for a high output
 * resistance, so VG keeps following VDD.
-XMO VG vbn VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=8 nf=10 ad=14.5 as=17.4 pd=125 ps=150
+XMO VG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=8 nf=10 ad=14.5 as=17.4 pd=125 ps=150
 * Rz: res_high_po_0p35 l=133.9, 134 kohm (the value of the first cut's w=0.5 l=200): zero near
 * 0.3 MHz in the left half plane, lifts the phase at the loop's crossover (pm 70 deg instead of
 * 55 with Rz = 1/gm2). The narrowest drawn width keeps the bar short (134 um) and its
@@ -159,7 +159,7 @@ XRZ o1 ncz VSS sky130_fd_pr__res_high_po_0p35 l=133.9
 * W = 1 L = 1: sources the first stage's full pull-down (under 1 uA) with little overdrive.
 XCL VDD VG o1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * XVF: anti-windup for a supply too low for the mirror (a slow ramp), when the loop wants the
-* mirror harder on than the supply allows and VG sits at the rail. Its gate is vbn (= vrb + the
+* mirror harder on than the supply allows and VG sits at the rail. Its gate is VBN (= vrb + the
 * VGS of XBN2), its source VG, its drain o1: once VG falls to within about 0.1 V of VSS it draws
 * part of the first stage's push out of o1 into VG, so M2 keeps conducting (o1 stays 0.6 to
 * 0.7 V under VDD at ss, -40 C, instead of winding up to VDD) and the loop is in its linear range
@@ -168,7 +168,7 @@ XCL VDD VG o1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * -40 C (too weak); W=40 cost gain where VG regulates lowest (ss, res low, -40 C, 1.62 V: VG
 * 0.26 to 0.27 V): with W=4 the open-loop gain stays at 80 dB or more down to VG = 0.23 V there
 * and XVF carries 3 pA at the working point (opamp bench at that corner).
-XVF o1 vbn VG VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVF o1 VBN VG VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Cc: four MIM squares 22.5 x 22.5 um in parallel (the generator's squares are at most 30 um),
 * 2025 um2 in all, about 4 pF: loop crossover 150 to 260 kHz over corners. The bottom plate (met3,
 * the kit's c1, the second terminal), with its capacitance to the substrate, is on VG, the

@@ -22,8 +22,8 @@
 * of its offset (design review R4). When TS0 and TM fall, the core restarts through the same
 * start-up path as at power-up.
 *
-* Ports: VDD VSS VG OPNT OPN OPP TM TS0 IBN
-.subckt bgr_startup VDD VSS VG OPNT OPN OPP TM TS0 IBN
+* Ports: VDD VSS VG OPNT OPN OPP TM TS0 IBN VBN
+.subckt bgr_startup VDD VSS VG OPNT OPN OPP TM TS0 IBN VBN
 * --- current sense ---------------------------------------------------------------------------
 * Copy leg: same L as the mirror legs (12 um) so it tracks them, W = 8 um: 1/5 of a leg, 1 uA.
 XMCP VS VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -45,7 +45,23 @@ XRS10 rs9 rs10 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRS11 rs10 rs11 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRS12 rs11 rs12 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRS13 rs12 rs13 VSS sky130_fd_pr__res_high_po_0p35 l=100
-XRS14 rs13 VSS VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS14 rs13 rs14 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS15 rs14 rs15 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS16 rs15 rs16 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS17 rs16 rs17 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS18 rs17 rs18 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS19 rs18 rs19 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS20 rs19 rs20 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS21 rs20 rs21 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS22 rs21 rs22 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS23 rs22 rs23 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRS24 rs23 VSS VSS sky130_fd_pr__res_high_po_0p35 l=100
+* XSK: sink on VS, an nfet_01v8 copy of the op-amp's bias line VBN (W=7.6 L=8 against the bias
+* diode's W=10 L=8: about 0.35 uA at tt, 0.76 of the bias current, PTAT like it). VS is
+* (Icopy - Isk) * Rs, so the clamp lets go at Icopy = VBE/Rs + Isk: 76 to 83% of the nominal copy
+* current from -40 to 105 C (VBE/Rs alone falls from 55% cold to 35% hot; the PTAT sink rises
+* as it falls). L = 8 as the bias diode so that the copy is accurate.
+XSK VS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * --- reference VC = VBE + VGS ----------------------------------------------------------------
 * XMR1..5: bias of the reference, five pfet_01v8 W=0.5 L=20 in series with their gates on VSS:
 * 0.06 to 0.22 uA (thick oxide for a small overdrive; W=0.5 because 0.42 at L=20 falls in a model
@@ -77,17 +93,18 @@ XMX NI VC VS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=
 * where the clamp sets the taper, the current is small, NI high and MX saturated. NI at VDD
 * means the injector is off.
 XMPD NI NI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.45 l=4 ad=0.42 as=0.42 pd=3.48 ps=3.48
-* XMPI, XMPP: 4.1x into OPNT, 2.1x into OPP (W=6 and W=3, L=4 as the diode). The 2.1x
-* difference is the error; the common 2.1x lifts both inputs. The difference is five sigmas of the two
-* devices' mismatch at -40 C (sigma(dVt) 3.9 mV, about 15% of the current in weak inversion):
-* a 0.8x difference (W=5 on OPP, W=1.2 diode) let 2 of 20 seeds at ss_cold rest with the core at 38% of its
-* current (startup bench, extracted leaves). Running, their VSG is zero, and at 105 C an lvt pfet
-* of L=4 leaks 0.3 to 2.6 nA per um of width (into a node 1.3 V below VDD): OPNT's 6 um are
-* balanced by OPP's 3 um, XMPL's 2 um and Iz's XMZP (below), so the leakage moves both taps alike.
-XMPI OPNT NI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMPP OPP NI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* XMPL: leakage balance only, an lvt pfet W=2 L=4 held off (gate on VDD) on OPP.
-XMPL OPP VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* XMPI, XMPP: 1.45x into OPNT, 0.72x into OPP (W=2.1 and W=1.05, L=4 as the diode). The 0.72x
+* difference is the error; the common 0.72x lifts both inputs. A 2:1 ratio keeps the difference
+* at five sigmas of the two devices' mismatch at -40 C (sigma(dVt) 3.9 mV, about 15% of the
+* current in weak inversion): a 0.8:1 difference let 2 of 20 seeds at ss_cold rest with the core
+* at 38% of its current (startup bench, extracted leaves). The scale is a third of the 6/3 um of
+* the release at VBE/Rs alone: the sink XSK keeps the injection on to 76-83% of the nominal
+* current, and at the old scale that later release carried VREF to 1.1 V at ss, -40 C, 1.98 V.
+* Running, their VSG is zero, and at 105 C an lvt pfet of L=4 leaks about 1.2 nA per um of width
+* (into a node 1.3 V below VDD): OPNT's 2.1 um are balanced by OPP's 1.05 um and Iz's XMZP
+* (below), so the leakage moves both taps alike.
+XMPI OPNT NI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.1 l=4 ad=0.61 as=0.61 pd=4.78 ps=4.78
+XMPP OPP NI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=4 ad=0.3 as=0.3 pd=2.68 ps=2.68
 * --- stimulus --------------------------------------------------------------------------------
 * INV2: TM -> TMB for the switches that close in normal mode.
 XMI2N TMB TM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

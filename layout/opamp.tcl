@@ -1,4 +1,4 @@
-# bgr_opamp (cells/bgr_opamp.spice): ports VDD VSS OPP OPN VG MON_EN IBN.
+# bgr_opamp (cells/bgr_opamp.spice): ports VDD VSS OPP OPN VG MON_EN IBN VBN.
 # Drawn in rows from the netlist (see draw_rows in bgr.tcl): the device list below is the whole
 # placement; nets and sizes come from the netlist.
 #   Input pair XP1/XP2: sixteen single fingers in four rows, each row in an n-well tied to vs, a

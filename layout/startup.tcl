@@ -1,4 +1,4 @@
-# bgr_startup (cells/bgr_startup.spice): ports VDD VSS VG OPNT OPN OPP TM TS0 IBN.
+# bgr_startup (cells/bgr_startup.spice): ports VDD VSS VG OPNT OPN OPP TM TS0 IBN VBN.
 # Drawn in rows from the netlist (see draw_rows in bgr.tcl): the device list below is the whole
 # placement; nets and sizes come from the netlist. Rows, bottom up:
 #   nfet row on a VSS substrate tap: the TM inverter's nfet (flipped, so that its VSS source
@@ -14,17 +14,18 @@
 #   TM rose and VREF 54 mV in test mode (extracted, tt); now 0.3 fF, and VREF moves -2.5 mV.
 #   pfet rows on VDD n-wells: the reference's bias stack XMR1..5 with the copy leg XMCP (same
 #   L as the mirror legs); then the injector's mirror XMPD, XMPI, XMPP side by side (their 2 :
-#   1 ratio sets the start-up error), the off leakage-balance pfet XMPL, Iz's mirror XMZD/XMZP
+#   1 ratio sets the start-up error), Iz's mirror XMZD/XMZP
 #   and the TM inverter's pfet.
-#   Rs (fourteen 100 um bars) lies along x on top, folded into one stack.
+#   Rs (twenty-four 100 um bars) lies along x on top, folded into one stack; the sink XSK (a copy of
+#   the op-amp's bias line VBN) sits in the nfet row beside Iz's copy.
 # The hold capacitor CH (MIM) sits beside the first row when it fits there, else above the rows.
 
 # rows, bottom up: n (substrate tap, VSS) or p (n-well tap) with the tap's net, then the devices
 set rows {
-    {n VSS  XMI2N~ XMZN XMZS XMD XMX XQR XMTS XS1 XS3 XS0 XS2}
+    {n VSS  XMI2N~ XMZN XMZS XSK XMD XMX XQR XMTS XS1 XS3 XS0 XS2}
     {p VDD  XMR1 XMR2 XMR3 XMR4 XMR5 XMCP}
-    {p VDD  XMPD XMPI XMPP XMPL XMZD XMZP XMI2P}
-    {n VSS  stack:XRS1,XRS2,XRS3,XRS4,XRS5,XRS6,XRS7,XRS8,XRS9,XRS10,XRS11,XRS12,XRS13,XRS14}
+    {p VDD  XMPD XMPI XMPP XMZD XMZP XMI2P}
+    {n VSS  stack:XRS1,XRS2,XRS3,XRS4,XRS5,XRS6,XRS7,XRS8,XRS9,XRS10,XRS11,XRS12,XRS13,XRS14,XRS15,XRS16,XRS17,XRS18,XRS19,XRS20,XRS21,XRS22,XRS23,XRS24}
 }
 
 leaf bgr_startup
