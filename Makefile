@@ -12,7 +12,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all test demo unit signoff pending faults blocks crossings datasheet clean
+.PHONY: release all test demo unit signoff pending faults blocks crossings datasheet clean
 
 all: seq
 
@@ -55,6 +55,12 @@ blocks:
 	@mkdir -p build/blocks
 	cd build/blocks && ngspice -b ../../benches/opamp.sp > opamp.log 2>&1 && grep -E "^[a-z_0-9]+ = " opamp.log
 	cd build/blocks && ngspice -b ../../benches/trip.sp > trip.log 2>&1 && grep -E "^[a-z_0-9]+ = " trip.log
+
+# The start-up's release against the core's turn-over (docs/startup.md); regenerates docs/plot_release.png.
+release:
+	@mkdir -p build/blocks
+	cd build/blocks && ngspice -b ../../benches/release.sp > release.log 2>&1
+	$(PYTHON) tools/release.py --dir build/blocks --png docs/plot_release.png
 
 # The crossing run's verdict is its exit status; its figures are recorded whatever it is.
 crossings: seq

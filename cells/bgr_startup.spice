@@ -1,17 +1,20 @@
 * bgr_startup: start-up of the Thule-ref core, and the self-test stimulus
 *
-* Start-up (design review R3, R12). A copy leg on VG (1/5 of a mirror leg) drives Rs, so that
-* VS = Icopy * Rs measures the core current itself, not a diode voltage. A follower clamp MX
-* (gate VC = VBE + VGS, source VS) holds VS at about VBE while the copy alone would leave it
-* lower, and the current it adds, VBE/Rs - Icopy, is the injection: mirrored from NI into OPNT
-* (4.1x) and into OPP (2.1x). The difference lifts OPNT above OPP (about 100 mV with the core off,
-* tapering to nothing); the common part lifts the op-amp's inputs so that its
-* pair steers with the core off. The injection falls in proportion to the core current and is
-* gone from about VBE / (Icopy * Rs at its nominal current): about 35% (105 C) to 55% (-40 C) of
-* the nominal current, just above the current at which the core's own error turns positive,
-* which follows VBE the same way (25% at 105 C, 55% at -40 C). No step, no edge, no RC: the op-amp
-* leaves its slewing range before the core reaches its working point, and VREF does not
-* overshoot. With the core off the injector is on by DC, so a dead core is not a DC state.
+* Start-up (design review R3, R12, R18). A copy leg on VG (1/5 of a mirror leg) drives Rs, and a
+* sink XSK (a copy of the op-amp's bias line VBN, PTAT) draws from the same node, so that
+* VS = (Icopy - Isk) * Rs measures the core current itself, not a diode voltage. A follower clamp
+* MX (gate VC = VBE + VGS, source VS) holds VS at about VBE while the copy alone would leave it
+* lower, and the current it adds, VBE/Rs + Isk - Icopy, is the injection: mirrored from NI into
+* OPNT (1.45x) and into OPP (0.72x). The difference lifts OPNT above OPP (about 65 mV with the
+* core off, tapering to nothing); the common part lifts the op-amp's inputs so that its pair
+* steers with the core off. The injection falls in proportion to the core current and ends at
+* Icopy = VBE/Rs + Isk: 73% (-40 C), 76% (27 C) and 80% (105 C) of the working current at tt, 1.8 V,
+* 72.7 to 80.2% over the four other device corners (the release bench, benches/release.sp,
+* schematic; docs/startup.md). VBE/Rs alone falls with temperature and the PTAT sink rises as it
+* falls, so the release stays above the current at which the core's own error turns into a
+* drive upward (54% at -40 C, 40% at 27 C, 24% at 105 C, same bench) with a margin of 19 points
+* or more. No step, no edge, no RC: the op-amp leaves its slewing range before the core reaches its
+* working point. With the core off the injector is on by DC, so a dead core is not a DC state.
 *
 * Stimulus. TM = 0: S1 joins OPN to OPNT (normal mode) and S3 lets the hold capacitor CH track
 * OPNT. TM = 1: S1 and S3 open and S2 joins OPN to VTS, the held sample of OPNT: the loop keeps
@@ -27,9 +30,12 @@
 * --- current sense ---------------------------------------------------------------------------
 * Copy leg: same L as the mirror legs (12 um) so it tracks them, W = 8 um: 1/5 of a leg, 1 uA.
 XMCP VS VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Rs: 14 units of res_high_po_0p35 (the narrowest drawn width, about 1 kohm per um), l = 100 um:
-* 100.5 kohm a unit, 1.41 Mohm in all. VS would be 1.4 V at the nominal current; at 1.62 V the
-* copy leg leaves saturation near 1.4 V, which only matters far above the clamp level. Rs is the
+* Rs: 24 units of res_high_po_0p35 (the narrowest drawn width, about 1 kohm per um), l = 100 um:
+* 100.5 kohm a unit, 2.41 Mohm in all. VS is (1 - 0.41) uA x 2.41 Mohm = 1.4 V at the working
+* current (tt); at 1.62 V the copy leg leaves saturation near 1.4 V, which only matters above the
+* release. At ss, -40 C, 1.98 V, passives low, 20 units (sink W=9) carried VREF to 1.14 V in one
+* mismatch seed of eight and 16 units (sink W=7.6) to 1.08 V without mismatch (startup bench,
+* extracted leaves); 24 units with W=9 stayed at 1.03 V or less over 24 seeds. Rs is the
 * same material as the core's R2, so the threshold VBE / Rs moves with the core's current over
 * the resistor corners.
 XRS1 VS rs1 VSS sky130_fd_pr__res_high_po_0p35 l=100
@@ -56,11 +62,12 @@ XRS21 rs20 rs21 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRS22 rs21 rs22 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRS23 rs22 rs23 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRS24 rs23 VSS VSS sky130_fd_pr__res_high_po_0p35 l=100
-* XSK: sink on VS, an nfet_01v8 copy of the op-amp's bias line VBN (W=7.6 L=8 against the bias
-* diode's W=10 L=8: about 0.35 uA at tt, 0.76 of the bias current, PTAT like it). VS is
-* (Icopy - Isk) * Rs, so the clamp lets go at Icopy = VBE/Rs + Isk: 76 to 83% of the nominal copy
-* current from -40 to 105 C (VBE/Rs alone falls from 55% cold to 35% hot; the PTAT sink rises
-* as it falls). L = 8 as the bias diode so that the copy is accurate.
+* XSK: sink on VS, an nfet_01v8 copy of the op-amp's bias line VBN (W=9 L=8 against the bias
+* diode's W=10 L=8: about 0.41 uA at tt, 0.9 of the bias current, PTAT like it). The clamp lets go
+* at Icopy = VBE/Rs + Isk (see the header). W=9 puts the release where the start-up at fs, 105 C,
+* 1.62 V with 20 pF still ends in time (47.9 us; W=7 gave 54 us) and VREF does not overshoot at
+* ss, -40 C, 1.98 V, passives low (24 seeds, 0.96 to 1.03 V; W=11 gave 1.04 V without mismatch).
+* L = 8 as the bias diode so that the copy is accurate.
 XSK VS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * --- reference VC = VBE + VGS ----------------------------------------------------------------
 * XMR1..5: bias of the reference, five pfet_01v8 W=0.5 L=20 in series with their gates on VSS:
@@ -95,10 +102,11 @@ XMX NI VC VS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=
 XMPD NI NI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.45 l=4 ad=0.42 as=0.42 pd=3.48 ps=3.48
 * XMPI, XMPP: 1.45x into OPNT, 0.72x into OPP (W=2.1 and W=1.05, L=4 as the diode). The 0.72x
 * difference is the error; the common 0.72x lifts both inputs. A 2:1 ratio keeps the difference
-* at five sigmas of the two devices' mismatch at -40 C (sigma(dVt) 3.9 mV, about 15% of the
-* current in weak inversion): a 0.8:1 difference let 2 of 20 seeds at ss_cold rest with the core
-* at 38% of its current (startup bench, extracted leaves). The scale is a third of the 6/3 um of
-* the release at VBE/Rs alone: the sink XSK keeps the injection on to 76-83% of the nominal
+* at about four sigmas of the two devices' mismatch at -40 C (sigma(dVt) about 6.6 mV at these
+* areas, scaled from 3.9 mV at 6/3 um: about 25% of the current in weak inversion); at 6/3 um a
+* 0.8:1 difference let 2 of 20 seeds at ss_cold rest with the core at 38% of its current
+* (startup bench, extracted leaves). The scale is a third of the 6/3 um of
+* the release at VBE/Rs alone: the sink XSK keeps the injection on to 73-80% of the working
 * current, and at the old scale that later release carried VREF to 1.1 V at ss, -40 C, 1.98 V.
 * Running, their VSG is zero, and at 105 C an lvt pfet of L=4 leaks about 1.2 nA per um of width
 * (into a node 1.3 V below VDD): OPNT's 2.1 um are balanced by OPP's 1.05 um and Iz's XMZP
