@@ -164,11 +164,14 @@ XCL VDD VG o1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * part of the first stage's push out of o1 into VG, so M2 keeps conducting (o1 stays 0.6 to
 * 0.7 V under VDD at ss, -40 C, instead of winding up to VDD) and the loop is in its linear range
 * when the supply crosses the mirror's need: no overshoot (without it VREF peaked at 1.11 V at
-* tt and 1.21 to 1.25 V at -40 C after the 1 ms ramp). Size: W=4 L=8. W=2 left 1.17 V at ss,
-* -40 C (too weak); W=40 cost gain where VG regulates lowest (ss, res low, -40 C, 1.62 V: VG
-* 0.26 to 0.27 V): with W=4 the open-loop gain stays at 80 dB or more down to VG = 0.23 V there
-* and XVF carries 3 pA at the working point (opamp bench at that corner).
-XVF o1 VBN VG VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tt and 1.21 to 1.25 V at -40 C after the 1 ms ramp). Size: W=8 L=8. W=2 left 1.17 V at ss,
+* -40 C (too weak); W=4 was enough until the start-up's injection was made to end later (at 70%
+* or more of the core current): then o1 still wound up to about 0.15 V under VDD at ss, -40 C
+* after the 1 ms ramp and VREF peaked at 1.10 V (1.62 V) and 1.13 V (1.98 V) over 20 seeds;
+* W=8 brings those seeds to 1.00 to 1.02 V (W=16 no better). W=40 cost gain where VG regulates
+* lowest (ss, res low, -40 C, 1.62 V: VG 0.26 to 0.27 V); with W=8 the open-loop gain stays at
+* 80 dB or more down to VG = 0.24 V and is 92 dB at VG = 0.27 V (opamp bench, ss, -40 C, 1.62 V).
+XVF o1 VBN VG VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Cc: four MIM squares 22.5 x 22.5 um in parallel (the generator's squares are at most 30 um),
 * 2025 um2 in all, about 4 pF: loop crossover 150 to 260 kHz over corners. The bottom plate (met3,
 * the kit's c1, the second terminal), with its capacitance to the substrate, is on VG, the
