@@ -191,4 +191,21 @@ XR3_38 r3_37 r3_38 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR3_39 r3_38 r3_39 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR3_40 r3_39 r3_40 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR3_41 r3_40 VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+* XCFA, XCFB: speed-up capacitors across the upper part of each R2 string (VA to OPNT, VB to
+* OPP), three MIM squares of 30 x 30 um each (about 5.5 pF a side). The op-amp's input pair
+* (1600 um2 a device) puts a few pF on each tap, whose source resistance is the string's two
+* parts in parallel (about 60 kohm): a pole near 0.25 us that the loop carries in small signal
+* but that, when the loop slews at the start-up, lets VG run on 20 to 30 mV past its working
+* point before the taps see the core: VREF peaked at 1.10 V (ss, res low, 105 C, 1.98 V, 10 us
+* ramp) and 1.067 V (ff_hot, one seed of 20) on the extracted leaves. With the taps fed through
+* these capacitors (C_top about C_in x R_bottom / R_top) the divider follows VA and VB at once:
+* 1.03 V at both (startup bench, extracted leaves with the capacitors added to the netlist, and
+* the start-up's sink XSK at W=8.8). Top plate (c0) on the tap, bottom plate (c1, with its
+* capacitance to the substrate) on VA or VB, which are low-impedance nodes.
+XCFA1 OPNT VA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFA2 OPNT VA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFA3 OPNT VA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFB1 OPP VB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFB2 OPP VB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFB3 OPP VB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends bgr_core

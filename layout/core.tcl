@@ -235,6 +235,52 @@ foreach nm {VREF,2 OPNT OPP} {
     vw metal3 $x $y [expr {$yB - 2.4}] 0.4
 }
 
+# ---- speed-up capacitors (XCFA: OPNT over VA, XCFB: OPP over VB) -------------------------------
+# One 2 x ny array of equal MIM squares right of the resistor array, below its bottom row: the left
+# column is XCFA, the right XCFB (the generator joins each column's plates, the columns stay
+# apart). Top plates leave upward on metal4 stubs, bottom plates downward; all four nets reach
+# their metal3 risers on metal4 runs at four levels near the array's bottom edge (the taps
+# lowest, VA highest), each with a via3 onto its own riser.
+set cfa [lsort [lsearch -all -inline [dict keys $cdevs] XCFA*]]
+set cfb [lsort [lsearch -all -inline [dict keys $cdevs] XCFB*]]
+if {[llength $cfa] != [llength $cfb] || [llength $cfa] == 0} { error "XCFA and XCFB: equal, non-zero counts of squares" }
+foreach c [concat $cfa $cfb] {
+    lassign [dict get $cdevs $c] m n p
+    set want [expr {[string match XCFA* $c] ? {OPNT VA} : {OPP VB}}]
+    if {$n ne $want || [dict get $p w] != 30 || [dict get $p l] != 30} { error "$c: a 30 x 30 um square, top plate on the tap" }
+}
+set cw 30
+set ny [llength $cfa]
+set pc [expr {$cw + 3.06}]                              ;# column pitch
+set hh [expr {$ny * ($cw + 1.6) / 2.0}]                 ;# half height of the array
+# VA and VB land on their terminals' own pads; the taps 1.2 and 2.4 um under the lower of the two
+set yva_t [lindex $term(VA,0) 1]
+set yvb_t [lindex $term(VB,1) 1]
+if {$yva_t - $yvb_t < 1.2} { error "VA's terminal must sit at least 1.2 um above VB's" }
+set lvl [dict create OPNT [expr {$yvb_t - 2.4}] OPP [expr {$yvb_t - 1.2}] VB $yvb_t VA $yva_t]
+set xc [expr {$xR + 4.0 + $pc}]
+set yc [expr {$yB - 3.0 - 1.4 - $hh}]
+dev sky130_fd_pr__cap_mim_m3_1 XCF $xc $yc w $cw l $cw nx 2 ny $ny
+set xr [dict create VB [expr {$xc + $pc + 3.0}] VA [expr {$xc + $pc + 4.4}]]
+set rx [dict create OPNT [lindex $term(OPNT) 0] OPP [lindex $term(OPP) 0] VA [lindex $term(VA,0) 0] VB [lindex $term(VB,1) 0]]
+foreach i {-0.5 0.5} top {OPNT OPP} bot {VA VB} yb [list [expr {$yc - $hh - 2.2}] [expr {$yc - $hh - 1.0}]] {
+    set x [expr {$xc + $i * $pc - 0.73}]
+    set xb [expr {$x + ($cw - 0.4) / 2.0 + 1.6}]
+    # top plate: up to its level, then left to its riser
+    set y [dict get $lvl $top]
+    vw metal4 $x [expr {$yc + $hh - 0.5}] [expr {$y + 0.3}] 0.52
+    hw metal4 [dict get $rx $top] [expr {$x + 0.26}] $y 0.6
+    via3 [dict get $rx $top] $y
+    # bottom plate: down, right to its lane, up beside the array to its level, left to its riser
+    set y [dict get $lvl $bot]
+    set xl [dict get $xr $bot]
+    vw metal4 $xb [expr {$yb - 0.3}] [expr {$yc - $hh + 0.5}] 0.52
+    hw metal4 [expr {$xb - 0.26}] [expr {$xl + 0.3}] $yb 0.6
+    vw metal4 $xl [expr {$yb - 0.3}] [expr {$y + 0.3}] 0.6
+    hw metal4 [dict get $rx $bot] [expr {$xl + 0.3}] $y 0.6
+    via3 [dict get $rx $bot] $y
+}
+
 # ports (schematic order VA VB VREF OPNT OPP VSS)
 foreach nm {VA VB VREF OPNT OPP} key {VA,0 VB,1 VREF,2 OPNT OPP} {
     set x [lindex $term($key) 0]
