@@ -164,14 +164,16 @@ XCL VDD VG o1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * part of the first stage's push out of o1 into VG, so M2 keeps conducting (o1 stays 0.6 to
 * 0.7 V under VDD at ss, -40 C, instead of winding up to VDD) and the loop is in its linear range
 * when the supply crosses the mirror's need: no overshoot (without it VREF peaked at 1.11 V at
-* tt and 1.21 to 1.25 V at -40 C after the 1 ms ramp). Size: W=8 L=8. W=2 left 1.17 V at ss,
-* -40 C (too weak); W=4 was enough until the start-up's injection was made to end later (at 70%
-* or more of the core current): then o1 still wound up to about 0.15 V under VDD at ss, -40 C
-* after the 1 ms ramp and VREF peaked at 1.10 V (1.62 V) and 1.13 V (1.98 V) over 20 seeds;
-* W=8 brings those seeds to 1.00 to 1.02 V (W=16 no better). W=40 cost gain where VG regulates
-* lowest (ss, res low, -40 C, 1.62 V: VG 0.26 to 0.27 V); with W=8 the open-loop gain stays at
-* 80 dB or more down to VG = 0.24 V and is 92 dB at VG = 0.27 V (opamp bench, ss, -40 C, 1.62 V).
-XVF o1 VBN VG VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tt and 1.21 to 1.25 V at -40 C after the 1 ms ramp). Size: W=6 L=8. W=2 left 1.17 V at ss,
+* -40 C (too weak); W=4 let o1 wind up to about 0.15 V under VDD at ss, -40 C after the 1 ms
+* ramp once the start-up's injection ended later (70% or more of the core current): VREF 1.10 to
+* 1.13 V with the start-up of that time, 1.067 V in one seed of 20 with the present one (startup
+* bench, extracted leaves); W=6 holds those seeds at their final values. Larger costs supply
+* rejection: at the working point XVF is in weak inversion, and its current, modulated by VG
+* (which follows VDD) against VBN (which does not), flows into o1: psrr_10k at fs_hot 40.55 dB
+* with W=4, 40.37 with W=6, 39.98 with W=8 (psrr bench, extracted leaves). W=40 cost gain where
+* VG regulates lowest (ss, res low, -40 C, 1.62 V: VG 0.26 to 0.27 V).
+XVF o1 VBN VG VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * Cc: four MIM squares 22.5 x 22.5 um in parallel (the generator's squares are at most 30 um),
 * 2025 um2 in all, about 4 pF: loop crossover 150 to 260 kHz over corners. The bottom plate (met3,
 * the kit's c1, the second terminal), with its capacitance to the substrate, is on VG, the
