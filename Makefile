@@ -8,11 +8,13 @@
 #   make blocks  the op-amp's and the monitor's block benches at tt (plain ngspice, build/blocks/)
 #   make crossings  the shortest benches at the specification's crossings (outside CI), recorded
 #                in docs/crossings.md, misses too
+#   make seeds   200 seeds of the start-up after the 1 ms ramp and 50 of the self-test at ss and sf,
+#                -40 C, passives low, both supplies (outside CI), recorded in docs/seeds.md
 SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: release all test demo unit signoff pending faults blocks crossings datasheet clean
+.PHONY: release all test demo unit signoff pending faults blocks crossings seeds datasheet clean
 
 all: seq
 
@@ -61,13 +63,27 @@ release:
 	@mkdir -p build/blocks
 	cd build/blocks && ngspice -b ../../benches/release.sp > release.log 2>&1
 	$(PYTHON) tools/release.py --dir build/blocks --png docs/plot_release.png
+	@# the same bench at the five device corners and both supply ends: its deck with the corner,
+	@# the supply and the sweep's start replaced, one folder each under build/blocks
+	@for c in tt ss ff sf fs; do for v in 1.62 1.98; do d=build/blocks/release_$${c}_$$v; mkdir -p $$d; \
+	  sed -e "s/sky130.lib.spice tt/sky130.lib.spice $$c/" -e "s/^\.param vdd=1.8/.param vdd=$$v/" \
+	      -e "s/^dc VG 1.8 /dc VG $$v /" -e "s#\.\./\.\./cells#../../../cells#" benches/release.sp > $$d/release.sp; \
+	  (cd $$d && ngspice -b release.sp > release.log 2>&1) || exit 1; \
+	  echo "$$c $$v V: $$($(PYTHON) tools/release.py --dir $$d | tr '\n' ' ')" || exit 1; done; done
 
 # The crossing run's verdict is its exit status; its figures are recorded whatever it is.
-crossings: seq
+crossings: seq layout
 	@rc=0; signoff run crossings/crossings.toml || rc=$$?; \
 	$(PYTHON) tools/results.py --config crossings/crossings.toml \
 	  --values build/signoff/crossings/spec/values.csv --readme docs/crossings.md --cases \
-	  --run "the crossing run \`make crossings\` of commit $$(git rev-parse --short HEAD) ($$(date +%F)), schematic" \
+	  --run "the crossing run \`make crossings\` of commit $$(git rev-parse --short HEAD) ($$(date +%F)): bgr's four leaves extracted (netlist: configured), the window monitor's schematic" \
+	  || rc=1; exit $$rc
+
+seeds: seq layout
+	@rc=0; signoff run crossings/seeds.toml || rc=$$?; \
+	$(PYTHON) tools/results.py --config crossings/seeds.toml \
+	  --values build/signoff/seeds/spec/values.csv --readme docs/seeds.md --cases \
+	  --run "the seed run \`make seeds\` of commit $$(git rev-parse --short HEAD) ($$(date +%F)): bgr's four leaves extracted (netlist: configured), the window monitor's schematic" \
 	  || rc=1; exit $$rc
 
 clean:

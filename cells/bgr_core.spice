@@ -199,8 +199,8 @@ XR3_41 r3_40 VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 * point before the taps see the core: VREF peaked at 1.10 V (ss, res low, 105 C, 1.98 V, 10 us
 * ramp) and 1.067 V (ff_hot, one seed of 20) on the extracted leaves. With the taps fed through
 * these capacitors (C_top about C_in x R_bottom / R_top) the divider follows VA and VB at once:
-* 1.03 V at both (startup bench, extracted leaves with the capacitors added to the netlist, and
-* the start-up's sink XSK at W=8.8). Top plate (c0) on the tap, bottom plate (c1, with its
+* 1.046 V and 1.036 V (startup bench, extracted leaves with 5.4 pF added to the netlist; 2 pF
+* left 1.075 V); docs/startup.md has the runs on the drawn capacitors. Top plate (c0) on the tap, bottom plate (c1, with its
 * capacitance to the substrate) on VA or VB, which are low-impedance nodes.
 XCFA1 OPNT VA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFA2 OPNT VA sky130_fd_pr__cap_mim_m3_1 w=30 l=30

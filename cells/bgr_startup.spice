@@ -62,16 +62,18 @@ XRS21 rs20 rs21 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRS22 rs21 rs22 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRS23 rs22 rs23 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRS24 rs23 VSS VSS sky130_fd_pr__res_high_po_0p35 l=100
-* XSK: sink on VS, an nfet_01v8 copy of the op-amp's bias line VBN (W=8.8 L=8 against the bias
-* diode's W=10 L=8: about 0.4 uA at tt, 0.88 of the bias current, PTAT like it). The clamp lets
-* go at Icopy = VBE/Rs + Isk (see the header). W sets the release: 70.0% of the working current
-* at the lowest (ff, -40 C, 1.62 V) and 80.4% at the highest (fs, 105 C, 1.98 V) over the five
-* device corners at both supplies (release bench at those corners, schematic). W=9 released at
-* up to 81.5% (ff_hot, extracted), where VREF overshot to 1.067 V in one seed of 20 after the
-* 10 us ramp; W=8.7 put the release under 70% at ff, -40 C, 1.62 V; W=8 (65%) made the start-up at
-* fs, 105 C, 1.62 V with 20 pF late (50.6 us) and W=7 later still (54 us). L = 8 as the bias
-* diode so that the copy is accurate.
-XSK VS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.8 l=8 ad=2.55 as=2.55 pd=18.18 ps=18.18
+* XSK: sink on VS, an nfet_01v8 copy of the op-amp's bias line VBN (W=9 L=8 against the bias
+* diode's W=10 L=8: about 0.41 uA at tt, 0.9 of the bias current, PTAT like it). The clamp lets
+* go at Icopy = VBE/Rs + Isk (see the header). W sets the release: 70.9% of the working current at
+* the lowest (ff, -40 C, 1.62 V) and 82% at the highest (fs, 105 C, 1.98 V) over the five device
+* corners at both supplies (`make release`, schematic; docs/startup.md). A later release drives
+* the core closer to its working point before the loop alone takes over: with W=9 and no
+* speed-up capacitors in the core VREF overshot to 1.10 V at ss, 105 C, 1.98 V, passives low,
+* after the 10 us ramp; those capacitors hold it to 1.05 V (docs/startup.md). W=8.8 put the
+* release at 69.4% (ff, -40 C, 1.62 V); W=8 (65%) made the start-up at fs, 105 C, 1.62 V with
+* 20 pF late (50.6 us), W=7 later still (54 us). L = 8 as the bias diode so that the copy is
+* accurate.
+XSK VS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * --- reference VC = VBE + VGS ----------------------------------------------------------------
 * XMR1..5: bias of the reference, five pfet_01v8 W=0.5 L=20 in series with their gates on VSS:
 * 0.06 to 0.22 uA (thick oxide for a small overdrive; W=0.5 because 0.42 at L=20 falls in a model

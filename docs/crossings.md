@@ -5,8 +5,9 @@ that its ranges allow. crossings/crossings.toml (kept outside signoff/, so CI do
 `make crossings`) runs the vref, tc, loop, startup (both ramps), window and selftest benches at
 process tt, ss, ff, sf and fs, each with the passives (res and cap) low and high, and in each at
 1.62 and 1.98 V and at -40 and 105 C: 40 crossings a row (tc sweeps temperature itself: 20).
-Every figure is from the schematic (the hand-written netlists; the configuration lists no
-layout). The rows repeat the specification's and the project's limits.
+bgr's four leaves (bgr_core, bgr_mirror, bgr_opamp, bgr_startup) are extracted from their drawn
+layout (netlist column: configured); the window monitor, not drawn yet, is its schematic. The
+rows repeat the specification's and the project's limits.
 
 ## The last run
 
