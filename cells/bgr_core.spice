@@ -192,20 +192,24 @@ XR3_39 r3_38 r3_39 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR3_40 r3_39 r3_40 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR3_41 r3_40 VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 * XCFA, XCFB: speed-up capacitors across the upper part of each R2 string (VA to OPNT, VB to
-* OPP), three MIM squares of 30 x 30 um each (about 5.5 pF a side). The op-amp's input pair
+* OPP), four MIM squares of 30 x 30 um each (about 7.3 pF a side). The op-amp's input pair
 * (1600 um2 a device) puts a few pF on each tap, whose source resistance is the string's two
 * parts in parallel (about 60 kohm): a pole near 0.25 us that the loop carries in small signal
 * but that, when the loop slews at the start-up, lets VG run on 20 to 30 mV past its working
 * point before the taps see the core: VREF peaked at 1.10 V (ss, res low, 105 C, 1.98 V, 10 us
 * ramp) and 1.067 V (ff_hot, one seed of 20) on the extracted leaves. With the taps fed through
-* these capacitors (C_top about C_in x R_bottom / R_top) the divider follows VA and VB at once:
-* 1.046 V and 1.036 V (startup bench, extracted leaves with 5.4 pF added to the netlist; 2 pF
-* left 1.075 V); docs/startup.md has the runs on the drawn capacitors. Top plate (c0) on the tap, bottom plate (c1, with its
-* capacitance to the substrate) on VA or VB, which are low-impedance nodes.
+* these capacitors (C_top about C_in x R_bottom / R_top) the divider follows VA and VB at once.
+* Three squares a side (about 5.5 pF) left 1.058 V at that crossing (crossing run, extracted);
+* a fourth square brings it to 1.046 V and a fifth to 1.040 V (startup bench, extracted leaves
+* with the added capacitance in the netlist); docs/startup.md has the runs. Top plate (c0) on the
+* tap, bottom plate (c1, with its capacitance to the substrate) on VA or VB, which are
+* low-impedance nodes.
 XCFA1 OPNT VA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFA2 OPNT VA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFA3 OPNT VA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFA4 OPNT VA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFB1 OPP VB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFB2 OPP VB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFB3 OPP VB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFB4 OPP VB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends bgr_core

@@ -9,12 +9,14 @@
 * core off, tapering to nothing); the common part lifts the op-amp's inputs so that its pair
 * steers with the core off. The injection falls in proportion to the core current and ends at
 * Icopy = VBE/Rs + Isk: 73% (-40 C), 76% (27 C) and 80% (105 C) of the working current at tt, 1.8 V,
-* 72.7 to 80.2% over the four other device corners (the release bench, benches/release.sp,
-* schematic; docs/startup.md). VBE/Rs alone falls with temperature and the PTAT sink rises as it
-* falls, so the release stays above the current at which the core's own error turns into a
-* drive upward (54% at -40 C, 40% at 27 C, 24% at 105 C, same bench) with a margin of 19 points
-* or more. No step, no edge, no RC: the op-amp leaves its slewing range before the core reaches its
-* working point. With the core off the injector is on by DC, so a dead core is not a DC state.
+* 70.3 to 82.1% over the five device corners at 1.62 and 1.98 V (the release bench,
+* benches/release.sp, `make release`, schematic; docs/startup.md). VBE/Rs alone falls with
+* temperature and the PTAT sink rises as it falls, so the release stays above the current at which
+* the core's own error turns into a drive upward (54% at -40 C, 40% at 27 C, 24% at 105 C, same
+* bench) with a margin of 16 points or more. No step, no edge, no RC. Where the op-amp still slews
+* as the core reaches its working point (hot, passives low, the 10 us ramp), the core's speed-up
+* capacitors (bgr_core) keep VG from running past it. With the core off the injector is on by DC,
+* so a dead core is not a DC state.
 *
 * Stimulus. TM = 0: S1 joins OPN to OPNT (normal mode) and S3 lets the hold capacitor CH track
 * OPNT. TM = 1: S1 and S3 open and S2 joins OPN to VTS, the held sample of OPNT: the loop keeps
@@ -64,8 +66,8 @@ XRS23 rs22 rs23 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRS24 rs23 VSS VSS sky130_fd_pr__res_high_po_0p35 l=100
 * XSK: sink on VS, an nfet_01v8 copy of the op-amp's bias line VBN (W=9 L=8 against the bias
 * diode's W=10 L=8: about 0.41 uA at tt, 0.9 of the bias current, PTAT like it). The clamp lets
-* go at Icopy = VBE/Rs + Isk (see the header). W sets the release: 70.9% of the working current at
-* the lowest (ff, -40 C, 1.62 V) and 82% at the highest (fs, 105 C, 1.98 V) over the five device
+* go at Icopy = VBE/Rs + Isk (see the header). W sets the release: 70.3% of the working current at
+* the lowest (ff, -40 C, 1.62 V) and 82.1% at the highest (ss, 105 C, 1.98 V) over the five device
 * corners at both supplies (`make release`, schematic; docs/startup.md). A later release drives
 * the core closer to its working point before the loop alone takes over: with W=9 and no
 * speed-up capacitors in the core VREF overshot to 1.10 V at ss, 105 C, 1.98 V, passives low,
