@@ -90,52 +90,15 @@ plain capacitors at the end of the cell.
 
 ## Start-up and overshoot (with bgr_startup)
 
-The core start-up senses the core current with a copy leg (XMCP, 1/5 of a mirror leg) into Rs
-(14 units of res_high_po_0p35 l=100, 1.41 Mohm) and injects into the op-amp's taps in
-proportion to the shortfall:
+The core's start-up, its release against the core's own turn-over at every corner and both
+supplies, and the two overshoot mechanisms met on the way (windup after the slow ramp, held by
+XVF; slewing past the working point when hot, held by the core's speed-up capacitors) are in
+docs/startup.md. The first cut's history (a switched injector that held the first stage railed
+up to 60% of the current and peaked at 1.25 to 1.43 V) is in docs/failures.md.
 
-```
- VDD ─┬──────────┬───────────────┬─────────────┬────────────┐
-    XMCP (VG)  XMR1..5 (VSS)   XMPD (diode)   XMPI (NI)    XMPP (NI)
-      VS         VC              NI             │ 4.1x       │ 2.1x
-      │        XMD (diode)       │              OPNT         OPP
-     Rs          VE ── XQR (pnp) XMX: gate VC, drain NI, source VS
-      │                          XMTS: TS0 pulls VC to VSS
- VSS ─┴──────────────────────────────────────────────────────
-```
-
-VC is VBE (a small pnp at about Q1's current density) plus one VGS of an nfet_01v8_lvt equal to
-MX, so MX, a follower, holds VS at about VBE while the copy alone would leave it lower, and
-carries VBE/Rs - Icopy: 0.3 to 0.7 uA with the core off. That current, mirrored into OPNT (4.1x)
-and OPP (2.1x), lifts both inputs and OPNT about 100 mV above OPP with the core off, and falls in proportion to the core current, to nothing at about VBE/(Icopy Rs at
-the nominal current): about 35% of the nominal current at 105 C and 55% at -40 C. The core's
-own error turns positive at about the current where I R2 reaches VBE: 25% at 105 C, 55% at
--40 C, so the threshold follows it over temperature, and over the resistor corners (Rs is the
-same material as R2).
-
-Why the first cut overshot (R12): its injector, a current-limited pfet switched by a digital
-detector, pushed about 1.3 uA into OPNT until the core reached about 60% of its current, which
-held the first stage railed (OPNT 120 to 250 mV above OPP). VG slewed down at the fold current
-over Cc (50 to 90 mV/us) right up to the release; at that speed the last e-fold of the mirror
-current (26 to 45 mV of VG) takes under a microsecond, less than the loop needs to brake, and
-VREF peaked at 1.25 V (tt) and 1.39 to 1.43 V (ff, 105 C). Development runs with an ideal
-injector in place of the transistor one showed the mechanism: a step release at 20% of the
-current gave no overshoot at tt, ff and ss, at 40% VREF peaked at 1.05 to 1.09 V, at 60% at
-1.13 to 1.17 V; a release proportional to the shortfall, 0.6 uA at zero current falling to
-nothing at 70%, peaked at 0.999 V at all three. A release as early as 20% is not safe, though:
-below the current where the core's own error turns positive (55% at -40 C) only the op-amp's
-offset moves the core (an injection cut at a fixed time, at 20% of the current, left VREF at
-0.2 V at tt), so the injection must reach past that current at every corner, but fade there.
-The proportional follower above does this with transistors. Three more mechanisms were met
-and mended on the way (docs/failures.md): the common mode of the inputs at fs, 105 C (the pair
-in triode below about 0.15 V, hence the common part of the injection), the windup after the 1 ms
-ramp (XVF above), and the vbt leg (0.14 uA into 1000 um2 of gate took 15 us at ss, -40 C, now
-0.28 uA).
-
-The injector's lvt pfets leak at 105 C with their VSG at zero (0.3 to 2.6 nA per um at L=4):
-OPNT carries 6 um (XMPI), OPP 5 um (XMPP) plus Iz's mirror output XMZP (W=1 L=8), so the taps
-see nearly equal leakage (7.2 and 7.5 nA at fs, 105 C, 1.62 V). The first cut's XMZP alone put
-3.7 to 5 nA on OPP.
+The injector's lvt pfets leak at 105 C with their VSG at zero (about 1.2 nA per um at L=4):
+OPNT carries 2.1 um (XMPI), OPP 1.05 um (XMPP) plus Iz's mirror output XMZP (W=1 L=8), so the
+taps see nearly equal leakage.
 
 ## What was run, and the figures (schematic)
 

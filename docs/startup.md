@@ -1,0 +1,104 @@
+# Start-up: where the injection ends, and why VREF does not overshoot
+
+bgr_startup (cells/bgr_startup.spice) senses the core current with a copy leg of the mirror
+(XMCP, 1/5 of a leg) into Rs, less a sink XSK that copies the op-amp's bias line (PTAT). While
+the copy is short of VBE/Rs + Isk, a follower clamp (XMX) passes the shortfall to a pfet mirror
+that injects into both op-amp inputs, 1.45x into OPNT and 0.72x into OPP: the difference drives
+the loop toward more current, the common part keeps the input pair in its range. The injection
+falls in proportion to the core current and ends at Icopy = VBE/Rs + Isk, the release.
+
+Design review R18 asked two things of it: that the injection end at 70% of the working current
+or more at every corner and temperature, well above the current where the core's own error
+turns into a drive upward (the turn-over, below which only the injection moves the core); and
+that nothing it injects carry VREF past 1.06 V, at power-up or at the restart after the
+self-test's zero state, over seeds and crossings.
+
+## The release against the core's turn-over
+
+benches/release.sp (`make release`, schematic) holds the mirror gate VG at each level from VDD
+down to 0.1 V and reads, at each: VREF of a core and mirror alone (the leg current, as a fraction
+of its working value), OPNT - OPP of that core alone (its own error), OPNT - OPP with the start-up
+connected, and the clamp's current. tools/release.py prints the release (the injection under 1%
+of its largest value), the turn-over (the core's own error above +1 mV) and the least drive that
+the start-up leaves below 90% of the working current (positive: no current at which the core
+could rest). The run at tt, 1.8 V (docs/plot_release.png):
+
+| | -40 C | 27 C | 105 C |
+|---|---|---|---|
+| release, % of the working current | 73.1 | 75.8 | 79.9 |
+| core's turn-over, % | 53.8 | 40.2 | 23.9 |
+| least drive under 90%, mV | 6.06 | 6.79 | 6.87 |
+
+The same bench at the five device corners and both supply ends (`make release` writes them
+under build/blocks/release_CORNER_VDD; release / turn-over in %, least drive in mV):
+
+| corner, supply | -40 C | 27 C | 105 C |
+|---|---|---|---|
+| tt 1.62 V | 71.2 / 53.8 / 6.32 | 74.1 / 40.2 / 6.08 | 78.2 / 23.9 / 6.23 |
+| tt 1.98 V | 74.5 / 53.8 / 6.86 | 77.3 / 40.2 / 6.56 | 81.4 / 23.9 / 6.66 |
+| ss 1.62 V | 72.2 / 53.8 / 6.91 | 74.9 / 40.2 / 6.73 | 78.8 / 23.9 / 6.08 |
+| ss 1.98 V | 75.6 / 53.8 / 6.39 | 78.2 / 40.4 / 6.26 | 82.1 / 23.9 / 6.51 |
+| ff 1.62 V | 70.3 / 53.8 / 6.79 | 73.2 / 40.2 / 6.38 | 77.5 / 23.9 / 6.38 |
+| ff 1.98 V | 73.4 / 53.8 / 6.27 | 76.3 / 40.2 / 6.86 | 80.7 / 23.8 / 6.81 |
+| sf 1.62 V | 71.3 / 53.8 / 6.45 | 73.9 / 40.1 / 6.30 | 77.9 / 23.8 / 6.56 |
+| sf 1.98 V | 74.6 / 53.7 / 6.99 | 77.2 / 40.2 / 6.78 | 81.2 / 23.8 / 6.13 |
+| fs 1.62 V | 71.2 / 53.9 / 6.15 | 74.2 / 40.2 / 6.76 | 78.6 / 23.9 / 6.70 |
+| fs 1.98 V | 74.4 / 53.8 / 6.69 | 77.3 / 40.2 / 6.29 | 81.8 / 23.9 / 6.27 |
+
+The release lies between 70.3% (ff, -40 C, 1.62 V) and 82.1% (ss, 105 C, 1.98 V), 16 points
+or more above the turn-over, which sits where I R2 reaches VBE (54% at -40 C, 24% at 105 C) at
+every corner. The 70% floor is met with 0.3 points to spare at ff, -40 C, 1.62 V: XSK's width
+sets the release in proportion (W=8.8 gave 69.4% there), and a later release costs overshoot
+when hot (below). The table is from the schematic without mismatch.
+
+## Two overshoots, two causes
+
+**Cold, slow ramp: windup.** With the 1 ms ramp at -40 C the supply stays for a long time too
+low for the mirror to carry the current that the loop asks for; VG sits at the rail and the first
+stage's output o1 winds up toward VDD, so that when the supply suffices the loop starts from far
+outside its linear range. The anti-windup XVF in the op-amp (gate VBN, source VG, drain o1)
+takes part of the first stage's push once VG nears VSS. When the injection was made to end later
+(70% or more instead of about 55%), W=4 no longer sufficed: VREF peaked at 1.10 V (1.62 V) and
+1.13 V (1.98 V) over 20 seeds at ss_cold after the 1 ms ramp (startup bench, extracted leaves).
+W=8 held every seed at its final value, and W=6 does too with the present start-up (1.067 V in
+one seed with W=4). W=8 cost supply rejection (below), hence W=6.
+
+**Hot, fast ramp: slewing past the working point.** After the 10 us ramp, hot, with the passives
+low, the loop slews VG down at the first stage's fold current over Cc (about 100 mV/us there) as
+the core comes up. The op-amp's input pair (1600 um2 a device) puts a few pF on each tap, whose
+source resistance is about 60 kohm: the taps follow VA and VB about 0.25 us late, so VG ran
+25 to 30 mV past its working point before the loop saw the core, and the mirror current
+overshot by 8 to 10%. With the later release this gave 1.101 V at ss, res low, 105 C, 1.98 V and
+1.095 V at sf there (crossing run of commit fe7fcb2), and 1.067 V at ff_hot in one seed of 20.
+Speed-up capacitors across the upper part of each R2 string (VA to OPNT, VB to OPP, in bgr_core)
+let the taps follow VA and VB at once.
+
+Attempts on the hot overshoot (development runs of the startup bench on the extracted leaves,
+the ideal capacitors added to the netlist; "ssr" is ss, res low, 105 C, 1.98 V, 10 us ramp; "ffh
+s1" ff_hot seed 1; "fs20" the start-up time at fs_hot with 20 pF, limit 50 us):
+
+| change | ssr peak | ffh s1 peak | fs20 | why not kept |
+|---|---|---|---|---|
+| as drawn before (XSK W=9, no capacitors) | 1.101 V | 1.067 V | 47.65 us | overshoot |
+| XSK W=8.5 (earlier release) | | 1.040 V | 49.05 us | release 69% at -40 C |
+| XSK W=8 | | 1.019 V | 50.55 us | start-up late, release 65% |
+| injector at 0.75x | | 1.016 V | 56.95 us | start-up late |
+| injector at 0.5x | 1.003 V | 1.006 V | 77.05 us | start-up late |
+| XSK W=8.8 | 1.083 V | 1.055 V | 48.15 us | still over at ssr |
+| 2 pF a side | 1.075 V | | | still over |
+| 5.4 pF a side, XSK W=9 | 1.046 V | 1.036 V | 47.65 us | kept: three squares drawn |
+| three squares drawn (crossing run of commit dab6f82) | 1.058 V | | | 2 mV of margin |
+| one more square each side (7.2 pF added, ideal) | 1.046 V | | | kept: four squares drawn |
+
+Larger Cc slows the slewing and helps supply rejection, but the start-up at fs_hot with 20 pF
+then ends late: 52.95 us with 25 um squares, 57.15 us with 27 um (limit 50).
+
+## Where the figures stand
+
+- Every corner of signoff/thule.toml, mismatch and ramps: the rows startup_peak_seeds (20 seeds,
+  both ramps, tt, ss_cold and ff_hot), startup_peak_cold_1v98 (ss_cold at 1.98 V, 20 seeds, both
+  ramps), restart_peak_seeds (the window_verdict runs: 20 seeds at both supplies at tt, ss_cold,
+  ff_hot) and the start-up time rows: the README's results table, from the clean-clone CI run.
+- Every crossing, both ramps: x_startup_peak and x_restart_peak in docs/crossings.md.
+- 200 seeds after the 1 ms ramp at ss and sf, -40 C, both supplies, passives low, and 50 seeds
+  of the whole self-test there: docs/seeds.md.
