@@ -139,18 +139,24 @@ selftest bench with a longer OFF wait, schematic, at tt, ss_cold and ff_hot.
 
 ## Design notes
 
-- Start-up (bgr_startup) senses the core current with a copy leg into a resistor and compares
-  its voltage with a VBE follower: the follower's current, mirrored into OPNT (and a little less
-  into OPP), is an error that tapers to zero as the core current nears the point where the
-  core's own error turns positive, so the loop takes over without overshoot (design review
-  R12). The op-amp's self-biased bias starts by a DC current comparison, so the running bias is
-  its only DC state (R10). Details and runs: docs/opamp.md.
+- Start-up (bgr_startup) senses the core current with a copy leg into a resistor, less a copy
+  of the op-amp's bias current, against a VBE follower: the follower's current, mirrored into
+  OPNT (and half as much into OPP), is an error that tapers to zero at 70 to 82% of the working
+  current over corners, supplies and temperature, 16 points or more above the current where the
+  core's own error turns into a drive upward (design review R12, R18). Speed-up capacitors
+  across the upper part of the core's R2 strings keep the taps in step with the core, so the
+  loop does not slew past its working point when hot; an anti-windup device in the op-amp keeps
+  it from winding up on a slow supply ramp. The op-amp's self-biased bias starts by a DC
+  current comparison, so the running bias is its only DC state (R10). Details and runs:
+  docs/startup.md; 200 mismatch seeds of the start-up after the slow ramp at the cold skewed
+  corners: docs/seeds.md (`make seeds`, outside CI).
 - The crossings of the specification's ranges (five processes, both passive ends, both supply
   and both temperature ends) run outside CI (`make crossings`, docs/crossings.md); the two that
   failed first (fs and ss, hot, 1.62 V) are corners of signoff/thule.toml (five in all).
 - Layout: the core's nine pnps are a 5 x 5 array (Q1 in the centre, the eight Q2 around it, a
-  ring of dummies); all 148 resistor units one array with R2a and R2b interleaved and dummy bars
-  at the ends; the mirror's legs interdigitated common-centroid with end dummies; the op-amp's
+  ring of dummies); all 148 resistor units (1.41 x 20.3 um each, sized for VREF's mismatch,
+  design review R17) one array with R2a and R2b interleaved and dummy bars at the ends; the
+  core's speed-up capacitors a 2 x 4 array of MIM squares beside it; the mirror's legs interdigitated common-centroid with end dummies; the op-amp's
   input pair ABBA/BAAB in four rows with dummies. The mirror and the core are drawn with their
   metal written out piece by piece; the op-amp and the start-up by rows that their scripts list
   device by device, each net on one fixed pattern (a metal3 track above its row, one metal2
@@ -186,7 +192,7 @@ selftest bench with a longer OFF wait, schematic, at tt, ss_cold and ff_hot.
   (tools/budget.py, the budget bench: the kit's mismatch switched on one device group at a time).
 - Design failures met on the way, with cause and fix: docs/failures.md. The design review's
   findings and their runs: docs/review.md; the second review's cases: doc/design_review.rst.
-- Block notes: docs/opamp.md (op-amp), docs/monitor.md (window monitor).
+- Block notes: docs/opamp.md (op-amp, supply rejection), docs/startup.md (start-up), docs/monitor.md (window monitor).
 
 ## Sign-off
 
@@ -216,7 +222,7 @@ flow scripts (FLOW_HOME), the SKY130 kit (PDK_ROOT) and signoff:
 `make faults` runs the fault injection on its own (build/faults/: faults.csv, escapes.csv);
 `make blocks` runs the op-amp's and the monitor's block benches at tt with plain ngspice;
 `make layout` draws the four leaves (build/layout/*.gds, never committed), `make layout-png`
-the picture in docs/; `make crossings` runs the crossings and records them in docs/crossings.md.
+the picture in docs/; `make crossings` runs the crossings and records them in docs/crossings.md; `make seeds` the seed run at the cold skewed corners, in docs/seeds.md; `make release` the start-up's release bench at five corners and both supplies.
 
 ## Layout of the repository
 

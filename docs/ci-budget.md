@@ -14,7 +14,7 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 | signoff run signoff/bgr.toml (DRC in KLayout and Magic, LVS, extraction, the VREF row at three corners, the planted layout fault) | 1 | 15 to 25 s |
 | vref | 60 (vref_27c) | a few s each |
 | tc, psrr, loop | 5 each | tc about 10 s each, the others a few s |
-| startup | 5 corners x (2 ramps x 2 loads) + 120 seeds | about 2 s each |
+| startup | 5 corners x (2 ramps x 2 loads) + 120 seeds + 40 (ss_cold at 1.98 V, 20 seeds, both ramps: row startup_peak_cold_1v98) | about 2 s each |
 | window | 120 | about 3 s each (schematic part: the monitor) |
 | selftest | 120 (window_verdict) + 5 corners x 3 (function, 2 pF, 20 pF) | 20 to 30 s each with eight side by side, bgr extracted (about 10 s each before, schematic) |
 | idd | 1 (sequencer in transistors) | about 2 min |
@@ -24,6 +24,7 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 | model | 5 commands (DC temperature sweep of bgr at three supplies, the window bench, a 300 us transient, the model in Icarus) | 45 to 75 s each |
 | falsefail | 5 commands (the nominal fit, the window bench at 20 seeds, 10,000 draws in one Icarus run) | 2.5 to 3 min each alone, up to 6 min beside the rest |
 | budget | 1 command (tt: 20 seeds x five operating points of bgr) | about 1.5 min |
+| vref_seeds (design review R17) | 5 commands (100 fixed seeds of bgr's operating point at the corner, four at a time) | about 2 min each beside the rest (116 to 132 s in a development run) |
 | logic | 1 command, no corner (logic bench and four reset simulations in Icarus) | 2 s |
 | flow | 1 command, no corner (the stock OpenROAD flow on the sequencer and its KLayout DRC) | about 2 to 3 min |
 | [[fault]] seq_zero_check_edge | make -B seq on a patched copy, then the logic bench | seconds |

@@ -360,14 +360,16 @@ said otherwise).
 
 ## VREF's mismatch is twice the plan
 - Symptom: the budget bench (extracted leaves, tt, 20 seeds, the kit's mismatch switched on one
-  device group at a time) gives 18.6 mV root sum square (op-amp devices 9.6, mirror 6.2,
+  device group at a time) gave 18.6 mV root sum square (op-amp devices 9.6, mirror 6.2,
   res_high_po 14.7, pnp 0.5 mV) and 20.1 mV with all mismatch on, against the architecture's
-  11 mV.
+  11 mV; over 100 seeds the 3-sigma bound was 46.9 to 51.7 mV (design review R17).
 - Cause: the res_high_po units: bodies 10.8 mV, heads 8.4 mV (the heads' mismatch was not in the
   plan), most of it the R2a/R2b tap ratio (30 of 51 units), which acts as an offset at the
   op-amp's input and is amplified about 15 times.
-- Fix: open (stretch row vref_sigma_budget, signoff/pending); larger units or more of them about
-  the taps would shrink both terms. vref_27c is still met over the seeds.
+- Fix: every core unit 1.41 x 20.3 um instead of 0.69 x 9.4 um, the same value, so every ratio is
+  the same unit count: resistors 5.7 mV, budget 12.3 mV (op-amp 10.0 mV now leads); over 100
+  seeds sigma 10.4 to 10.9 mV and the 3-sigma bound 32.7 to 34.3 mV at the five corners
+  (development sign-off run, extracted). The stretch row (11 mV) is still missed: signoff/pending.
 
 ## The model's DC temperature sweep under sign-off's ngspice settings
 - Symptom: the model bench's DC sweep took about 40 s at tt (3 s in a bare ngspice run) and VREF
@@ -377,3 +379,54 @@ said otherwise).
   MON_EN = 1 did not converge at all and fell back to a wrong transient state.
 - Fix: `dc temp` with reltol=1e-5 vntol=1e-7 in normal mode (MON_EN = 0), which gives the window
   bench's VREF within 0.01 mV at tt.
+
+## The later release wound the loop up after the slow ramp at ss_cold
+- Symptom: with the injection made to end at 70% or more of the core current (design review
+  R18), VREF peaked at 1.10 V (1.62 V) and 1.13 V (1.98 V) over 20 seeds at ss_cold after the
+  1 ms ramp (startup bench, extracted leaves, development run).
+- Cause: the injection keeps pushing while the supply is still too low for the mirror; the
+  anti-windup XVF (W=4) no longer kept o1 off the rail: o1 sat about 0.15 V under VDD.
+- Fix: XVF W=8 (those seeds 1.00 to 1.02 V), then W=6 (W=8 cost supply rejection, below).
+
+## The later release overshot when hot, after the 10 us ramp
+- Symptom: the crossing run gave 1.101 V at ss and 1.095 V at sf, passives low, 105 C, 1.98 V
+  (x_startup_peak), and one seed of 20 at ff_hot 1.067 V (startup bench, extracted leaves).
+- Cause: the loop slews VG at about 100 mV/us there; the op-amp's input pair loads the taps
+  (about 60 kohm) with a few pF, so the taps see the core about 0.25 us late and VG runs 25 to
+  30 mV past its working point. Releasing earlier (XSK W=8 to 8.8) or injecting less (0.5x,
+  0.75x) lowered the peak but pushed the start-up at fs_hot with 20 pF past 50 us or the
+  release under 70% (docs/startup.md has the table).
+- Fix: speed-up capacitors across the upper part of each R2 string (VA to OPNT, VB to OPP):
+  three MIM squares a side left 1.058 V at that crossing, four give 1.047 V (crossing run of
+  commit 875a50e); the loop's phase margin rose too (64.8 to 76 deg at ss_hot).
+
+## The anti-windup's leakage took the supply rejection under 40 dB
+- Symptom: psrr_10k 39.93 to 39.98 dB at fs_hot with XVF at W=8 (psrr bench, extracted), 40 dB
+  asked.
+- Cause: at the working point XVF is in weak inversion; its current, moved by VG (which follows
+  VDD) against VBN (which does not), flows into the first stage's output o1.
+- Fix: XVF W=6 (40.25 dB), which still holds the slow ramp at ss_cold. The 43 dB aim is not met;
+  what was tried: docs/opamp.md.
+
+## A release that moved under 70% when the core changed
+- Symptom: with XSK at W=8.8 the release was 70.0% at ff, -40 C, 1.62 V on the old core and
+  69.4% on the core with its wider units and speed-up capacitors (release bench, schematic).
+- Cause: the release is set by XSK's width in proportion; 0.3 points of margin were lost to the
+  core's change.
+- Fix: XSK back to W=9 (70.3% there); the speed-up capacitors carry the hot overshoot that
+  W=8.8 had been meant to ease.
+
+## A seed study without sign-off's start-up file drew other mismatch
+- Symptom: 24 seeds at ss, res low, -40 C, 1.98 V gave 0.96 to 1.03 V in a development run,
+  while the same seeds under sign-off's runs peaked elsewhere.
+- Cause: the run folder lacked sign-off's .spiceinit (ngbehavior=hsa and the other settings), and
+  with it the kit's mismatch draws differ.
+- Fix: development runs copy the .spiceinit of a sign-off run folder next to their deck.
+
+## Two cuts of Rs and the sink that overshot cold
+- Symptom: with the sink XSK added (release at 70% or more), Rs of 16 units with XSK W=7.6 peaked
+  at 1.08 V without mismatch, and 20 units with W=9 at 1.14 V in one seed of eight, at ss, res
+  low, -40 C, 1.98 V after the 10 us ramp (startup bench, extracted leaves).
+- Cause: a smaller Rs with a larger sink gives the same release but a steeper injection near it,
+  which the loop carries on past the working point.
+- Fix: Rs of 24 units (2.41 Mohm) with XSK W=9 and the injector scaled to a third.

@@ -169,6 +169,42 @@ transistors, extracted core and mirror, these two schematics): 25.3 uA at tt.
   resistor's voltage and VDD; tools/measure.py gives the settling times, levels and the largest
   VREF.
 
+## Supply rejection at 10 kHz: where it stands
+
+The psrr bench splits VREF's rejection: psrr_10k_db for the whole reference, psrr_leg_10k_db
+for a copy of the mirror and the core outside the loop with its gate held at the working VSG
+below VDD (the VREF leg's own share). At fs_hot (extracted leaves, development runs) the whole
+gives 40.25 dB and the leg alone 32.1 dB at 10 kHz; at DC the whole gives 51.1 dB. The locked
+row (40 dB) holds at the five corners; the crossing run misses the project's x_psrr_10k at ff
+and fs, passives high, 105 C, 1.98 V (39.67 and 39.68 dB); the aim of 43 dB is not met
+anywhere hot.
+
+Tried (psrr bench at fs_hot and loop bench at ss_hot, extracted leaves, the change made in the
+extracted netlist):
+
+| change | psrr_10k | leg | note |
+|---|---|---|---|
+| as drawn (XVF W=6, Cc 4 x 22.5 um squares) | 40.25 dB | 32.1 dB | |
+| XVF W=8 | 39.98 dB | 32.1 dB | XVF's weak-inversion current, moved by VG against VBN, lands on o1 |
+| XVF W=4 | 40.55 dB | 32.1 dB | too weak against windup at ss_cold (1.067 V) |
+| Cc 4 x 17 um | 37.99 dB | | phase margin 52 deg |
+| Cc 4 x 19.5 um | 38.83 dB | | |
+| Cc 4 x 25 um | 40.91 dB | | start-up at fs_hot with 20 pF 52.95 us (limit 50) |
+| Cc 4 x 27 um | 41.46 dB | | 57.15 us; phase margin 88 deg |
+| mirror legs L 20 um (W scaled to keep W/L) | 39.97 dB | 32.15 dB | the leg's gds/Id does not move with L in the model |
+| second-stage sink XMO L 16 um (W scaled) | 40.55 dB | 32.1 dB | |
+| fold current 1.44x (with Cc 27 um) | 40.67 dB | | DC rejection fell to 47.9 dB |
+
+So the whole reference is limited by a supply path that a slower loop attenuates (larger Cc
+helps, smaller hurts), with XVF's leakage as one measured part of it; the start-up time at
+fs_hot with 20 pF, 48 us against 50, leaves no room to slow the loop. The VREF leg's own 32 dB
+(flat from DC to 30 kHz) is the leg's output conductance: gds/Id = 0.025 per volt at fs_hot, an
+Early voltage of 39 V at 0.62 V of VSD (operating point of the psrr bench's leg copy, one finger
+of XMR). The kit's pfet_01v8 model gives nearly the same gds/Id at L = 8, 12 and 20 um (0.023
+to 0.025 per volt at the same current and W/L), which is why a longer mirror did not help; a
+cascoded mirror would, in the 0.62 V that the VREF leg has at 1.62 V, and is not built. At DC
+the loop cancels most of it (51.1 dB for the whole), at 10 kHz only 8 dB of it.
+
 ## Limits and notes
 
 - After the first sign-off run on the extracted leaves: the proportional injector as committed in
