@@ -31,10 +31,15 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 | [[fault]] string_tap_six_units_low | model at five corners on a patched copy | about 2 min |
 | datasheet (make test, after the sign-off) | tools/datasheet.py on the run, into build/datasheet/ | seconds |
 
-Measured: the whole `.ci/run` on a clean clone of commit 335e022 took 31 min 42 s on the idle
+Measured: the whole `.ci/run` on a clean clone of commit 8c46b61 (the core's wider units and
+speed-up capacitors, the vref_seeds bench, the start-up rows over seeds and at 1.98 V cold) took
+35 min 9 s on the idle 8-core build machine (`make test` 2108 s; the spec check of
+signoff/thule.toml 1929 s; the faults' planted cases 134 s). The README's table and the
+datasheet are from that run; the limit is 45 minutes.
+
+Before: the whole `.ci/run` on a clean clone of commit 335e022 took 31 min 42 s on the idle
 8-core build machine (`make test` 1900 s; the spec check of signoff/thule.toml 1744 s; 218
-CPU-minutes in all, so about 27 minutes is the floor on eight cores). The README's table and
-the datasheet are from that run. The faults bench remains the longest item (about 24 minutes,
+CPU-minutes in all, so about 27 minutes is the floor on eight cores). The faults bench remains the longest item (about 24 minutes,
 six runs at a time), and it starts only after the rows that the locked file lists before it.
 
 Earlier: the whole `.ci/run` on a clean clone of commit ce245a8 (the model, logic, flow, budget

@@ -367,9 +367,10 @@ said otherwise).
   plan), most of it the R2a/R2b tap ratio (30 of 51 units), which acts as an offset at the
   op-amp's input and is amplified about 15 times.
 - Fix: every core unit 1.41 x 20.3 um instead of 0.69 x 9.4 um, the same value, so every ratio is
-  the same unit count: resistors 5.7 mV, budget 12.3 mV (op-amp 10.0 mV now leads); over 100
-  seeds sigma 10.4 to 10.9 mV and the 3-sigma bound 32.7 to 34.3 mV at the five corners
-  (development sign-off run, extracted). The stretch row (11 mV) is still missed: signoff/pending.
+  the same unit count: resistors 6.2 mV, budget 13.45 mV (op-amp 10.8 mV now leads); over 100
+  seeds sigma 11.9 to 12.2 mV and the 3-sigma bound 36.9 to 38.7 mV at the five corners
+  (sign-off run on a clean clone of commit 8c46b61, extracted). The stretch row (11 mV) is still
+  missed: signoff/pending.
 
 ## The model's DC temperature sweep under sign-off's ngspice settings
 - Symptom: the model bench's DC sweep took about 40 s at tt (3 s in a bare ngspice run) and VREF

@@ -174,7 +174,7 @@ transistors, extracted core and mirror, these two schematics): 25.3 uA at tt.
 The psrr bench splits VREF's rejection: psrr_10k_db for the whole reference, psrr_leg_10k_db
 for a copy of the mirror and the core outside the loop with its gate held at the working VSG
 below VDD (the VREF leg's own share). At fs_hot (extracted leaves, development runs) the whole
-gives 40.25 dB and the leg alone 32.1 dB at 10 kHz; at DC the whole gives 51.1 dB. The locked
+gives 40.25 dB and the leg alone 32.1 dB at 10 kHz; at DC the whole gives 51.1 dB (40.27 dB at 10 kHz in the sign-off run of commit 8c46b61, the least of the five corners). The locked
 row (40 dB) holds at the five corners; the crossing run misses the project's x_psrr_10k at ff
 and fs, passives high, 105 C, 1.98 V (39.67 and 39.68 dB); the aim of 43 dB is not met
 anywhere hot.
