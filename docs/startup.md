@@ -95,10 +95,16 @@ then ends late: 52.95 us with 25 um squares, 57.15 us with 27 um (limit 50).
 
 ## Where the figures stand
 
-- Every corner of signoff/thule.toml, mismatch and ramps: the rows startup_peak_seeds (20 seeds,
-  both ramps, tt, ss_cold and ff_hot), startup_peak_cold_1v98 (ss_cold at 1.98 V, 20 seeds, both
-  ramps), restart_peak_seeds (the window_verdict runs: 20 seeds at both supplies at tt, ss_cold,
-  ff_hot) and the start-up time rows: the README's results table, from the clean-clone CI run.
-- Every crossing, both ramps: x_startup_peak and x_restart_peak in docs/crossings.md.
-- 200 seeds after the 1 ms ramp at ss and sf, -40 C, both supplies, passives low, and 50 seeds
-  of the whole self-test there: docs/seeds.md.
+- Every corner of signoff/thule.toml, mismatch and ramps (sign-off run on a clean clone of
+  commit 8c46b61, extracted; the README's results table): startup_peak_seeds (20 seeds, both
+  ramps, tt, ss_cold and ff_hot) at most 1.044 V (ff_hot, 10 us ramp, seed 12);
+  startup_peak_cold_1v98 (ss_cold at 1.98 V, 20 seeds, both ramps) 1.025 V; restart_peak_seeds
+  (the window_verdict runs: 20 seeds at both supplies at tt, ss_cold, ff_hot) 1.041 V; start-up
+  at most 30.1 us over the seeds, 47.55 us with 20 pF at fs_hot (limit 50).
+- Every crossing, both ramps (crossing run of commit 875a50e, extracted; docs/crossings.md):
+  x_startup_peak at most 1.047 V (ss, res low, 105 C, 1.98 V, 10 us ramp), x_restart_peak at
+  most 1.033 V.
+- 200 seeds after the 1 ms ramp at ss and sf, -40 C, both supplies, passives low (800
+  start-ups), and 50 seeds of the whole self-test there (200 runs): seed run of commit 30fd1cf,
+  extracted (docs/seeds.md): every start-up ends at 0.958 V or more (no false state) with its
+  peak at most 1.035 V; every self-test reads pass, its restart peaking at most 1.039 V.
