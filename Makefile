@@ -68,8 +68,10 @@ release:
 	@for c in tt ss ff sf fs; do for v in 1.62 1.98; do d=build/blocks/release_$${c}_$$v; mkdir -p $$d; \
 	  sed -e "s/sky130.lib.spice tt/sky130.lib.spice $$c/" -e "s/^\.param vdd=1.8/.param vdd=$$v/" \
 	      -e "s/^dc VG 1.8 /dc VG $$v /" -e "s#\.\./\.\./cells#../../../cells#" benches/release.sp > $$d/release.sp; \
+	  { grep -q "sky130.lib.spice $$c$$" $$d/release.sp && grep -q "^\.param vdd=$$v$$" $$d/release.sp \
+	    && [ $$(grep -c "^dc VG $$v " $$d/release.sp) = 3 ]; } || { echo "release: $$d/release.sp not rewritten"; exit 1; }; \
 	  (cd $$d && ngspice -b release.sp > release.log 2>&1) || exit 1; \
-	  echo "$$c $$v V: $$($(PYTHON) tools/release.py --dir $$d | tr '\n' ' ')" || exit 1; done; done
+	  r=$$($(PYTHON) tools/release.py --dir $$d) || exit 1; echo "$$c $$v V: $$(echo $$r)"; done; done
 
 # The crossing run's verdict is its exit status; its figures are recorded whatever it is.
 crossings: seq layout
