@@ -199,9 +199,9 @@ XR3_41 r3_40 VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 * point before the taps see the core: VREF peaked at 1.10 V (ss, res low, 105 C, 1.98 V, 10 us
 * ramp) and 1.067 V (ff_hot, one seed of 20) on the extracted leaves. With the taps fed through
 * these capacitors (C_top about C_in x R_bottom / R_top) the divider follows VA and VB at once.
-* Three squares a side (about 5.5 pF) left 1.058 V at that crossing (crossing run, extracted);
-* a fourth square brings it to 1.046 V and a fifth to 1.040 V (startup bench, extracted leaves
-* with the added capacitance in the netlist); docs/startup.md has the runs. Top plate (c0) on the
+* Three squares a side (about 5.5 pF) left 1.058 V at that crossing, four give 1.047 V (crossing
+* runs of the drawn leaves, extracted); a fifth would give about 1.040 V (startup bench with the
+* capacitance added to the extracted netlist); docs/startup.md has the runs. Top plate (c0) on the
 * tap, bottom plate (c1, with its capacitance to the substrate) on VA or VB, which are
 * low-impedance nodes.
 XCFA1 OPNT VA sky130_fd_pr__cap_mim_m3_1 w=30 l=30

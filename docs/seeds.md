@@ -13,6 +13,19 @@ bgr's four leaves are extracted from their drawn layout (netlist column: configu
 monitor is its schematic. The self-test runs 50 seeds a case, not 200: a run takes 20 to 30 s
 against 2 to 4 s for the start-up alone.
 
+## The whole self-test after the 1 ms ramp (development run)
+
+The selftest bench ramps the supply in 10 us. To see the whole self-test after the slow ramp,
+its decks from the sign-off run on a clean clone of commit 8c46b61 (extracted leaves, the
+monitor's schematic, the sequencer's gate view) were run again with three edits: the supply
+ramp 1 ms instead of 10 us, RST_N released at 1020 us instead of 30 us, START rising when VDD
+crosses 1.62 V on the slow ramp, and the record and its end-of-record measures at 1280 us.
+That is 24 runs: four mismatch seeds (samples 1 to 4) at tt, ss_cold and ff_hot, each at 1.62
+and 1.98 V. Every run reads pass. VREF ends at 0.977 to 1.017 V. Its largest value on the ramp
+and up to RST_N's release is 1.017 V (tt, 1.62 V, seed 4). Its largest value at the restart
+after the zero state is 1.034 V (ff_hot, 1.98 V, seed 4). This run is not in CI and not in
+crossings/seeds.toml. It was made once, with the decks edited by hand.
+
 ## The last run
 
 The table below and the list of every figure under it are written by tools/results.py from the

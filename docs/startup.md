@@ -21,7 +21,7 @@ of its working value), OPNT - OPP of that core alone (its own error), OPNT - OPP
 connected, and the clamp's current. tools/release.py prints the release (the injection under 1%
 of its largest value), the turn-over (the core's own error above +1 mV) and the least drive that
 the start-up leaves below 90% of the working current (positive: no current at which the core
-could rest). The run at tt, 1.8 V (docs/plot_release.png):
+could rest). The run at tt, 1.8 V (`make release` of commit 7f645ad, schematic; docs/plot_release.png):
 
 | | -40 C | 27 C | 105 C |
 |---|---|---|---|
@@ -29,7 +29,7 @@ could rest). The run at tt, 1.8 V (docs/plot_release.png):
 | core's turn-over, % | 53.8 | 40.2 | 23.9 |
 | least drive under 90%, mV | 6.06 | 6.79 | 6.87 |
 
-The same bench at the five device corners and both supply ends (`make release` writes them
+The same bench at the five device corners and both supply ends (the same run; `make release` writes them
 under build/blocks/release_CORNER_VDD; release / turn-over in %, least drive in mV):
 
 | corner, supply | -40 C | 27 C | 105 C |
