@@ -307,7 +307,9 @@ said otherwise).
 
 ## Supply rejection at the new corner fs_hot close to its limit
 - Symptom: psrr_10k 39.95 dB at fs_hot in that run (40 asked); 40.08 dB with the start-up as
-  now (psrr bench, extracted, development run). Not mended: it stands at the limit.
+  now (psrr bench, extracted, development run). Not mended: it stands at the limit. Later figures
+  and what was tried: "The anti-windup's leakage took the supply rejection under 40 dB" below,
+  and docs/opamp.md.
 
 ## The sequencer's netlist in transistors runs the self-test short (design review R15)
 - Symptom: benches/selftest_tr.sp (the whole self-test at tt with the sequencer's synthesised
