@@ -172,7 +172,10 @@ def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     p.add_argument("--jobs", type=int, default=int(os.environ.get("THULE_FAULT_JOBS", "6")))
-    p.add_argument("--timeout", type=int, default=900, help="seconds for one run (a hang fails)")
+    # A hang guard, not a figure: the slowest fault run (the op-amp's bias diode XBR open at its
+    # drain) took 497 s alone on one core (2026-12-25); 900 s let it and its source open time out
+    # in a CI run on a machine loaded with other runs, and count as escapes.
+    p.add_argument("--timeout", type=int, default=1800, help="seconds for one run (a hang fails)")
     p.add_argument("--limit", type=int, default=0, help="first N faults only (0: all)")
     a = p.parse_args(argv)
     if not a.out:

@@ -433,3 +433,44 @@ said otherwise).
 - Cause: a smaller Rs with a larger sink gives the same release but a steeper injection near it,
   which the loop carries on past the working point.
 - Fix: Rs of 24 units (2.41 Mohm) with XSK W=9 and the injector scaled to a third.
+
+## Two more attempts at VREF's mismatch: the op-amp's pfet_01v8_lvt devices
+- Symptom: after the core's wider units the budget bench gave 13.45 mV (20 seeds, extracted, tt;
+  11 mV planned), with the op-amp group (pfet_01v8_lvt, nfet_01v8, nfet_01v8_lvt) leading at
+  10.81 mV. With that group split by model in the same deck over 100 seeds (development run,
+  2026-12-25, extracted leaves, tt): pfet_01v8_lvt 8.23 mV, nfet_01v8 4.94, mirror 4.28,
+  resistors 5.91; root sum square 12.05 mV (the pnps' 0.74 left out), all mismatch on 12.17.
+- Cause: the lvt part is the input pair (1600 um2 a device) and the top sources XT1/XT2
+  (400 um2 a device; their current mismatch reaches the input through the fold); the
+  kit gives pfet_01v8_lvt 10.9 mV um of threshold mismatch, about three times nfet_01v8's.
+- Attempts (development runs: the same split deck at tt over 100 seeds with the op-amp's
+  schematic and the other three leaves extracted; the start-up bench with the same netlists at
+  ss, passives low, 105 C, 1.98 V, the crossing where the hot overshoot is worst, and at ss_cold,
+  both ramps, 2 pF). As built on the schematic: lvt 6.17 mV, root sum square 10.67 mV; peak
+  1.030 V hot; start-up 26.7 us at ss_cold.
+  1. Input pair at twice the area (W=200 L=16, sixteen fingers): lvt 4.85 mV, root sum square
+     9.76 mV; the hot peak 1.239 V. The pair's gate capacitance on the taps is what delays the
+     loop in the hot overshoot (entry "The later release overshot when hot" above); twice of it
+     undoes the speed-up capacitors.
+  2. Top sources XT1/XT2 and their diode XTBP at four times the area (each two W=40 L=20 in
+     series): lvt 5.06 mV, root sum square 9.91 mV; the hot peak 1.059 V, and the start-up at
+     ss_cold 49.8 us with 2 pF (26.7 before; 50 allowed, and 20 pF is slower still): vbt settles
+     across four times the gate (the top sources' comment saw the same at W=40).
+  With both: lvt 3.75 mV, root sum square 9.13 mV, hot peak 1.272 V.
+- Fix: none landed. Neither enlargement holds the start-up without its own cure (more speed-up
+  capacitance for the pair's load; a stronger top-bias leg for vbt), which would move the
+  supply rejection, the loop and the drawn op-amp again; the stretch row stays in
+  signoff/pending with its best figure (13.45 mV, the row's 20 seeds), after three recorded
+  attempts (the core's units, above, and these two). On the op-amp's schematic the same split
+  gave 10.67 mV as built against 12.05 mV extracted; written as runs, not explained: the devices'
+  sizes are the same in both netlists, the fingers split as drawn gave 10.89 mV, and two
+  100-seed estimates of one sigma differ by 10% at one standard error.
+
+## Two fault runs timed out on a loaded machine
+- Symptom: a clean-clone CI run of commit a81d1cb (2026-12-25, 39 min 12 s, while development
+  runs shared the machine) gave fault_coverage 65.43% (212 of 324) against 66.05% in the run of
+  8c46b61 on the same circuits: the op-amp's XBR open at drain and open at source read
+  `sim-failed` (time-out), counted as escapes.
+- Cause: tools/faults.py stopped a run after 900 s; the XBR drain open's run took 497 s alone on
+  one core, so six fault runs side by side with other loads went past 900 s.
+- Fix: the hang guard at 1800 s. A run that times out still counts as an escape.

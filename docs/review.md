@@ -58,7 +58,7 @@ coverage and its transistor-level run) are not taken up here.
 
 | finding | run | figure | result |
 |---|---|---|---|
-| R17: VREF's 3-sigma from 20 seeds, 46.9 to 51.7 mV over 100 seeds (60 allowed); tap-ratio mismatch about 11 mV of sigma | vref_seeds bench (tools/vref_seeds.py: 100 fixed seeds of bgr's operating point at 27 C, every device's mismatch on) at the five corners, row vref_3sigma (sign-off run); budget bench at tt, stretch row vref_sigma_budget (sign-off run). Change: every core resistor unit 1.41 x 20.3 um (from 0.69 x 9.4 um), same value and counts | sign-off run (clean clone of commit 8c46b61): sigma 11.9 to 12.2 mV over 100 seeds, 3-sigma bound 36.9 (fs_hot) to 38.7 mV (ff_hot); budget 13.45 mV root sum square at tt (op-amp 10.81, resistors 6.21, mirror 5.00, pnp 0.74 mV; 18.6 mV before, resistors 14.7) | vref_3sigma met at every corner (aim 45 mV met); vref_sigma_budget (stretch, 11 mV) missed, in signoff/pending: the op-amp's offset now leads |
+| R17: VREF's 3-sigma from 20 seeds, 46.9 to 51.7 mV over 100 seeds (60 allowed); tap-ratio mismatch about 11 mV of sigma | vref_seeds bench (tools/vref_seeds.py: 100 fixed seeds of bgr's operating point at 27 C, every device's mismatch on) at the five corners, row vref_3sigma (sign-off run); budget bench at tt, stretch row vref_sigma_budget (sign-off run). Change: every core resistor unit 1.41 x 20.3 um (from 0.69 x 9.4 um), same value and counts | sign-off run (clean clone of commit 8c46b61): sigma 11.9 to 12.2 mV over 100 seeds, 3-sigma bound 36.9 (fs_hot) to 38.7 mV (ff_hot); budget 13.45 mV root sum square at tt (op-amp 10.81, resistors 6.21, mirror 5.00, pnp 0.74 mV; 18.6 mV before, resistors 14.7) | vref_3sigma met at every corner (aim 45 mV met); vref_sigma_budget (stretch, 11 mV) missed, in signoff/pending: the op-amp's offset now leads; enlarging its input pair or its top sources (development runs, docs/failures.md) lowered it but broke the start-up's peak or time |
 | R18: start-up overshoot to 1.21 to 1.25 V at cold crossings with the passives low; restart to 1.28 V; release at about 55%, where the core's own error turns | release bench (`make release`, schematic) at five corners and both supplies; rows startup_peak_seeds, startup_peak_cold_1v98, restart_peak_seeds (sign-off run); crossing run (x_startup_peak, x_restart_peak, both ramps); seed run (200 seeds of the start-up after the 1 ms ramp, 50 of the self-test, ss and sf, -40 C, passives low, both supplies) | release 70.3 to 82.1% of the working current against a turn-over of 53.8% (-40 C) to 23.9% (105 C) (docs/startup.md); crossing run of commit 875a50e: start-up peak at most 1.047 V (ss, res low, 105 C, 1.98 V, 10 us ramp), restart peak at most 1.033 V; seed run of commit 30fd1cf (docs/seeds.md): 800 start-ups, VREF's final value 0.958 V or more (no false state) and its peak at most 1.035 V, 200 self-tests all pass with the restart peak at most 1.039 V; the whole self-test after the 1 ms ramp (development run, 24 runs at tt, ss_cold and ff_hot, both supplies, four seeds: docs/seeds.md) passes every time, peak at most 1.034 V; sign-off run of commit 8c46b61: startup_peak_seeds at most 1.044 V (ff_hot, seed 12), startup_peak_cold_1v98 1.025 V, restart_peak_seeds 1.041 V, startup_20p 47.55 us (fs_hot). Changes: the sink XSK (later release), Rs of 24 units, the injector at a third, the op-amp's anti-windup XVF at W=6, speed-up capacitors in the core (docs/startup.md, docs/failures.md) | met at every corner, seed and crossing run |
 
 Supply rejection (the design aims at 43 dB at 10 kHz, 3 dB over the limit): psrr_10k at
