@@ -28,6 +28,11 @@ Expected overall: about 70 to 80% detected.
 
 ## Measured
 
+Latest: the whole sign-off run of commit 9f25812 (`.ci/run` on a clean clone, 2026-12-25) detected
+214 of 324 faults, 66.05% (its faults.csv and escapes.csv in build/signoff/thule/spec/faults/tt/
+of that run). The table by group below is from the earlier run named next, with 330 faults,
+before the op-amp's devices changed; it was not redone for the latest run.
+
 The whole sign-off run of commit 7749e50 (`.ci/run` on a clean clone, 2026-12-24; the same
 figures as the run of d8f01a4 before it): 190 of 330 faults detected, 57.6% (stretch row
 fault_coverage, 90% asked). Its faults.csv and escapes.csv are in
