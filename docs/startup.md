@@ -93,6 +93,19 @@ s1" ff_hot seed 1; "fs20" the start-up time at fs_hot with 20 pF, limit 50 us):
 Larger Cc slows the slewing and helps supply rejection, but the start-up at fs_hot with 20 pF
 then ends late: 52.95 us with 25 um squares, 57.15 us with 27 um (limit 50).
 
+## The sign-off's five corners
+
+The five corners of signoff/thule.toml stay as they are; no cold corner with the passives low
+replaces one. In the crossing run of commit 875a50e the cold crossings with the passives low, the
+worst before the change (1.207 and 1.247 V), peak at 0.996 to 0.998 V after either ramp, and
+the seed run covers them over 200 seeds (docs/seeds.md). The largest peak is now hot at 1.98 V
+with the passives low (1.047 V at ss in the crossing run), which ff_hot (ff, 105 C, 1.98 V,
+passives low) carries in CI over 20 seeds (startup_peak_seeds 1.044 V there); the cold supply
+case stays in CI as its own row (startup_peak_cold_1v98). Each of the five still holds the
+least margin of some row in the sign-off run: fs_hot psrr_10k, startup and startup_20p; ss_hot
+loop_pm and tc_box; ss_cold vref_27c and startup_seeds; ff_hot startup_peak_seeds and
+vref_3sigma; tt the rows held there alone.
+
 ## Where the figures stand
 
 - Every corner of signoff/thule.toml, mismatch and ramps (sign-off run on a clean clone of
