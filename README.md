@@ -8,8 +8,8 @@ through a normal-level and a zero stimulus, checks that the core collapses, time
 through the same start-up path as at power-up, and reports PASS with DONE. It reads fail on
 66.05% of the specification's catastrophic device faults (214 of 324 shorts and opens on the
 MOSFETs of the core, mirror and op-amp; faults bench, schematic, tt, in the run of the results
-table below; 90% is asked and not yet met: docs/faults.md); a good part reads pass at every supply, corner and mismatch draw that the
-sign-off and the crossing and seed runs simulated.
+table below; 90% is asked and not yet met: docs/faults.md); a good part reads pass at every
+supply, corner and mismatch draw that the sign-off and the crossing and seed runs simulated.
 
 Every analog block is a hand-written ngspice subcircuit on the kit's devices (cells/), the
 sequencer is synthesisable SystemVerilog (rtl/), and the benches are plain ngspice decks

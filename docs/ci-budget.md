@@ -31,21 +31,25 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 | [[fault]] string_tap_six_units_low | model at five corners on a patched copy | about 2 min |
 | datasheet (make test, after the sign-off) | tools/datasheet.py on the run, into build/datasheet/ | seconds |
 
-Measured last: the whole `.ci/run` on a clean clone of commit 9f25812 (the same circuits, the
-faults bench's hang guard at 1800 s) took 34 min 34 s on the idle 8-core build machine (`make
-test` 2071 s; the spec check of signoff/thule.toml 1884 s). The README's table and the datasheet are from that run; the limit is 45 minutes.
-The run of commit a81d1cb before it took 39 min 12 s with development runs beside it for most of
-the time, and two fault runs timed out there (docs/failures.md).
+Measured last: the whole `.ci/run` on a clean clone of commit db458ab (the same circuits as
+9f25812, documents only after it), cloned beside the shared folder so that sign-off compared the
+lock too, took 33 min 36 s on the idle 8-core build machine (`make test` 2014 s). The README's
+table and the datasheet are from the run of commit 9f25812 (34 min 34 s, `make test` 2071 s, the
+spec check of signoff/thule.toml 1884 s; the faults bench's hang guard at 1800 s); the later
+run's table is the same line for line. The limit is 45 minutes. The run of commit a81d1cb before
+them took 39 min 12 s with development runs beside it for most of the time, and two fault runs
+timed out there (docs/failures.md).
 
-Before: the whole `.ci/run` on a clean clone of commit 8c46b61 (the core's wider units and
-speed-up capacitors, the vref_seeds bench, the start-up rows over seeds and at 1.98 V cold) took
-35 min 9 s on the idle 8-core build machine (`make test` 2108 s; the spec check of
-signoff/thule.toml 1929 s; the faults' planted cases 134 s).
+Earlier runs, newest first: the whole `.ci/run` on a clean clone of commit 8c46b61 (the core's
+wider units and speed-up capacitors, the vref_seeds bench, the start-up rows over seeds and at
+1.98 V cold) took 35 min 9 s on the idle 8-core build machine (`make test` 2108 s; the spec
+check of signoff/thule.toml 1929 s; the faults' planted cases 134 s).
 
-Before: the whole `.ci/run` on a clean clone of commit 335e022 took 31 min 42 s on the idle
-8-core build machine (`make test` 1900 s; the spec check of signoff/thule.toml 1744 s; 218
-CPU-minutes in all, so about 27 minutes is the floor on eight cores). The faults bench remains the longest item (about 24 minutes,
-six runs at a time), and it starts only after the rows that the locked file lists before it.
+The whole `.ci/run` on a clean clone of commit 335e022 took 31 min 42 s on the idle 8-core build
+machine (`make test` 1900 s; the spec check of signoff/thule.toml 1744 s; 218 CPU-minutes in
+all, so about 27 minutes is the floor on eight cores). The faults bench remains the longest item
+(about 24 minutes, six runs at a time), and it starts only after the rows that the locked file
+lists before it.
 
 Earlier: the whole `.ci/run` on a clean clone of commit ce245a8 (the model, logic, flow, budget
 and R15 benches added) took 36 min 18 s, with another simulation job of two ngspice runs beside
