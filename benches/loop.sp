@@ -33,7 +33,7 @@ Xamp vdd 0 opp opn vg en ibn vbn bgr_opamp
 * Tian probe at VG
 Vinj vgm vg dc 0 ac 1
 Iinj 0 vgm dc 0 ac 0
-XM vdd vgm va vb vref bgr_mirror
+XM vdd 0 vgm vbn va vb vref bgr_mirror
 XC va vb vref opnt opp 0 bgr_core
 XS vdd 0 vgm opnt opn opp tm ts0 ibn vbn bgr_startup
 * the monitor's two VG comparator inputs (estimated gate and wire load)

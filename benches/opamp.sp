@@ -35,7 +35,7 @@ Vpdc pdc 0 dc 0.42
 Rpdc pdc opp 1e9
 
 X1 vdda 0 opp opn vg en ibn vbn bgr_opamp
-XM vddm vg va vb vr bgr_mirror
+XM vddm 0 vg vbn va vb vr bgr_mirror
 Ra va 0 140k
 Rb vb 0 140k
 Rr vr 0 140k

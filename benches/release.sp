@@ -23,7 +23,7 @@ VDD vdd 0 {vdd}
 VG vg 0 {vdd}
 * with the start-up
 Xcore va vb vref opnt opp 0 bgr_core
-Xmir vdd vg va vb vref bgr_mirror
+Xmir vdd 0 vg vbn va vb vref bgr_mirror
 Xst vdd 0 vg opnt opn opp tm ts0 ibn vbn bgr_startup
 Xamp vdd 0 opp opn vgx men ibn vbn bgr_opamp
 Rgx vgx 0 1meg
@@ -33,7 +33,7 @@ Rts0 ts0 0 1k
 Rmen men 0 1k
 * the core alone
 Xcore2 va2 vb2 vref2 opnt2 opp2 0 bgr_core
-Xmir2 vdd vg va2 vb2 vref2 bgr_mirror
+Xmir2 vdd 0 vg vbn va2 vb2 vref2 bgr_mirror
 .control
 set num_threads=1
 save v(vref2) v(opnt) v(opp) v(opnt2) v(opp2) @m.xst.xmx.msky130_fd_pr__nfet_01v8_lvt[id]

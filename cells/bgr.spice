@@ -4,7 +4,7 @@
 * IBN bias line); IBN (the bias line to the monitor's comparators).
 .subckt bgr VDD VSS VREF VA VG TM TS0 MON_EN IBN
 Xcore VA VB VREF OPNT OPP VSS bgr_core
-Xmirror VDD VG VA VB VREF bgr_mirror
+Xmirror VDD VSS VG VBN VA VB VREF bgr_mirror
 Xopamp VDD VSS OPP OPN VG MON_EN IBN VBN bgr_opamp
 Xstart VDD VSS VG OPNT OPN OPP TM TS0 IBN VBN bgr_startup
 .ends bgr

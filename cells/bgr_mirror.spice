@@ -9,10 +9,15 @@
 *   Four fingers each (nf = 4, 10 um fingers) so the three legs can be drawn common-centroid.
 *   Junction areas: 0.29 um source and drain extension per finger side.
 * Ports: VDD, VG (common gate, driven by the op-amp), VA, VB, VREF (the three drains).
-.subckt bgr_mirror VDD VG VA VB VREF
-XMA VA VG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=12 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
-XMB VB VG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=12 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
-XMR VREF VG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=12 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+.subckt bgr_mirror VDD VSS VG VBN VA VB VREF
+XMA da VG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=12 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+XMB db VG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=12 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+XMR dr VG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=12 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+XCA VA VC da VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+XCB VB VC db VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+XCR VREF VC dr VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+XCD VC VC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCN VC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * VG to VDD: MIM 20 x 20 um (about 0.8 pF). Keeps VG riding on VDD above the loop's bandwidth
 * (supply rejection, design review R5) and is part of the op-amp's output load. Top plate (c0)
 * on VG, bottom plate (c1, met3, with its capacitance to the substrate) on VDD (design review

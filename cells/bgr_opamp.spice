@@ -150,7 +150,7 @@ XMO VG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=8 nf=10 ad=14.5 as=17.4 pd=12
 * 0.3 MHz in the left half plane, lifts the phase at the loop's crossover (pm 70 deg instead of
 * 55 with Rz = 1/gm2). The narrowest drawn width keeps the bar short (134 um) and its
 * capacitance to the substrate, on o1 and ncz, small.
-XRZ o1 ncz VSS sky130_fd_pr__res_high_po_0p35 l=133.9
+XRZ ncz VG VSS sky130_fd_pr__res_high_po_0p35 l=133.9
 * XCL: o1 clamp for the zero state. With VG railed high, o1 would fall to about 0.07 V and
 * leave about 2.4 V across Cc to be recharged by the fold current on release (75 us at
 * tt, 125 us at ss, -40 C). The nfet, drain VDD, gate VG, source o1, holds o1 about one VGS
@@ -178,10 +178,10 @@ XVF o1 VBN VG VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12
 * 2025 um2 in all, about 4 pF: loop crossover 150 to 260 kHz over corners. The bottom plate (met3,
 * the kit's c1, the second terminal), with its capacitance to the substrate, is on VG, the
 * low-impedance output; the top plate (c0) is on ncz.
-XCC1 ncz VG sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XCC2 ncz VG sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XCC3 ncz VG sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XCC4 ncz VG sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCC1 o1 ncz sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCC2 o1 ncz sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCC3 o1 ncz sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCC4 o1 ncz sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * ---- IBN bias line for the monitors and Iz ------------------------------------------------------
 * MON_EN inverter: minimum devices (logic level in, no static current).

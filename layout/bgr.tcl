@@ -460,6 +460,15 @@ proc draw_rows {devs rows x0 y0 extra} {
         }
         set nets {}
         foreach t $row_terms { if {[lsearch $nets [lindex $t 0]] < 0} { lappend nets [lindex $t 0] } }
+        # with riser_order set, the channel's tracks follow it too (its nets first, in its order)
+        global riser_order
+        if {[info exists riser_order]} {
+            set first {}
+            foreach n $riser_order { if {[lsearch $nets $n] >= 0} { lappend first $n } }
+            set rest {}
+            foreach n $nets { if {[lsearch $first $n] < 0} { lappend rest $n } }
+            set nets [concat $first $rest]
+        }
         lappend rowsets [list $nets $row_terms $top $tnet $yt $x]
         set yn [expr {$top + 0.6 + 0.8 * [llength $nets] + 0.3}]
         lappend rows_box [list $yb $yn $x]
@@ -483,8 +492,18 @@ proc draw_rows {devs rows x0 y0 extra} {
         dict set cnt [lindex $rs 3] 9
     }
     foreach n $extra { dict set cnt $n 9 }
+    # riser_order (a leaf may set it): those nets' risers first, nearest the rows, in that order
+    global riser_order
+    set keys [dict keys $cnt]
+    if {[info exists riser_order]} {
+        set first {}
+        foreach n $riser_order { if {[lsearch $keys $n] >= 0} { lappend first $n } }
+        set rest {}
+        foreach n $keys { if {[lsearch $first $n] < 0} { lappend rest $n } }
+        set keys [concat $first $rest]
+    }
     set i 0
-    foreach n [dict keys $cnt] {
+    foreach n $keys {
         if {[dict get $cnt $n] > 1} { set riser_x($n) [expr {$x0 - 1.0 - 0.7 * $i}]; incr i }
     }
     # channels

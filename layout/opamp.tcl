@@ -29,6 +29,12 @@ set rows [list \
     {n VSS  stack:XRB1,XRB2,XRZ} \
 ]
 
+# Riser order, from the rows outward: the nets that sit on VSS or on the inputs, then VSS, then VDD
+# as a shield, then the nets that follow VDD (the bias gates vbp, vbt, vpc, the first stage's
+# output o1, the Miller node ncz, VG). A VDD-following riser beside a VSS-side one couples the
+# supply into that node: o1 beside vrb and x1 and vbp beside VBN (the rows' own order) cost about
+# 3 dB of supply rejection at 10 kHz (psrr bench, extracted leaves, fs_hot).
+set riser_order {OPP OPN vs x1 x2 dn vcn vbs vrb VBN IBN enb MON_EN sr sw VSS VDD vbp vbt vpc o1 ncz VG}
 leaf bgr_opamp
 lassign [read_cell [file join $cells bgr_opamp.spice] bgr_opamp] ports devs
 # the Miller capacitor: an even number of equal MIM squares in parallel (top plate first)
