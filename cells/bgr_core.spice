@@ -1,17 +1,19 @@
 * bgr_core: current-mode bandgap core of Thule-ref (Banba type)
 *   I = dVBE/R1 + VBE/R2 in each of the A and B legs; VREF = I * R3 (third mirror leg).
 *   Every resistor is a series string of equal units, so every ratio is a unit count:
-*   R1 = 5 units, R2a = R2b = 51 units, R3 = 41 units.
-*   R2/R1 = 10.2 is the PTAT gain: with it the box curve peaks near 40 to 60 C, the middle of
-*   -40 to 105 C, at the corners and the crossings (tc bench; 49 to 53 units were tried: each
-*   unit of R2 moves the peak by about 28 C, docs/failures.md). R3/R2 = 41/51 sets VREF = 0.998 V at
-*   tt, 27 C (vref bench).
-*   R2a and R2b are tapped 30 units from the bottom: OPNT = k*VA, OPP = k*VB with k = 30/51 = 0.59,
+*   R1 = 5 units, R2a = R2b = 49 units, R3 = 40 units.
+*   R2/R1 = 9.8 is the PTAT gain: with it the box curve peaks near 25 to 35 C, the middle of
+*   -40 to 105 C, at the five sign-off corners (tc bench, 20 to 32 ppm/C). With the mirror
+*   uncascoded it took 51 units: the VREF leg lost current to its own output conductance as VA
+*   fell with temperature, a negative TC that the cascodes removed; at 51 units the cascoded
+*   mirror's curve peaked near 90 to 100 C (54 to 64 ppm/C). Each unit of R2 moves the peak by
+*   about 28 C (docs/failures.md). R3/R2 = 40/49 sets VREF = 1.005 V at tt, 27 C (vref bench).
+*   R2a and R2b are tapped 29 units from the bottom: OPNT = k*VA, OPP = k*VB with k = 29/49 = 0.59,
 *   so the op-amp's input common mode is 0.30 to 0.50 V over corners (design review R2).
 *   The unit: the kit's drawn res_high_po of 1.41 um width, l = 20.3 um: 325 ohm/sq body (4.74
 *   kohm) plus the heads (0.22 kohm), 4.96 kohm nominal, the same as the 0.69 x 9.4 um unit before
 *   it, so every current and VREF stay as they were. Why 1.41 um: VREF's mismatch is mostly the
-*   R2a/R2b tap ratio (30 of 51 units), about 27 mV of VREF for 1% between the two strings' ratios
+*   R2a/R2b tap ratio (29 of 49 units), about 27 mV of VREF for 1% between the two strings' ratios
 *   (schematic, tt). In the kit's model a unit's body draws 2.06%um/sqrt(W L) and its heads
 *   6.3%/sqrt(W um), whatever their length; at a fixed string resistance the body's share of the
 *   ratio's sigma goes as 1/W and the heads' as 1/(W sqrt(L)). One unit draws 0.44% (body 18
@@ -20,7 +22,7 @@
 *   times the area again for the last 5 mV. Every resistor keeps the one unit, so that R2/R1 and
 *   R3/R2 stay unit counts over process and temperature (the heads' share of a unit, 4.5%, has
 *   no temperature coefficient in the kit's model and cancels in every ratio).
-*   All 148 units are one array (layout: R2a and R2b interleaved unit by unit, dummy bars at the
+*   All 143 units are one array (layout: R2a and R2b interleaved unit by unit, dummy bars at the
 *   ends of every row).
 *   Ports: VA (Q1 emitter, mirror leg A), VB (R1 top, mirror leg B), VREF (R3 top, VREF leg),
 *   OPNT (tap of R2a), OPP (tap of R2b), VSS.
@@ -44,8 +46,8 @@ XR1_2 r1_1 r1_2 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR1_3 r1_2 r1_3 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR1_4 r1_3 r1_4 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR1_5 r1_4 VC VSS sky130_fd_pr__res_high_po_1p41 l=20.3
-* R2a: 51 units (253 kohm) from VA to VSS: CTAT current VBE/R2 = 2.8 uA at 27 C. Tap: OPNT,
-* 30 units from the bottom.
+* R2a: 49 units (243 kohm) from VA to VSS: CTAT current VBE/R2 = 2.9 uA at 27 C. Tap: OPNT,
+* 29 units from the bottom.
 XR2A_1 VA r2a_1 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2A_2 r2a_1 r2a_2 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2A_3 r2a_2 r2a_3 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
@@ -65,9 +67,9 @@ XR2A_16 r2a_15 r2a_16 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2A_17 r2a_16 r2a_17 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2A_18 r2a_17 r2a_18 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2A_19 r2a_18 r2a_19 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
-XR2A_20 r2a_19 r2a_20 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
-XR2A_21 r2a_20 OPNT VSS sky130_fd_pr__res_high_po_1p41 l=20.3
-XR2A_22 OPNT r2a_22 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_20 r2a_19 OPNT VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_21 OPNT r2a_21 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2A_22 r2a_21 r2a_22 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2A_23 r2a_22 r2a_23 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2A_24 r2a_23 r2a_24 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2A_25 r2a_24 r2a_25 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
@@ -94,10 +96,8 @@ XR2A_45 r2a_44 r2a_45 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2A_46 r2a_45 r2a_46 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2A_47 r2a_46 r2a_47 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2A_48 r2a_47 r2a_48 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
-XR2A_49 r2a_48 r2a_49 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
-XR2A_50 r2a_49 r2a_50 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
-XR2A_51 r2a_50 VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.3
-* R2b: 51 units from VB to VSS, the same string as R2a. Tap: OPP, 30 units from the bottom.
+XR2A_49 r2a_48 VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+* R2b: 49 units from VB to VSS, the same string as R2a. Tap: OPP, 29 units from the bottom.
 XR2B_1 VB r2b_1 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2B_2 r2b_1 r2b_2 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2B_3 r2b_2 r2b_3 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
@@ -117,9 +117,9 @@ XR2B_16 r2b_15 r2b_16 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2B_17 r2b_16 r2b_17 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2B_18 r2b_17 r2b_18 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2B_19 r2b_18 r2b_19 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
-XR2B_20 r2b_19 r2b_20 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
-XR2B_21 r2b_20 OPP VSS sky130_fd_pr__res_high_po_1p41 l=20.3
-XR2B_22 OPP r2b_22 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_20 r2b_19 OPP VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_21 OPP r2b_21 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR2B_22 r2b_21 r2b_22 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2B_23 r2b_22 r2b_23 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2B_24 r2b_23 r2b_24 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2B_25 r2b_24 r2b_25 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
@@ -146,10 +146,8 @@ XR2B_45 r2b_44 r2b_45 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2B_46 r2b_45 r2b_46 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2B_47 r2b_46 r2b_47 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR2B_48 r2b_47 r2b_48 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
-XR2B_49 r2b_48 r2b_49 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
-XR2B_50 r2b_49 r2b_50 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
-XR2B_51 r2b_50 VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.3
-* R3: 41 units (203 kohm) from VREF to VSS.
+XR2B_49 r2b_48 VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+* R3: 40 units (198 kohm) from VREF to VSS.
 XR3_1 VREF r3_1 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR3_2 r3_1 r3_2 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR3_3 r3_2 r3_3 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
@@ -189,8 +187,7 @@ XR3_36 r3_35 r3_36 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR3_37 r3_36 r3_37 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR3_38 r3_37 r3_38 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 XR3_39 r3_38 r3_39 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
-XR3_40 r3_39 r3_40 VSS sky130_fd_pr__res_high_po_1p41 l=20.3
-XR3_41 r3_40 VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.3
+XR3_40 r3_39 VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.3
 * XCFA, XCFB: speed-up capacitors across the upper part of each R2 string (VA to OPNT, VB to
 * OPP), four MIM squares of 30 x 30 um each (about 7.3 pF a side). The op-amp's input pair
 * (1600 um2 a device) puts a few pF on each tap, whose source resistance is the string's two

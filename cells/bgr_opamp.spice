@@ -8,8 +8,10 @@
 *     same drain voltage (common cascode bias vpc), so o1 is set by VDD-referred devices and
 *     VG follows VDD (supply rejection, design review R5).
 *   Stage 2: pfet_01v8_lvt common source M2 (source VDD, drain VG) with an nfet current-sink
-*     load; Miller capacitor Cc (MIM) from VG back to o1 through a res_high_po nulling
-*     resistor Rz that puts the compensation zero in the left half plane.
+*     load; Miller capacitor Cc (MIM) from o1, in series with a res_high_po nulling resistor
+*     Rz on to VG, that puts the compensation zero in the left half plane. Rz sits on VG's side,
+*     so the Miller node ncz and the bar's capacitance to the substrate hang on the
+*     low-impedance output, not on o1 (supply rejection, design review R27).
 *   Bias: beta multiplier (nfet pair 1:8 in weak inversion, res_high_po RB, pfet_01v8_lvt
 *     mirror), about 0.46 uA a branch at tt; vrb is the top of RB (vrb = Ib * RB).
 *   Start-up of the bias: a current comparison at node sw, no latch, no timing. A fixed reference
@@ -148,8 +150,12 @@ XM2 VG o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=26
 XMO VG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=8 nf=10 ad=14.5 as=17.4 pd=125 ps=150
 * Rz: res_high_po_0p35 l=133.9, 134 kohm (the value of the first cut's w=0.5 l=200): zero near
 * 0.3 MHz in the left half plane, lifts the phase at the loop's crossover (pm 70 deg instead of
-* 55 with Rz = 1/gm2). The narrowest drawn width keeps the bar short (134 um) and its
-* capacitance to the substrate, on o1 and ncz, small.
+* 55 with Rz = 1/gm2). The narrowest drawn width keeps the bar short (134 um). It lies between
+* Cc and VG (the series RC is the same either way round): with it on o1's side (o1 - Rz - ncz -
+* Cc - VG) the bar's capacitance to the substrate and its coupling to the bias resistor RB beside
+* it (ncz to VSS 33 fF, o1 to vrb 28 fF, extracted) put VSS-referred load on the Miller path, and
+* with the cascoded mirror the whole reference gave 38.55 dB of supply rejection at 10 kHz at
+* fs_hot against 41.74 dB this way round (psrr bench, extracted op-amp, mirror's schematic).
 XRZ ncz VG VSS sky130_fd_pr__res_high_po_0p35 l=133.9
 * XCL: o1 clamp for the zero state. With VG railed high, o1 would fall to about 0.07 V and
 * leave about 2.4 V across Cc to be recharged by the fold current on release (75 us at
@@ -175,9 +181,9 @@ XCL VDD VG o1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * VG regulates lowest (ss, res low, -40 C, 1.62 V: VG 0.26 to 0.27 V).
 XVF o1 VBN VG VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * Cc: four MIM squares 22.5 x 22.5 um in parallel (the generator's squares are at most 30 um),
-* 2025 um2 in all, about 4 pF: loop crossover 150 to 260 kHz over corners. The bottom plate (met3,
-* the kit's c1, the second terminal), with its capacitance to the substrate, is on VG, the
-* low-impedance output; the top plate (c0) is on ncz.
+* 2025 um2 in all, about 4 pF: loop crossover 150 to 310 kHz over corners. The top plate (c0)
+* is on o1; the bottom plate (met3, the kit's c1, the second terminal), with its capacitance to
+* the substrate, is on ncz, which Rz ties to VG, the low-impedance output.
 XCC1 o1 ncz sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 XCC2 o1 ncz sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 XCC3 o1 ncz sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5

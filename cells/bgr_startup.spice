@@ -8,12 +8,12 @@
 * OPNT (1.45x) and into OPP (0.72x). The difference lifts OPNT above OPP (about 65 mV with the
 * core off, tapering to nothing); the common part lifts the op-amp's inputs so that its pair
 * steers with the core off. The injection falls in proportion to the core current and ends at
-* Icopy = VBE/Rs + Isk: 73% (-40 C), 76% (27 C) and 80% (105 C) of the working current at tt, 1.8 V,
-* 70.3 to 82.1% over the five device corners at 1.62 and 1.98 V (the release bench,
+* Icopy = VBE/Rs + Isk: 74.0% (-40 C), 74.9% (27 C) and 76.3% (105 C) of the working current at
+* tt, 1.8 V, 71.4 to 78.4% over the five device corners at 1.62 and 1.98 V (the release bench,
 * benches/release.sp, `make release`, schematic; docs/startup.md). VBE/Rs alone falls with
 * temperature and the PTAT sink rises as it falls, so the release stays above the current at which
 * the core's own error turns into a drive upward (54% at -40 C, 40% at 27 C, 24% at 105 C, same
-* bench) with a margin of 16 points or more. No step, no edge, no RC. Where the op-amp still slews
+* bench) with a margin of 17 points or more. No step, no edge, no RC. Where the op-amp still slews
 * as the core reaches its working point (hot, passives low, the 10 us ramp), the core's speed-up
 * capacitors (bgr_core) keep VG from running past it. With the core off the injector is on by DC,
 * so a dead core is not a DC state.
@@ -32,14 +32,20 @@
 * --- current sense ---------------------------------------------------------------------------
 * Copy leg: same L as the mirror legs (12 um) so it tracks them, W = 8 um: 1/5 of a leg, 1 uA.
 XMCP VS VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Rs: 24 units of res_high_po_0p35 (the narrowest drawn width, about 1 kohm per um), l = 100 um:
-* 100.5 kohm a unit, 2.41 Mohm in all. VS is (1 - 0.41) uA x 2.41 Mohm = 1.4 V at the working
+* Rs: 18 units of res_high_po_0p35 (the narrowest drawn width, about 1 kohm per um), l = 100 um:
+* 100.5 kohm a unit, 1.81 Mohm in all. VS is (1 - 0.34) uA x 1.81 Mohm = 1.2 V at the working
 * current (tt); at 1.62 V the copy leg leaves saturation near 1.4 V, which only matters above the
-* release. At ss, -40 C, 1.98 V, passives low, 20 units (sink W=9) carried VREF to 1.14 V in one
-* mismatch seed of eight and 16 units (sink W=7.6) to 1.08 V without mismatch (startup bench,
-* extracted leaves); 24 units with W=9 stayed at 1.03 V or less over 24 seeds. Rs is the
-* same material as the core's R2, so the threshold VBE / Rs moves with the core's current over
-* the resistor corners.
+* release. Rs and XSK share the release between a CTAT part (VBE/Rs) and a PTAT part (Isk): with
+* the cascoded mirror and the core of 49-unit R2 strings, 24 units with W=9 released at 66.8%
+* (ff, -40 C, 1.62 V), and raising W alone to lift the cold release lifted the hot one more: W=9.6
+* (68.5 to 82.0%) carried VREF to 1.081 V, W=10.2 (70.9 to 85.5%) to 1.138 V at ss, passives
+* low, 105 C, 1.98 V after the 10 us ramp (1.025 V with W=9; startup bench, extracted leaves).
+* 18 units with W=7.5 give the cold end more of VBE/Rs and the hot end less of Isk: 71.4 to
+* 78.4%, and 1.019 V at that crossing. Earlier, with the uncascoded mirror: at ss, -40 C, 1.98 V,
+* passives low, 20 units (sink W=9) carried VREF to 1.14 V in one mismatch seed of eight and 16
+* units (sink W=7.6) to 1.08 V without mismatch, when the core had no speed-up capacitors and the
+* op-amp no anti-windup. Rs is the same material as the core's R2, so the threshold VBE / Rs moves
+* with the core's current over the resistor corners.
 XRS1 VS rs1 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRS2 rs1 rs2 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRS3 rs2 rs3 VSS sky130_fd_pr__res_high_po_0p35 l=100
@@ -57,25 +63,17 @@ XRS14 rs13 rs14 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRS15 rs14 rs15 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRS16 rs15 rs16 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRS17 rs16 rs17 VSS sky130_fd_pr__res_high_po_0p35 l=100
-XRS18 rs17 rs18 VSS sky130_fd_pr__res_high_po_0p35 l=100
-XRS19 rs18 rs19 VSS sky130_fd_pr__res_high_po_0p35 l=100
-XRS20 rs19 rs20 VSS sky130_fd_pr__res_high_po_0p35 l=100
-XRS21 rs20 rs21 VSS sky130_fd_pr__res_high_po_0p35 l=100
-XRS22 rs21 rs22 VSS sky130_fd_pr__res_high_po_0p35 l=100
-XRS23 rs22 rs23 VSS sky130_fd_pr__res_high_po_0p35 l=100
-XRS24 rs23 VSS VSS sky130_fd_pr__res_high_po_0p35 l=100
-* XSK: sink on VS, an nfet_01v8 copy of the op-amp's bias line VBN (W=9 L=8 against the bias
-* diode's W=10 L=8: about 0.41 uA at tt, 0.9 of the bias current, PTAT like it). The clamp lets
-* go at Icopy = VBE/Rs + Isk (see the header). W sets the release: 70.3% of the working current at
-* the lowest (ff, -40 C, 1.62 V) and 82.1% at the highest (ss, 105 C, 1.98 V) over the five device
-* corners at both supplies (`make release`, schematic; docs/startup.md). A later release drives
-* the core closer to its working point before the loop alone takes over: with W=9 and no
-* speed-up capacitors in the core VREF overshot to 1.10 V at ss, 105 C, 1.98 V, passives low,
-* after the 10 us ramp; those capacitors hold it to 1.05 V (docs/startup.md). W=8.8 put the
-* release at 69.4% (ff, -40 C, 1.62 V); W=8 (65%) made the start-up at fs, 105 C, 1.62 V with
-* 20 pF late (50.6 us), W=7 later still (54 us). L = 8 as the bias diode so that the copy is
-* accurate.
-XSK VS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XRS18 rs17 VSS VSS sky130_fd_pr__res_high_po_0p35 l=100
+* XSK: sink on VS, an nfet_01v8 copy of the op-amp's bias line VBN (W=7.5 L=8 against the bias
+* diode's W=10 L=8: about 0.34 uA at tt, 0.75 of the bias current, PTAT like it). The clamp lets
+* go at Icopy = VBE/Rs + Isk (see the header). With Rs, W sets the release: 71.4% of the working
+* current at the lowest (ff, -40 C, 1.62 V) and 78.4% at the highest (ss, 105 C, 1.98 V) over the
+* five device corners at both supplies (`make release`, schematic; docs/startup.md). A later
+* release drives the core closer to its working point before the loop alone takes over, which
+* costs overshoot when hot (see Rs); an earlier one costs time with 20 pF at fs, 105 C, 1.62 V
+* (49.35 us at fs_hot now, startup bench, extracted leaves; 50 allowed). L = 8 as the bias diode
+* so that the copy is accurate.
+XSK VS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=8 ad=2.17 as=2.17 pd=15.58 ps=15.58
 * --- reference VC = VBE + VGS ----------------------------------------------------------------
 * XMR1..5: bias of the reference, five pfet_01v8 W=0.5 L=20 in series with their gates on VSS:
 * 0.06 to 0.22 uA (thick oxide for a small overdrive; W=0.5 because 0.42 at L=20 falls in a model

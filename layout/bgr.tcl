@@ -357,7 +357,9 @@ proc rstack {names devs x y0} {
 # channels. A row: {n|p TAPNET token ...}; a token is a device name (the whole device), NAME.f
 # (one finger of it; every finger must be placed), NAME~ (flipped), dummy:NAME:NET (one finger
 # of NAME's size with every terminal on NET) or stack:R1,R2,... (resistors lying along x, stacked;
-# see rstack). EXTRA: nets that get a riser in any case.
+# see rstack). EXTRA: nets that get a riser in any case. A leaf may set the global riser_order (a
+# list of nets): those nets' risers come first, nearest the rows, in that order, and each
+# channel's tracks follow the same order; the rest keep the order in which they first appear.
 # Sets riser_x(net), the riser of each net, and riser_y(net), the heights it must reach;
 # rows_box: each row's foot, its channel's top and its right end.
 proc draw_rows {devs rows x0 y0 extra} {

@@ -18,9 +18,9 @@
 #
 # Counts and taps as in cells/bgr_core.spice:
 set nR1  5        ;# R1 units, VB to the Q2 emitters (VC)
-set nR2  51       ;# R2a and R2b units each, VA (VB) to VSS
-set nTap 30       ;# OPNT and OPP: units of R2a and R2b between the tap and VSS
-set nR3  41       ;# R3 units, VREF to VSS
+set nR2  49       ;# R2a and R2b units each, VA (VB) to VSS
+set nTap 29       ;# OPNT and OPP: units of R2a and R2b between the tap and VSS
+set nR3  40       ;# R3 units, VREF to VSS
 set k    17       ;# units of one lane in one row (odd)
 
 # the counts must be the netlist's: a changed netlist stops the drawing until they are edited

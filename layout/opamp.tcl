@@ -31,9 +31,12 @@ set rows [list \
 
 # Riser order, from the rows outward: the nets that sit on VSS or on the inputs, then VSS, then VDD
 # as a shield, then the nets that follow VDD (the bias gates vbp, vbt, vpc, the first stage's
-# output o1, the Miller node ncz, VG). A VDD-following riser beside a VSS-side one couples the
-# supply into that node: o1 beside vrb and x1 and vbp beside VBN (the rows' own order) cost about
-# 3 dB of supply rejection at 10 kHz (psrr bench, extracted leaves, fs_hot).
+# output o1, the Miller node ncz, VG). Each row's channel orders its tracks the same way. A
+# VDD-following wire beside a VSS-side one couples the supply into that node. In the rows' own
+# order o1's riser ran between vrb's and x1's, vbp's beside VBN's, and o1's track beside vrb's:
+# the cascoded reference's supply rejection at 10 kHz at fs_hot was 41.74 dB so, 42.42 dB with
+# this riser order (both with the mirror's schematic) and 44.11 dB with the tracks ordered too
+# (every leaf extracted; psrr bench).
 set riser_order {OPP OPN vs x1 x2 dn vcn vbs vrb VBN IBN enb MON_EN sr sw VSS VDD vbp vbt vpc o1 ncz VG}
 leaf bgr_opamp
 lassign [read_cell [file join $cells bgr_opamp.spice] bgr_opamp] ports devs
@@ -79,3 +82,4 @@ hw metal4 [riser_point $cbot $yb] [expr {[lindex $xb 1] + 0.26}] $yb 0.8
 draw_risers
 riser_pins $ports
 finish bgr_opamp
+unset riser_order

@@ -16,7 +16,7 @@
 #   L as the mirror legs); then the injector's mirror XMPD, XMPI, XMPP side by side (their 2 :
 #   1 ratio sets the start-up error), Iz's mirror XMZD/XMZP
 #   and the TM inverter's pfet.
-#   Rs (twenty-four 100 um bars) lies along x on top, folded into one stack; the sink XSK (a copy of
+#   Rs (eighteen 100 um bars) lies along x on top, folded into one stack; the sink XSK (a copy of
 #   the op-amp's bias line VBN) sits in the nfet row beside Iz's copy.
 # The hold capacitor CH (MIM) sits beside the first row when it fits there, else above the rows.
 
@@ -25,7 +25,7 @@ set rows {
     {n VSS  XMI2N~ XMZN XMZS XSK XMD XMX XQR XMTS XS1 XS3 XS0 XS2}
     {p VDD  XMR1 XMR2 XMR3 XMR4 XMR5 XMCP}
     {p VDD  XMPD XMPI XMPP XMZD XMZP XMI2P}
-    {n VSS  stack:XRS1,XRS2,XRS3,XRS4,XRS5,XRS6,XRS7,XRS8,XRS9,XRS10,XRS11,XRS12,XRS13,XRS14,XRS15,XRS16,XRS17,XRS18,XRS19,XRS20,XRS21,XRS22,XRS23,XRS24}
+    {n VSS  stack:XRS1,XRS2,XRS3,XRS4,XRS5,XRS6,XRS7,XRS8,XRS9,XRS10,XRS11,XRS12,XRS13,XRS14,XRS15,XRS16,XRS17,XRS18}
 }
 
 leaf bgr_startup
