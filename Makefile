@@ -10,11 +10,13 @@
 #                in docs/crossings.md, misses too
 #   make seeds   200 seeds of the start-up after the 1 ms ramp and 50 of the self-test at ss and sf,
 #                -40 C, passives low, both supplies (outside CI), recorded in docs/seeds.md
+#   make headroom  the mirror legs' saturation margins at the 40 crossings (schematic leaves,
+#                outside CI), recorded in docs/headroom.md
 SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: release all test demo unit signoff pending faults blocks crossings seeds datasheet clean
+.PHONY: release all test demo unit signoff pending faults blocks crossings seeds headroom datasheet clean
 
 all: seq
 
@@ -86,6 +88,13 @@ seeds: seq layout
 	$(PYTHON) tools/results.py --config crossings/seeds.toml \
 	  --values build/signoff/seeds/spec/values.csv --readme docs/seeds.md --cases \
 	  --run "the seed run \`make seeds\` of commit $$(git rev-parse --short HEAD) ($$(date +%F)): bgr's four leaves extracted (netlist: configured), the window monitor's schematic" \
+	  || rc=1; exit $$rc
+
+headroom: seq
+	@rc=0; signoff run crossings/headroom.toml || rc=$$?; \
+	$(PYTHON) tools/results.py --config crossings/headroom.toml \
+	  --values build/signoff/headroom/spec/values.csv --readme docs/headroom.md --cases \
+	  --run "the headroom run \`make headroom\` of commit $$(git rev-parse --short HEAD) ($$(date +%F)): bgr's four leaves as schematics" \
 	  || rc=1; exit $$rc
 
 clean:

@@ -36,7 +36,7 @@ XMCP VS VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=
 * 100.5 kohm a unit, 1.81 Mohm in all. VS is (1 - 0.34) uA x 1.81 Mohm = 1.2 V at the working
 * current (tt); at 1.62 V the copy leg leaves saturation near 1.4 V, which only matters above the
 * release. Rs and XSK share the release between a CTAT part (VBE/Rs) and a PTAT part (Isk): with
-* the cascoded mirror and the core of 49-unit R2 strings, 24 units with W=9 released at 66.8%
+* the cascoded mirror and the core of 49-unit R2 strings, 24 units with W=9 released at 66.4%
 * (ff, -40 C, 1.62 V), and raising W alone to lift the cold release lifted the hot one more: W=9.6
 * (68.5 to 82.0%) carried VREF to 1.081 V, W=10.2 (70.9 to 85.5%) to 1.138 V at ss, passives
 * low, 105 C, 1.98 V after the 10 us ramp (1.025 V with W=9; startup bench, extracted leaves).

@@ -53,3 +53,14 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     for tag, _ in release.TEMPS:
         (tmp_path / f"release_{tag}.dat").write_text("1.8 0.1 1.8 x\n")
     assert release.main(["--dir", str(tmp_path)]) == 1
+
+
+def test_leakage_wander_passes_and_a_real_fall_fails():
+    vref, drive, dcore, imx = sweep()
+    wander = list(vref)
+    wander[2] = wander[1] - 3e-12        # picovolts of leakage wander with the core off
+    assert release.analyse(wander, drive, dcore, imx)["vref_nom"] == pytest.approx(1.0, abs=1e-3)
+    fall = list(vref)
+    fall[600] = fall[599] - 0.01         # a 10 mV fall is not noise
+    with pytest.raises(MeasureError):
+        release.analyse(fall, drive, dcore, imx)

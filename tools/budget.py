@@ -10,7 +10,8 @@ this bench turns the switch on and sets every other sw_mm_* parameter to 0, so t
 group's devices draw. The leaves of bgr arrive as extracted netlists with renamed devices, so the
 groups go by model name:
 
-    opamp   pfet_01v8_lvt, nfet_01v8, nfet_01v8_lvt   (the op-amp's devices, and the start-up's)
+    opamp   pfet_01v8_lvt, nfet_01v8, nfet_01v8_lvt   (the op-amp's devices, the start-up's, and
+                                                        the mirror's cascodes and their bias)
     mirror  pfet_01v8                                  (the mirror's legs and dummies, and the
                                                         op-amp's and start-up's pfet_01v8)
     res     res_high_po (every width)                  (the core's R1, R2a, R2b, R3 units, the

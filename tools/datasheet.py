@@ -368,8 +368,8 @@ BUDGET_GROUPS = ("opamp", "mirror", "res", "pnp")
 # The architecture's planned mismatch sigma of VREF, by group, in mV (its budget table).
 BUDGET_PLAN_MV = {"opamp": 8.5, "mirror": 5.0, "res": 2.0, "pnp": 4.0, "rss": 11.0}
 BUDGET_WHAT = {
-    "opamp": "op-amp offset: pfet_01v8_lvt, nfet_01v8 and nfet_01v8_lvt (the op-amp's devices and "
-             "the start-up's)",
+    "opamp": "op-amp offset: pfet_01v8_lvt, nfet_01v8 and nfet_01v8_lvt (the op-amp's devices, "
+             "the start-up's, and the mirror's cascodes and their bias)",
     "mirror": "mirror legs: pfet_01v8 (the mirror's legs and dummies, and the op-amp's and "
               "start-up's pfet_01v8)",
     "res": "resistor ratios: res_high_po, body and heads (the core's R1, R2a, R2b, R3 units, the "
@@ -649,8 +649,8 @@ Thule-ref is a 1.000 V current-mode bandgap reference on SKY130 for the bias and
 1.8 V optical-link transceiver, working from 1.62 to 1.98 V and -40 to 105 C, with a built-in
 self-test that tells a part with a catastrophic device fault from a good one and returns one
 pass/fail bit. The core (bgr: pnp_05v5 devices at 1:8 and res_high_po strings, I = dVBE/R1 +
-VBE/R2, VREF = I R3), its long-channel pfet_01v8 mirror, a two-stage Miller op-amp with a
-self-biased bias and a start-up that doubles as the test stimulus are drawn in Magic; three
+VBE/R2, VREF = I R3), its cascoded long-channel pfet_01v8 mirror, a two-stage Miller op-amp
+with a self-biased bias and a start-up that doubles as the test stimulus are drawn in Magic; three
 window comparator pairs on a res_high_po string watch VREF, the VBE node VA and the mirror gate
 VG, and a SystemVerilog sequencer steps the test and latches its verdict. VREF has an output
 resistance of about 200 kohm (R3): its loads are gates and capacitance (at most 20 pF, no DC

@@ -32,6 +32,9 @@ def crossing(x, y, level, rising):
     return None
 
 
+NOISE_V = 1e-6   # VREF may fall this much between points and still count as rising
+
+
 def analyse(vref, drive, dcore, imx):
     """Fractions of the working-point current; the lists run from the core off to past its
     working point (rising VREF)."""
@@ -40,7 +43,9 @@ def analyse(vref, drive, dcore, imx):
     # from the least VREF on (with the core off, leakage moves VREF by a few hundred nV)
     i0 = vref.index(min(vref))
     vref, drive, dcore, imx = vref[i0:], drive[i0:], dcore[i0:], imx[i0:]
-    if any(b < a for a, b in zip(vref, vref[1:])):
+    # leakage with the core off (the cascodes' off current) wanders by picovolts to nanovolts;
+    # a fall of more than NOISE_V is a sweep that does not run the core up
+    if any(b < a - NOISE_V for a, b in zip(vref, vref[1:])):
         raise MeasureError("VREF does not rise along the sweep")
     # the working point: the core's own error falls through zero, after it has risen above 1 mV
     i_on = next((i for i, d in enumerate(dcore) if d > TURN_V), None)

@@ -23,7 +23,7 @@ schematic.
 ```
  VDD ──┬─────────────────┬──────────────────────────┬─────────────────────────────┐
        │ bgr_mirror      │ bgr_startup              │ win_string (100 res_high_po │
-       │ 3 pfet legs, VG │ copy leg -> Rs vs. VBE   │ units, header off in normal │
+       │ 3 cascoded legs │ copy leg -> Rs vs. VBE   │ units, header off in normal │
        v   v   v         │ follower -> OPNT, OPP    │ mode), six taps             │
       VA  VB  VREF ──────│── VTS: held OPNT / 0 V, Iz -> OPP                      │
  bgr_core: Q1 || R2a; R1 + 8 x Q2 || R2b; R3       │ win_comp_p x2, win_comp_n x4│
@@ -198,7 +198,7 @@ selftest bench with a longer OFF wait, schematic, at tt, ss_cold and ff_hot.
 - The datasheet (docs/datasheet.md, tools/datasheet.py) and VREF's error budget before trim
   (tools/budget.py, the budget bench: the kit's mismatch switched on one device group at a time).
 - Design failures met on the way, with cause and fix: docs/failures.md. The design review's
-  findings and their runs: docs/review.md; the second review's cases: doc/design_review.rst.
+  findings, the second review's cases and their runs: docs/review.md.
 - Block notes: docs/opamp.md (op-amp, supply rejection), docs/startup.md (start-up), docs/monitor.md (window monitor).
 
 ## Sign-off
@@ -229,7 +229,7 @@ flow scripts (FLOW_HOME), the SKY130 kit (PDK_ROOT) and signoff:
 `make faults` runs the fault injection on its own (build/faults/: faults.csv, escapes.csv);
 `make blocks` runs the op-amp's and the monitor's block benches at tt with plain ngspice;
 `make layout` draws the four leaves (build/layout/*.gds, never committed), `make layout-png`
-the picture in docs/; `make crossings` runs the crossings and records them in docs/crossings.md; `make seeds` the seed run at the cold skewed corners, in docs/seeds.md; `make release` the start-up's release bench at five corners and both supplies.
+the picture in docs/; `make crossings` runs the crossings and records them in docs/crossings.md; `make seeds` the seed run at the cold skewed corners, in docs/seeds.md; `make release` the start-up's release bench at five corners and both supplies; `make headroom` the mirror legs' saturation at the crossings, in docs/headroom.md.
 
 ## Layout of the repository
 
@@ -240,9 +240,9 @@ the picture in docs/; `make crossings` runs the crossings and records them in do
 | model/ | the real-number model of the analog part and its Icarus bench |
 | flow/ | the sequencer through the kit's stock OpenROAD flow: Makefile, config.mk, SDC, report.py (the flow bench) |
 | layout/, mk/layout.mk | the Magic script that draws the four leaves of bgr (bgr.tcl and one file a leaf), the PNG script, and their build |
-| crossings/ | the crossing configuration (outside signoff/, so CI does not run it) |
-| benches/ | ngspice decks: vref, tc, psrr, loop, startup, idd, window, selftest, selftest_tr (sign-off benches); opamp, trip (block benches) |
+| crossings/ | the crossing, seed and headroom configurations (outside signoff/, so CI does not run them) |
+| benches/ | ngspice decks: vref, tc, psrr, loop, startup, idd, window, selftest, selftest_tr (sign-off benches); opamp, trip (block benches); release (the start-up's release, `make release`); headroom (the mirror legs' saturation, `make headroom`) |
 | tools/ | measure.py (figures the decks can't print), faults.py (fault injection), model.py and falsefail.py (the model's benches), logic.py (logic bench and reset test), budget.py (VREF's error budget), datasheet.py, yosys2spice.py (netlist in transistors), yosys2xspice.py (netlist in XSPICE gates), results.py (the table above and the crossings' record) |
 | tests/ | tests of the tools, the RTL bench, test inputs (tests/cases), planted faults (tests/faults) |
 | signoff/ | thule.limits.toml (locked), thule.toml (the configuration), bgr.toml (the drawn leaves, kind analog), pending |
-| docs/, doc/ | the datasheet and its plots, notes, failures, review, crossings, CI budget, the flow, the layout's pictures |
+| docs/ | the datasheet and its plots, notes, failures, review, crossings, CI budget, the flow, the layout's pictures |

@@ -474,3 +474,52 @@ said otherwise).
 - Cause: tools/faults.py stopped a run after 900 s; the XBR drain open's run took 497 s alone on
   one core, so six fault runs side by side with other loads went past 900 s.
 - Fix: the hang guard at 1800 s. A run that times out still counts as an escape.
+
+## The cascoded mirror first made supply rejection worse
+- Symptom: with all three legs cascoded (bgr_mirror's schematic beside the other leaves
+  extracted) the VREF leg's own rejection at 10 kHz rose from 32.1 to 54.3 dB at fs_hot, but the
+  whole reference fell from 40.27 to 38.55 dB (psrr bench), under the specification's 40 dB.
+- Cause: the 40 dB had been the leg's error partly cancelling a second one, VG failing to follow
+  VDD at 10 kHz; with the leg's error gone the second stood alone. Most of it was the drawn
+  op-amp's VSS-referred capacitance on the Miller path: dropping the extracted capacitors one at
+  a time (338 runs) raised the figure most for ncz to VSS (33 fF: the nulling resistor's bar on
+  o1's side, to the substrate), o1 to vrb (28 fF) and o1 to VSS (14 fF); with every extracted
+  capacitor of the op-amp dropped it read 44.3 dB, the schematic's figure.
+- Fix: the nulling resistor moved to VG's side of the Miller capacitor (o1 - Cc - ncz - Rz - VG:
+  the same series RC, 41.74 dB), and the op-amp's risers and channel tracks ordered so that the
+  VDD-following nets (vbp, vbt, vpc, o1, ncz, VG) lie beside VDD and each other, not beside VSS
+  or the inputs (42.42 dB with the risers, 44.11 dB with the tracks too, every leaf extracted).
+
+## The release bench read "VREF does not rise" after the cascodes
+- Symptom: `make release` stopped at its first table: tools/release.py found VREF falling along
+  the sweep.
+- Cause: with the core off the VREF leg's cascode leaks, and VREF at 0.7 uV wandered by 3 pV
+  between two points of the sweep; the check took any fall at all as a sweep that does not run
+  the core up.
+- Fix: the check allows a fall of up to 1 uV between points (a test holds a 3 pV wander and
+  fails a 10 mV fall).
+
+## The cascoded mirror moved the temperature curve's peak to the hot end
+- Symptom: with the mirror cascoded and the core unchanged (R2 51 units, R3 41), the sign-off
+  run's tc_box read 53.9 to 64.1 ppm/C (fs_hot to ss_hot; 60 allowed, 36.4 ppm/C at most
+  before); VREF peaked near 90 to 100 C instead of mid-range (tc bench, extracted leaves).
+- Cause: the uncascoded VREF leg lost current to its own output conductance as VA fell with
+  temperature (its drain-source voltage against the A leg's grows by about 2 mV/K), a negative
+  TC that the 51-unit R2 strings had been balanced against. The cascodes removed it.
+- Fix: R2a and R2b 49 units (tap 29, k = 0.59 as before) and R3 40 (VREF 1.005 V at tt): 20.0 to
+  31.9 ppm/C at the five corners, peaks at 25 to 35 C (tc bench, core's schematic, the other
+  leaves extracted); 50 units gave 33.8 to 40.4 ppm/C and VREF 0.990 to 0.995 V.
+
+## The start-up's release fell under 70% with the cascodes, and more sink overshot when hot
+- Symptom: after the cascodes and the 49-unit strings the release bench gave 66.4% at ff, -40 C,
+  1.62 V (design review R18 asks 70% or more). Raising XSK's width to 9.6 and 10.2 um lifted it
+  to 68.5 and 70.9% but VREF then peaked at 1.081 and 1.138 V at ss, passives low, 105 C, 1.98 V
+  after the 10 us ramp (startup bench, extracted leaves; 1.025 V with W=9).
+- Cause: the release's PTAT part (the sink Isk) grows from cold to hot while its CTAT part
+  (VBE/Rs) falls, so a wider sink lifts the hot release (already the highest) more than the cold
+  one; near 80% and above, hot, the core arrives at its working point with the op-amp still
+  slewing.
+- Fix: more of the release from VBE/Rs and less from the sink: Rs 18 units (from 24), XSK W=7.5
+  (from 9). The release is 71.4 to 78.4% over the corners and supplies, nearly flat in
+  temperature, and that crossing peaks at 1.019 V; the cost is the start-up with 20 pF at
+  fs_hot, 49.35 us (47.55 before; 50 allowed), docs/startup.md.

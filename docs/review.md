@@ -24,6 +24,29 @@ part has recovered and a slow one has not"; a stimulus run of bgr and monitor al
 sign-off) gave recoveries of 16 to 39 us over the corners at both supplies, and RESTART is 96
 cycles (96 us at 1 MHz).
 
+# Second round of cases: the plan and the specification
+
+Cases found by reading the plan and the specification; each held for the plan as written and
+is now handled in the design or its benches, as listed.
+
+1. **A start-up that settles at a wrong level passes the timing.** Timing VREF to 1% of its
+   final value says nothing about the value. The start-up measurement (`tools/measure.py
+   startup`) reports a start-up whose final VREF lies outside 0.94 to 1.06 V as never settled
+   (`t_start_us` is the whole record), and likewise a bias whose final current lies more than
+   25% from its design value n (kT/q) ln 8 / RB at the run's temperature (`t_bias_us` is the
+   whole record). It prints `vref_final_v`, `vrb_final_v` and `bias_err_pct`; the project's
+   rows `startup_level` and `bias_level` hold those final values at both ramps and every corner.
+2. **START raised before reset lets go.** The sequencer's START edge register resets to 0, so a
+   START already high when RST_N rises is a rising edge and runs the test. The whole-circuit
+   selftest bench raises START at 1.62 V and releases RST_N 20 us later, so every selftest run
+   exercises this case; the RTL bench (tests/rtl/tb_thule_seq.sv, case 7) checks it too.
+3. **The normal-level stimulus could ship dead.** The sequencer latches `test_ok` (every node
+   inside its window) at the end of TEST and PASS includes it; the RTL bench's fault F_TEST (VA
+   below its low edge in test mode only) must read fail.
+4. **VREF has no maximum load capacitance.** The top's port table (README) states a maximum
+   VREF load of 20 pF (gates and capacitance only). The project's rows `startup_20p` and
+   `selftest_20p` run the startup and selftest benches at that load.
+
 # Review of the first landing: R10 to R16
 
 The review of commit 1f8a8ab (the architecture's amendments) found two crossings inside the

@@ -21,35 +21,55 @@ of its working value), OPNT - OPP of that core alone (its own error), OPNT - OPP
 connected, and the clamp's current. tools/release.py prints the release (the injection under 1%
 of its largest value), the turn-over (the core's own error above +1 mV) and the least drive that
 the start-up leaves below 90% of the working current (positive: no current at which the core
-could rest). The run at tt, 1.8 V (`make release` of commit 7f645ad, schematic; docs/plot_release.png):
+could rest). The run at tt, 1.8 V (`make release` of commit bfd6af0, schematic; docs/plot_release.png):
 
 | | -40 C | 27 C | 105 C |
 |---|---|---|---|
-| release, % of the working current | 73.1 | 75.8 | 79.9 |
-| core's turn-over, % | 53.8 | 40.2 | 23.9 |
-| least drive under 90%, mV | 6.06 | 6.79 | 6.87 |
+| release, % of the working current | 74.0 | 74.9 | 76.3 |
+| core's turn-over, % | 54.1 | 40.5 | 24.2 |
+| least drive under 90%, mV | 6.89 | 6.46 | 6.46 |
 
 The same bench at the five device corners and both supply ends (the same run; `make release` writes them
 under build/blocks/release_CORNER_VDD; release / turn-over in %, least drive in mV):
 
 | corner, supply | -40 C | 27 C | 105 C |
 |---|---|---|---|
-| tt 1.62 V | 71.2 / 53.8 / 6.32 | 74.1 / 40.2 / 6.08 | 78.2 / 23.9 / 6.23 |
-| tt 1.98 V | 74.5 / 53.8 / 6.86 | 77.3 / 40.2 / 6.56 | 81.4 / 23.9 / 6.66 |
-| ss 1.62 V | 72.2 / 53.8 / 6.91 | 74.9 / 40.2 / 6.73 | 78.8 / 23.9 / 6.08 |
-| ss 1.98 V | 75.6 / 53.8 / 6.39 | 78.2 / 40.4 / 6.26 | 82.1 / 23.9 / 6.51 |
-| ff 1.62 V | 70.3 / 53.8 / 6.79 | 73.2 / 40.2 / 6.38 | 77.5 / 23.9 / 6.38 |
-| ff 1.98 V | 73.4 / 53.8 / 6.27 | 76.3 / 40.2 / 6.86 | 80.7 / 23.8 / 6.81 |
-| sf 1.62 V | 71.3 / 53.8 / 6.45 | 73.9 / 40.1 / 6.30 | 77.9 / 23.8 / 6.56 |
-| sf 1.98 V | 74.6 / 53.7 / 6.99 | 77.2 / 40.2 / 6.78 | 81.2 / 23.8 / 6.13 |
-| fs 1.62 V | 71.2 / 53.9 / 6.15 | 74.2 / 40.2 / 6.76 | 78.6 / 23.9 / 6.70 |
-| fs 1.98 V | 74.4 / 53.8 / 6.69 | 77.3 / 40.2 / 6.29 | 81.8 / 23.9 / 6.27 |
+| tt 1.62 V | 72.4 / 54.1 / 6.94 | 73.3 / 40.5 / 6.48 | 74.6 / 24.2 / 6.47 |
+| tt 1.98 V | 75.3 / 54.0 / 6.85 | 76.2 / 40.5 / 6.43 | 77.7 / 24.2 / 6.45 |
+| ss 1.62 V | 73.4 / 54.1 / 6.48 | 74.1 / 40.5 / 6.17 | 75.2 / 24.2 / 6.31 |
+| ss 1.98 V | 76.5 / 54.1 / 6.39 | 77.1 / 40.7 / 6.13 | 78.4 / 24.2 / 6.29 |
+| ff 1.62 V | 71.4 / 54.0 / 6.33 | 72.4 / 40.5 / 6.78 | 74.0 / 24.2 / 6.62 |
+| ff 1.98 V | 74.2 / 54.0 / 6.23 | 75.1 / 40.5 / 6.74 | 76.9 / 24.2 / 6.60 |
+| sf 1.62 V | 72.4 / 54.1 / 6.16 | 73.1 / 40.5 / 6.77 | 74.4 / 24.1 / 6.85 |
+| sf 1.98 V | 75.4 / 54.0 / 6.03 | 76.2 / 40.5 / 6.72 | 77.5 / 24.1 / 6.82 |
+| fs 1.62 V | 72.3 / 54.0 / 6.62 | 73.4 / 40.5 / 6.12 | 75.0 / 24.2 / 6.88 |
+| fs 1.98 V | 75.2 / 54.0 / 6.55 | 76.2 / 40.5 / 6.08 | 78.0 / 24.2 / 6.86 |
 
-The release lies between 70.3% (ff, -40 C, 1.62 V) and 82.1% (ss, 105 C, 1.98 V), 16 points
+The release lies between 71.4% (ff, -40 C, 1.62 V) and 78.4% (ss, 105 C, 1.98 V), 17 points
 or more above the turn-over, which sits where I R2 reaches VBE (54% at -40 C, 24% at 105 C) at
-every corner. The 70% floor is met with 0.3 points to spare at ff, -40 C, 1.62 V: XSK's width
-sets the release in proportion (W=8.8 gave 69.4% there), and a later release costs overshoot
-when hot (below). The table is from the schematic without mismatch.
+every corner. The table is from the schematic without mismatch.
+
+**Rebalanced for the cascoded mirror.** The release is VBE/Rs (falling with temperature) plus
+the PTAT sink Isk, against the copy leg's current. With the mirror cascoded (docs/opamp.md) and
+the core's R2 strings at 49 units, the start-up as it was (Rs 24 units, XSK W=9) released at
+66.4% at ff, -40 C, 1.62 V (under the review's 70%): with W=9 the cascodes alone moved it
+from 70.3 to 68.1% there (a reading, not simulated on its own: the copy leg, not cascoded,
+works at a larger drain voltage than the legs' mirror devices), and the 49-unit strings about
+1.8 points more (68.5% with W=9.6 against 70.3% with the 51-unit ones). Lifting W alone lifted
+the hot release more than the cold one, and the hot overshoot with it (release bench; peak from
+the startup bench at ss, passives low, 105 C, 1.98 V, 10 us ramp, extracted leaves):
+
+| Rs, XSK | release, least / most | peak at that crossing | fs_hot, 20 pF |
+|---|---|---|---|
+| 24 units, W=9 | 66.4 / 78.4% | 1.025 V | |
+| 24 units, W=9.6 | 68.5 / 82.0% | 1.081 V | |
+| 24 units, W=10.2 | 70.9 / 85.5% | 1.138 V | |
+| 18 units, W=7.5 (kept) | 71.4 / 78.4% | 1.019 V | 49.35 us (limit 50) |
+
+Fewer Rs units give the release more of the CTAT part and a narrower sink less of the PTAT part,
+so it no longer climbs from cold to hot (74.0 to 76.3% at tt, 1.8 V). The release at hot came
+down from 79 to 82% to 76 to 78%: the start-up with 20 pF at fs_hot ends later (49.35 us
+against 47.55 us before; the loaded start-up's margin is its own later work).
 
 ## Two overshoots, two causes
 
