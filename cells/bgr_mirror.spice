@@ -2,12 +2,12 @@
 *   Each leg: a pfet_01v8 mirror device (gate VG) under a pfet_01v8_lvt cascode (gate VC); about
 *   5 uA a leg. The loop holds the A and B legs; the VREF leg follows them only as far as its
 *   current does not move with its own drain voltage, which the cascode provides: the VREF leg's
-*   own supply rejection at 10 kHz (psrr bench, psrr_leg_10k_db, extracted leaves) is 44 to 60 dB
-*   at the five sign-off corners, against 32 dB for the uncascoded legs (design review R27).
+*   own supply rejection at 10 kHz (psrr bench, psrr_leg_10k_db, extracted leaves) is 43.5 to 60.3
+*   dB at the five sign-off corners, against 32 dB for the uncascoded legs (design review R27).
 *   Headroom: at 1.62 V the VREF leg has VDD - VREF = 0.62 V for both devices. VC sits one
 *   diode (XCD) below VDD and so follows it: the mirror devices' VSD is VSG(XCD) - VSG(cascode),
 *   0.21 V (-40 C) to 0.45 V (105 C) over the 40 crossings; there the least VSD over VDSAT (the kit
-*   model's) is 55 mV for the mirror devices (sf, passives high, -40 C, 1.62 V) and 63 mV for the
+*   model's) is 52 mV for the mirror devices (sf, passives high, -40 C, 1.62 V) and 70 mV for the
 *   cascodes (fs, passives low, 105 C, 1.62 V) (headroom run, `make headroom`, schematic leaves,
 *   docs/headroom.md). VC's diode current is PTAT, so the split moves toward the mirror devices
 *   when hot, where their VDSAT is largest too.
@@ -16,8 +16,8 @@
 .subckt bgr_mirror VDD VSS VG VBN VA VB VREF
 * XMA, XMB, XMR: pfet_01v8 (thick |Vt| of about 1.06 V, as the specification names) at long L.
 *   W/L = 40/12 puts the legs near weak inversion: VSG 1.09 V (fs_hot) to 1.33 V (ss_cold) (psrr
-*   bench, vsg_v, sign-off corners), so VG sits well above VSS at every corner (design review R1;
-*   VG's range: docs/headroom.md, vg_v). W x L = 480 um2 for the match of the legs: the mirror's
+*   bench, vsg_v, sign-off corners): VG 0.23 to 0.89 V over the 40 crossings (headroom run), well
+*   above VSS everywhere (design review R1). W x L = 480 um2 for the match of the legs: the mirror's
 *   share of VREF's mismatch sigma is in the budget bench's mirror group (signoff/thule.toml,
 *   vref_sigma_budget). Four 10 um fingers each, so the three legs are drawn common-centroid.
 *   Junction areas: 0.29 um source and drain extension per finger side.
@@ -35,7 +35,7 @@ XCR VREF VC dr VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42
 * XCD: the cascode bias's diode, pfet_01v8_lvt W=0.42 L=6: narrow and long, so that at 0.28 uA
 *   its VSG exceeds the cascodes' by the mirror devices' VSD. L=7 left the cascodes 25 mV over
 *   VDSAT at fs, passives low, 105 C, and L=6.5 44 mV (operating points of the schematic at 1.62
-*   V, five processes, passives low and high); L=6 leaves both kinds 55 mV or more.
+*   V, five processes, passives low and high); L=6 leaves both kinds 52 mV or more.
 XCD VC VC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * XCN: the diode's sink, an nfet_01v8 copy of the op-amp's bias line VBN (W=6 L=8 against the
 *   bias diode's W=10 L=8: 0.28 uA at tt). It runs as soon as the bias does, before the core:

@@ -11,7 +11,11 @@
 #   column from the hold node, and OPN, OPNT and VTS come last, side by side, their neighbours
 #   static nets (VS, OPNT, VDD). With TM's track and riser beside VTS's (the order MD MX XQR
 #   XMTS XMZN XMZS XMI2N XS0 XS3 XS1 XS2), 6.6 fF from TM to VTS stepped VTS up 5.1 mV when
-#   TM rose and VREF 54 mV in test mode (extracted, tt); now 0.3 fF, and VREF moves -2.5 mV.
+#   TM rose and VREF 54 mV in test mode (extracted, tt). Now the extraction finds no capacitance
+#   from TM to VTS and 0.48 fF from TM to OPN (sign-off's own extraction of bgr_startup, which
+#   every `make signoff` repeats: the capacitors between TM and VTS or OPN in any bench folder's
+#   cells.spice, run of commit bfd6af0), and VREF moves -1.5 to +0.5 mV when TM rises (the model
+#   bench's dvref_tm_mv from the transistors' record at the five corners, same run).
 #   pfet rows on VDD n-wells: the reference's bias stack XMR1..5 with the copy leg XMCP (same
 #   L as the mirror legs); then the injector's mirror XMPD, XMPI, XMPP side by side (their 2 :
 #   1 ratio sets the start-up error), Iz's mirror XMZD/XMZP

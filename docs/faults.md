@@ -2,7 +2,7 @@
 
 The specification's faults (10 ohm gate-drain, gate-source and drain-source shorts; 100 Mohm
 with 10 fF opens at drain, source and gate) on every MOSFET of the core, mirror and op-amp:
-the core has none (pnp and res_high_po only), the mirror 3, the op-amp 52: 330 faults. Each is
+the core has none (pnp and res_high_po only), the mirror 8 (3 when first written), the op-amp 51 (52 then): 354 faults now (330 then). Each is
 planted in a copy of the netlist and the whole self-test runs on it at tt (tools/faults.py,
 the sign-off bench `faults`, or `make faults`). A fault is detected when the self-test's
 verdict is not pass.
@@ -28,10 +28,17 @@ Expected overall: about 70 to 80% detected.
 
 ## Measured
 
-Latest: the whole sign-off run of commit 9f25812 (`.ci/run` on a clean clone, 2026-12-25) detected
-214 of 324 faults, 66.05% (its faults.csv and escapes.csv in build/signoff/thule/spec/faults/tt/
-of that run). The table by group below is from the earlier run named next, with 330 faults,
-before the op-amp's devices changed; it was not redone for the latest run.
+Latest: the whole sign-off run of commit bfd6af0 (`signoff run signoff/thule.toml`, a
+development checkout, 2026-12-25; the clean-clone CI run of the same circuit is the README's)
+detected 227 of 354 faults, 64.12% (its faults.csv and escapes.csv in
+build/signoff/thule/spec/faults/tt/). The mirror now has eight MOSFETs (the legs, their
+cascodes, the cascode bias's diode XCD and sink XCN), 30 faults more than the 324 of the run of
+commit 9f25812 (214 detected, 66.05%). In the mirror: the three legs 18 of 18; the cascodes XCA,
+XCB, XCR 10 of 18 (each cascode's drain-source short, two of the three gate-drain shorts and
+each gate open leave the leg's current nearly as it was); XCD 2 of 6 and XCN 3 of 6 (a bias
+that shifts VC only moves the legs' drain voltages). The table by group below is from the earlier run named next, with
+330 faults, before the op-amp's and the mirror's devices changed; it was not redone for the
+latest runs.
 
 The whole sign-off run of commit 7749e50 (`.ci/run` on a clean clone, 2026-12-24; the same
 figures as the run of d8f01a4 before it): 190 of 330 faults detected, 57.6% (stretch row

@@ -12,7 +12,7 @@ and overshoot", since the two blocks share that job.
       XPT      XT1 (vbt)  XT2 (vbt)      M2 (gate o1)   bias: beta multiplier
   vs ─┤        XTC1 (vpc) XTC2 (vpc)     │              XBL/XBR, XBN1:XBN2 = 1:8,
  OPP─XP1  XP2─OPN  │          │          VG ── mirror   RB (vrb on top), start-up
-      x1   x2      o1 ──Rz──Cc── VG      │              (XSR, XSC, XSS), legs vbs,
+      x1   x2      o1 ──Cc──Rz── VG      │              (XSR, XSC, XSS), legs vbs,
       │    │       XC1 (vcn)  XC2 (vcn)  XMO (vbn)      vcn, vbt, vpc
       │    └─────────x2       x1──┘ dn ─ gates of XMR1, XMR2
    fixed sinks XN1*, XN2* (vbs)  +  mirror part XMR1, XMR2 (dn)
@@ -32,9 +32,11 @@ and overshoot", since the two blocks share that job.
   M2's source on VDD, VG follows VDD at 10 kHz (review R5).
 - **Compensation**: Cc, four MIM squares of 22.5 x 22.5 um in parallel (2025 um2, about 4 pF;
   the kit's generator draws squares of at most 30 um), in series with Rz, res_high_po_0p35
-  l=133.9 (134 kohm, the value of the first cut's w=0.5 l=200). Each square's bottom plate (c1,
-  met3, with its capacitance to the substrate) is on VG, the low-impedance output; the top
-  plates (c0) are on ncz (review R14). Rz puts the zero in the left half plane near 0.3 MHz.
+  l=133.9 (134 kohm, the value of the first cut's w=0.5 l=200), in the order o1 - Cc - ncz - Rz
+  - VG. The top plates (c0) are on o1; each square's bottom plate (c1, met3, with its
+  capacitance to the substrate) is on ncz, which Rz ties to VG, the low-impedance output, as
+  the resistor's bar is (review R14, R27: on o1's side those capacitances cost 3 dB of supply
+  rejection, below). Rz puts the zero in the left half plane near 0.3 MHz.
 - **Bias**: beta multiplier in weak inversion, Ib = n VT ln 8 / RB = 0.46 uA at tt (RB two
   res_high_po_0p69 l=163.3 in series, 155 kohm, the first cut's value on a drawn width). vrb is
   the top of RB (75 mV at tt, 60 mV at ss -40 C, 94 mV at ff 105 C). The pfet mirror XBL/XBR
@@ -100,34 +102,46 @@ The injector's lvt pfets leak at 105 C with their VSG at zero (about 1.2 nA per 
 OPNT carries 2.1 um (XMPI), OPP 1.05 um (XMPP) plus Iz's mirror output XMZP (W=1 L=8), so the
 taps see nearly equal leakage.
 
-## What was run, and the figures (schematic)
+## What was run, and the figures
 
-These runs were made on the netlists of commit e53d26b: the injector at 5x and 4.2x with a
-0.5 pF hold capacitor, before the change described under Limits and notes. The final
-figures, on the extracted leaves, are in the README's results table.
+The five corners of signoff/thule.toml, from the whole sign-off run `signoff run
+signoff/thule.toml` of commit bfd6af0 (2026-12-25, a development checkout, bgr's four leaves
+extracted, the monitor's schematic; the README's table is from the clean-clone CI run of the
+same circuit), no mismatch:
 
-All runs with the kit's combined models through `signoff sim` (one run at a time), or plain
-ngspice for the block bench; every figure below is from the hand-written netlists. The locked
-configuration's core and mirror are now drawn; the runs below with `--schematic` use every leaf's
-schematic, and a hand-made check with the extracted core and mirror and these two schematics
-gave the same start-up figures to 0.1 us and 0.1 mV at tt, ss_cold and ff_hot.
+| figure | tt | ss_cold | ff_hot | fs_hot | ss_hot | limit |
+|---|---|---|---|---|---|---|
+| start-up, 10 us ramp, 2 pF / 20 pF | 18.2 / 32.8 us | 27.5 / 42.4 us | 13.9 / 28.1 us | 32.0 / 49.4 us | 13.9 / 27.9 us | 50 us |
+| bias start-up, 10 us ramp | 5.5 us | 5.0 us | 6.2 us | 8.6 us | 8.3 us | 50 us |
+| bias from its design value | 0.3% | 3.3% | -0.2% | -3.0% | -2.1% | +/- 25% |
+| largest VREF at start-up, 10 us ramp, 2 pF / 20 pF | 1.0050 / 1.0046 V | 1.0036 / 1.0035 V | 1.0092 / 0.9993 V | 1.0016 / 1.0013 V | 1.0138 / 1.0039 V | 1.06 V |
+| largest VREF at start-up, 1 ms ramp, 2 pF / 20 pF | 1.0054 / 1.0054 V | 1.0035 / 1.0035 V | 1.0011 / 1.0011 V | 1.0015 / 1.0015 V | 1.0039 / 1.0039 V | 1.06 V |
+| restart after the zero state, largest VREF, 2 pF / 20 pF | 1.0109 / 1.0065 V | 1.0085 / 1.0051 V | 1.0094 / 1.0009 V | 1.0091 / 1.0031 V | 1.0123 / 1.0061 V | 1.06 V |
+| VREF after BUSY falls, largest error, 2 pF / 20 pF | 0.04 / 0.39 mV | 0.06 / 0.47 mV | 0.02 / 0.22 mV | 0.21 / 0.80 mV | 0.02 / 0.29 mV | 2 mV |
+| phase margin, normal / test mode | 82.5 / 97.7 deg | 81.4 / 90.6 deg | 77.4 / 95.2 deg | 86.5 / 99.9 deg | 76.7 / 94.8 deg | 50 deg |
+| VREF supply rejection, 10 kHz | 45.43 dB | 47.68 dB | 43.88 dB | 44.23 dB | 46.18 dB | 40 dB (43 dB project row) |
+| box TC, -40 to 105 C | 20.0 ppm/C | 21.9 ppm/C | 21.5 ppm/C | 31.9 ppm/C | 22.7 ppm/C | 60 ppm/C |
+bias_level ['tt tramp=1e-05', 'tt tramp=0.001', 'ss_cold tramp=1e-05']
+bias_startup ['tt tramp=1e-05', 'tt tramp=0.001', 'ss_cold tramp=1e-05']
+startup ['tt tramp=1e-05', 'tt tramp=0.001', 'ss_cold tramp=1e-05']
+startup_20p ['tt cload=20p tramp=1e-05', 'tt cload=20p tramp=0.001', 'ss_cold cload=20p tramp=1e-05']
+startup_level ['tt tramp=1e-05', 'tt tramp=0.001', 'ss_cold tramp=1e-05']
+startup_peak ['tt cload=2p tramp=1e-05', 'tt cload=2p tramp=0.001', 'tt cload=20p tramp=1e-05']
+startup_peak_cold_1v98 ['ss_cold tramp=1e-05 vdd=1.98 sample 1', 'ss_cold tramp=1e-05 vdd=1.98 sample 2', 'ss_cold tramp=1e-05 vdd=1.98 sample 3']
+startup_peak_seeds ['tt tramp=1e-05 sample 1', 'tt tramp=1e-05 sample 2', 'tt tramp=1e-05 sample 3']
+startup_seeds ['tt tramp=1e-05 sample 1', 'tt tramp=1e-05 sample 2', 'tt tramp=1e-05 sample 3']
 
-Locked corners (signoff/thule.toml, `--schematic`), both ramps, 2 pF and 20 pF:
+Gain margin in that run: 7.0 dB (fs_hot) to 8.9 dB (ss_hot), normal mode (loop bench; 7.4 dB at
+fs_hot with the uncascoded mirror, so the cascodes did not move it).
 
-| figure | tt | ss_cold | ff_hot | limit |
-|---|---|---|---|---|
-| start-up, 10 us ramp, 2 pF / 20 pF | 16.8 / 31.7 us | 23.6 / 39.3 us | 13.7 / 27.9 us | 50 us |
-| start-up, 1 ms ramp | settled at 1.62 V | same | same | 50 us |
-| bias start-up (t_bias), 10 us ramp | 5.8 us | 6.4 us | 6.0 us | 50 us |
-| bias from its design value | 0.3% | 3.8% | -0.5% | +/- 25% |
-| largest VREF, 10 us ramp, 2 pF / 20 pF | 0.9997 / 0.9997 V | 0.9971 / 0.9971 V | 0.9973 / 0.9966 V | 1.06 V |
-| largest VREF, 1 ms ramp, 2 pF / 20 pF | 1.0005 / 1.0005 V | 0.9973 / 0.9973 V | 0.9983 / 0.9983 V | 1.06 V |
-| restart after the zero state, largest VREF, 2 pF / 20 pF | 1.011 / 1.001 V | 1.008 / 0.998 V | 1.011 / 0.998 V | 1.06 V |
-| VREF after BUSY falls, largest error, 2 pF / 20 pF | 0.04 / 0.13 mV | 0.01 / 0.15 mV | 0.02 / 0.15 mV | 2 mV |
-| whole self-test (selftest bench) | pass | pass | pass | |
-| phase margin, normal / test mode | 70.1 / 91.3 deg | 74.7 / 93.9 deg | 63.8 / 89.5 deg | 50 deg |
-| VREF supply rejection, 10 kHz | 44.7 dB | 44.7 dB | 44.4 dB | 40 dB |
-| start-up over 20 seeds, 10 us ramp | 16.2 to 17.2 us | 22.4 to 23.9 us | 12.7 to 14.4 us | 50 us |
+Block bench (`make blocks` of commit 713fea0; benches/opamp.sp, tt, 1.8 V, 27 C, schematic):
+supply current 8.90 uA with MON_EN = 0 (10.36 uA with it on); systematic offset -0.14 mV;
+offset sigma 0.51 mV by the Pelgrom sum, 0.42 mV over the bench's 10 seeds; unity-gain
+frequency 743 kHz; input-referred supply rejection 69.2 dB at 10 kHz; VG range with 80 dB of
+gain or more 0.30 to 1.63 V; zero state VG 1.771 V; tail margin 531 mV; the start-up reference
+0.124 uA a branch, sw 9.7 mV under VDD.
+
+## Earlier runs (commit e53d26b, uncascoded mirror)
 
 Crossings (crossings/crossings.toml: tt, ss, ff, sf, fs, each with res and cap low and high, at
 1.62 and 1.98 V and -40 and 105 C, both ramps, 2 pF; 80 start-up runs): every row met. Start-up
@@ -145,15 +159,6 @@ Mismatch, 20 seeds each, at the two crossings where the bias stayed dead: fs, re
 final VREF 0.974 to 1.025 V, largest VREF at most 1.027 V; ss, res low, 105 C, 1.62 V, 1 ms ramp:
 settled before VDD reached 1.62 V in every seed, bias -2.1 to -1.0%, VREF 0.979 to 1.029 V.
 
-Block bench (benches/opamp.sp, tt, 1.8 V, 27 C): supply current 8.90 uA with MON_EN = 0
-(10.36 uA with it on; 8.41 uA in the first cut, and now 0.25 uA more for the bias start-up's
-reference and 0.14 uA more in the vbt leg); systematic offset -0.14 mV; offset sigma 0.51 mV
-by the Pelgrom sum, 0.42 mV over the bench's 10 seeds; unity-gain frequency 752 kHz; input-referred supply rejection 69.5 dB at 10
-kHz; VG range with 80 dB of gain or more 0.28 to 1.63 V; zero state VG 1.771 V; tail margin 531
-mV; the start-up reference 0.124 uA a branch, sw 9.7 mV under VDD, the injector's leakage 0.3
-pA. The supply current of the whole circuit in normal mode (idd bench with the sequencer in
-transistors, extracted core and mirror, these two schematics): 25.3 uA at tt.
-
 ## Benches
 
 - `benches/opamp.sp`: op-amp alone, OPN at 0.42 V through 10 kohm, OPP held by a DC servo from
@@ -169,41 +174,60 @@ transistors, extracted core and mirror, these two schematics): 25.3 uA at tt.
   resistor's voltage and VDD; tools/measure.py gives the settling times, levels and the largest
   VREF.
 
-## Supply rejection at 10 kHz: where it stands
+## Supply rejection at 10 kHz
 
 The psrr bench splits VREF's rejection: psrr_10k_db for the whole reference, psrr_leg_10k_db
-for a copy of the mirror and the core outside the loop with its gate held at the working VSG
-below VDD (the VREF leg's own share). At fs_hot (extracted leaves, development runs) the whole
-gives 40.25 dB and the leg alone 32.1 dB at 10 kHz; at DC the whole gives 51.1 dB (40.27 dB at 10 kHz in the sign-off run of commit 8c46b61, the least of the five corners). The locked
-row (40 dB) holds at the five corners; the crossing run misses the project's x_psrr_10k at ff
-and fs, passives high, 105 C, 1.98 V (39.67 and 39.68 dB); the aim of 43 dB is not met
-anywhere hot.
+for a copy of the mirror and the core outside the loop with its gate (and its cascode bias's
+sink) held at the working point (the VREF leg's own share). Two things decide the whole at 10
+kHz, where the loop's gain is 23 to 27 dB: how little the VREF leg's current moves with its own
+drain voltage (the cascode's part), and how closely VG follows VDD (the op-amp's part, divided
+by the loop gain).
 
-Tried (psrr bench at fs_hot and loop bench at ss_hot, extracted leaves, the change made in the
-extracted netlist):
+**Before** (uncascoded mirror, sign-off run of commit 8c46b61 and development runs of the psrr
+bench at fs_hot, extracted leaves): the whole 40.27 dB at fs_hot (the least of the five corners;
+51.1 dB at DC), the leg alone 32.1 dB, flat from DC to 30 kHz: gds/Id = 0.025 per volt, an
+Early voltage of 39 V at 0.62 V of VSD, and the kit's pfet_01v8 gives nearly the same gds/Id at
+L = 8, 12 and 20 um. The crossing run of commit 875a50e missed 40 dB at two crossings (39.67
+and 39.68 dB, ff and fs, passives high, 105 C, 1.98 V). The whole stood above the leg because
+the leg's error partly cancelled the second one.
 
-| change | psrr_10k | leg | note |
-|---|---|---|---|
-| as drawn (XVF W=6, Cc 4 x 22.5 um squares) | 40.25 dB | 32.1 dB | |
-| XVF W=8 | 39.98 dB | 32.1 dB | XVF's weak-inversion current, moved by VG against VBN, lands on o1 |
-| XVF W=4 | 40.55 dB | 32.1 dB | too weak against windup at ss_cold (1.067 V) |
-| Cc 4 x 17 um | 37.99 dB | | phase margin 52 deg |
-| Cc 4 x 19.5 um | 38.83 dB | | |
-| Cc 4 x 25 um | 40.91 dB | | start-up at fs_hot with 20 pF 52.95 us (limit 50) |
-| Cc 4 x 27 um | 41.46 dB | | 57.15 us; phase margin 88 deg |
-| mirror legs L 20 um (W scaled to keep W/L) | 39.97 dB | 32.15 dB | the leg's gds/Id does not move with L in the model |
-| second-stage sink XMO L 16 um (W scaled) | 40.55 dB | 32.1 dB | |
-| fold current 1.44x (with Cc 27 um) | 40.67 dB | | DC rejection fell to 47.9 dB |
+**Which one dominates.** With the leg cascoded and nothing else changed (psrr bench, fs_hot,
+the mirror's schematic beside the other leaves extracted) the leg rose to 54.3 dB and the whole
+fell to 38.55 dB: the op-amp's part now stood alone, and it was the larger. At 10 kHz VG moved
+1.7 mV per volt of VDD against VDD, and VREF 11.8 mV; the op-amp's schematic gave 44.3 dB in the
+same place, so 6 dB came from the drawn op-amp's parasitics. Dropping the extracted capacitors
+one at a time (338 runs) ranked them: ncz to VSS 33 fF (+2.35 dB when dropped; the nulling
+resistor's bar, then between o1 and ncz, over the substrate), o1 to vrb 28 fF (+1.75 dB), o1 to
+VSS 14 fF (+0.94 dB), VBN to vbp 41 fF (+0.4 dB). On the schematic, holding VBN ideal gave 48.2
+dB (its DC floor): the bias line's own supply ripple (2.9 mV per volt at DC) moves the
+second-stage sink XMO's current, which is the op-amp's largest remaining term.
 
-So the whole reference is limited by a supply path that a slower loop attenuates (larger Cc
-helps, smaller hurts), with XVF's leakage as one measured part of it; the start-up time at
-fs_hot with 20 pF, 48 us against 50, leaves no room to slow the loop. The VREF leg's own 32 dB
-(flat from DC to 30 kHz) is the leg's output conductance: gds/Id = 0.025 per volt at fs_hot, an
-Early voltage of 39 V at 0.62 V of VSD (operating point of the psrr bench's leg copy, one finger
-of XMR). The kit's pfet_01v8 model gives nearly the same gds/Id at L = 8, 12 and 20 um (0.023
-to 0.025 per volt at the same current and W/L), which is why a longer mirror did not help; a
-cascoded mirror would, in the 0.62 V that the VREF leg has at 1.62 V, and is not built. At DC
-the loop cancels most of it (51.1 dB for the whole), at 10 kHz only 8 dB of it.
+**After**: the nulling resistor on VG's side of Cc (41.74 dB), the op-amp's risers and channel
+tracks ordered by what each net follows (44.11 dB, every leaf extracted), then the core's and
+the start-up's changes for the TC and the release. In the sign-off run of commit bfd6af0:
+
+| corner | psrr_10k | psrr_leg_10k | psrr at DC | mirror VSD / cascode VSD (VREF leg) |
+|---|---|---|---|---|
+| tt | 45.43 dB | 53.46 dB | 48.09 dB | 0.31 / 0.48 V |
+| ss_cold | 47.68 dB | 43.52 dB | 53.51 dB | 0.22 / 0.39 V |
+| ff_hot | 43.88 dB | 60.34 dB | 46.02 dB | 0.42 / 0.56 V |
+| fs_hot | 44.23 dB | 54.50 dB | 48.32 dB | 0.39 / 0.23 V |
+| ss_hot | 46.18 dB | 53.21 dB | 50.23 dB | 0.42 / 0.20 V |
+
+The leg's own rejection went from 32.1 to 43.5 to 60.3 dB; the whole holds the project's 43 dB
+row at every corner (least 43.88 dB at ff_hot, where the DC figure, 46.0 dB, is the floor). The
+crossings: docs/crossings.md. The leg is lowest at ss_cold, where the mirror devices sit
+closest to their saturation voltage (docs/headroom.md). What is left at 10 kHz is mostly the
+bias line's ripple through XMO, and at DC a floor of 46 to 54 dB that the loop does not remove.
+
+Tried on the way (psrr bench at fs_hot, extracted op-amp, the mirror's schematic): Cc of four
+20 um squares (loop gain at 10 kHz +2 dB) gave 42.06 dB against 42.42 dB, so the whole did not
+follow the loop gain; a larger XCG (VG to VDD, 30 and 40 um squares) changed nothing at 10 kHz;
+in the op-amp's schematic, XBN2 or XBL and XBR twice as long (the bias's Early effect) gave 43.4
+dB against 44.3 dB. Before the cascodes (uncascoded mirror, same bench): XVF W=4, 6, 8 gave
+40.55, 40.37 and 39.98 dB; Cc of 17, 19.5, 25 and 27 um squares 37.99, 38.83, 40.91 and 41.46
+dB (the larger ones made the 20 pF start-up at fs_hot 53 and 57 us); the mirror at L = 20 um
+39.97 dB; XMO at L = 16 um 40.55 dB.
 
 ## Limits and notes
 
@@ -231,7 +255,6 @@ the loop cancels most of it (51.1 dB for the whole), at 10 kHz only 8 dB of it.
 - At ss, -40 C, 1.62 V the first injection is set by headroom (NI comes within 10 to 30 mV of
   VS), not by the clamp; near the release MX is saturated.
 - The systematic offset is -0.14 mV at tt (about 2 mV on VREF).
-- Gain margin is 10.6 to 11.0 dB (locked corners, normal mode).
 - The anti-windup device costs open-loop DC gain where VG regulates near its floor: loop gain
   81.5 dB at sf, res low, -40 C, 1.62 V (VG 0.24 V), 103 dB without it; VREF moves 19 uV, and the
   supply rejection there is 47.3 dB at 10 kHz and 52.2 dB at DC (45.1 and 50.0 dB without it).

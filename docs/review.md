@@ -89,3 +89,31 @@ the five corners is in the README (40.27 dB at fs_hot, the least, in the sign-of
 crossing run misses the project's x_psrr_10k at two of 40 crossings (39.67 dB at ff and 39.68 dB
 at fs, passives high, 105 C, 1.98 V). What was tried and what is known of the cause:
 docs/opamp.md; listed in signoff/pending.
+
+# Review of commit 89bfa7b: R27
+
+The review found supply rejection met only at its edge: 40.27 dB at fs_hot against 40 dB, and
+two crossings under it. "The sign-off run" below is the whole `signoff run signoff/thule.toml`
+of commit bfd6af0 (a development checkout, bgr's leaves extracted; the README's table is the
+clean-clone CI run of the same circuit), "crossing run" `make crossings` and "headroom run"
+`make headroom` of commit 713fea0 (the same circuit; docs/crossings.md, docs/headroom.md).
+
+| finding | run | figure | result |
+|---|---|---|---|
+| R27: supply rejection 39.67 and 39.68 dB at two crossings (ff and fs, passives high, 105 C, 1.98 V), listed as an aim; the VREF leg's own 32 dB | psrr bench at the five corners (locked row psrr_10k and the project's row psrr_10k_margin, 43 dB), its leg split psrr_leg_10k_db; crossing run (x_psrr_10k at 40 crossings); headroom run (x_mirror_sat, x_cascode_sat). Changes: all three mirror legs cascoded alike (pfet_01v8_lvt W=40 L=1, gate VC one lvt diode below VDD, its sink a copy of VBN), bgr_mirror drawn again in rows, common-centroid with end dummies; the op-amp's nulling resistor on VG's side of Cc and its risers and tracks ordered by what each net follows; the core's R2 strings 49 units and R3 40 (TC); the start-up's release rebalanced (Rs 18 units, XSK W=7.5) | sign-off run: psrr_10k 43.88 (ff_hot) to 47.68 dB (ss_cold), the leg alone 43.5 to 60.3 dB (32.1 dB before); crossing run: x_psrr_10k at least 43.56 dB (ff, passives high, 105 C, 1.98 V), every other crossing row met; headroom run: mirror devices 52 mV and cascodes 70 mV or more over VDSAT at all 40 crossings; loop phase margin 76.7 deg or more; tc_box 20.0 to 31.9 ppm/C; the release 71.4 to 78.4% (`make release`) | met; the pending row "psrr-aim" is gone |
+
+What dominated before and after, and what was tried, is in docs/opamp.md ("Supply rejection at
+10 kHz"); the failures on the way (the cascodes alone lowered the whole to 38.55 dB; the curve's
+peak moved hot; the release fell under 70%) in docs/failures.md.
+
+Claims that no run backed, from the review's last paragraph:
+- docs/opamp.md's corner table: redone from the sign-off run above (gain margin 7.0 to 8.9 dB,
+  not 10.6 to 11.0 as written before).
+- The mirror's comments: the legs' own rejection, the headroom, VG's range and the VSG from
+  named runs (psrr bench, headroom run); the leg-to-leg match is the budget bench's mirror group.
+- The 0.3 fF from TM to VTS in layout/startup.tcl: replaced by what sign-off's extraction gives
+  in every run (no capacitor TM to VTS, 0.48 fF TM to OPN) and the model bench's dvref_tm_mv.
+- R14's plates: the Miller squares' bottom plates are now on ncz, which Rz ties to VG.
+- Not taken up here: W_RESTART's and W_OFF's comments in rtl/thule_seq.sv, the start on a rising
+  supply, and the CI time against the specification's 30 min aim (docs/ci-budget.md); they
+  belong to the self-test's and the verdict's later work.

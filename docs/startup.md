@@ -128,13 +128,15 @@ vref_3sigma; tt the rows held there alone.
 
 ## Where the figures stand
 
-- Every corner of signoff/thule.toml, mismatch and ramps (sign-off run on a clean clone of
-  commit 8c46b61, bgr's leaves extracted, and for the restart rows the monitor's schematic
-  beside them; the README's results table): startup_peak_seeds (20 seeds, both
-  ramps, tt, ss_cold and ff_hot) at most 1.044 V (ff_hot, 10 us ramp, seed 12);
-  startup_peak_cold_1v98 (ss_cold at 1.98 V, 20 seeds, both ramps) 1.025 V; restart_peak_seeds
-  (the window_verdict runs: 20 seeds at both supplies at tt, ss_cold, ff_hot) 1.041 V; start-up
-  at most 30.1 us over the seeds, 47.55 us with 20 pF at fs_hot (limit 50).
+- Every corner of signoff/thule.toml, mismatch and ramps (whole sign-off run of commit bfd6af0,
+  the cascoded mirror with the rebalanced release, a development checkout; bgr's leaves
+  extracted, and for the restart rows the monitor's schematic beside them; the README's table is
+  the clean-clone CI run of the same circuit): startup_peak_seeds (20 seeds, both ramps, tt,
+  ss_cold and ff_hot) at most 1.032 V (ff_hot, 10 us ramp, seed 12); startup_peak_cold_1v98
+  (ss_cold at 1.98 V, 20 seeds, both ramps) 1.030 V; restart_peak_seeds (20 seeds at both
+  supplies at tt, ss_cold, ff_hot) 1.035 V; start-up at most 30.3 us over the seeds, 49.35 us
+  with 20 pF at fs_hot (limit 50). Before the cascodes (clean-clone run of commit 8c46b61):
+  1.044, 1.025 and 1.041 V, 30.1 and 47.55 us.
 - Every crossing, both ramps (crossing run of commit 875a50e, bgr's leaves extracted, the
   monitor's schematic in the restart's self-test; docs/crossings.md):
   x_startup_peak at most 1.047 V (ss, res low, 105 C, 1.98 V, 10 us ramp), x_restart_peak at
