@@ -6,7 +6,7 @@ transceiver. On a rising edge of START it samples three nodes of the reference (
 node VA and the mirror gate VG) against windows cut from one resistor string, drives the core
 through a normal-level and a zero stimulus, checks that the core collapses, times its restart
 through the same start-up path as at power-up, and reports PASS with DONE. It reads fail on
-66.05% of the specification's catastrophic device faults (214 of 324 shorts and opens on the
+64.12% of the specification's catastrophic device faults (227 of 354 shorts and opens on the
 MOSFETs of the core, mirror and op-amp; faults bench, schematic, tt, in the run of the results
 table below; 90% is asked and not yet met: docs/faults.md); a good part reads pass at every
 supply, corner and mismatch draw that the sign-off and the crossing and seed runs simulated.
@@ -112,10 +112,11 @@ Other figures, each from one run named beside it (schematic, nominal devices):
 Open items, printed by every CI run, are in signoff/pending: the project row
 selftest_transistors (design review R15: the whole self-test with the sequencer's netlist in
 transistors reads fail, the kit's flip-flop netlists taking the wrong clock edge in ngspice;
-three recorded attempts), the stretch rows fault_coverage and vref_sigma_budget, the design
-aim of 43 dB supply rejection at 10 kHz (the locked 40 dB row holds; the crossing row misses at
-two hot crossings with 1.98 V), and the logic bench's two listed misses (VA's and VREF's
-high-edge comparators stuck low read like good ones). Every part of the
+three recorded attempts), the stretch rows fault_coverage and vref_sigma_budget, the logic
+bench's two listed misses (VA's and VREF's high-edge comparators stuck low read like good ones),
+the planted string-tap case, which the model bench catches at four corners but gives no figure
+for at ss_hot, and the specification's later work, not built yet (the trim DAC on R3, the
+self-test at every power-up). Every other part of the
 specification is built. The datasheet, docs/datasheet.md, comes from the same run as this table.
 
 ## Ports (top `thule`)
