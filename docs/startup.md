@@ -118,13 +118,15 @@ then ends late: 52.95 us with 25 um squares, 57.15 us with 27 um (limit 50).
 The five corners of signoff/thule.toml stay as they are; no cold corner with the passives low
 replaces one. In the crossing run of commit 875a50e the cold crossings with the passives low, the
 worst before the change (1.207 and 1.247 V), peak at 0.996 to 0.998 V after either ramp, and
-the seed run covers them over 200 seeds (docs/seeds.md). The largest peak is now hot at 1.98 V
-with the passives low (1.047 V at ss in the crossing run), which ff_hot (ff, 105 C, 1.98 V,
-passives low) carries in CI over 20 seeds (startup_peak_seeds 1.044 V there); the cold supply
-case stays in CI as its own row (startup_peak_cold_1v98). Each of the five still holds the
-least margin of some row in the sign-off run: fs_hot psrr_10k, startup and startup_20p; ss_hot
-loop_pm and tc_box; ss_cold vref_27c and startup_seeds; ff_hot startup_peak_seeds and
-vref_3sigma; tt the rows held there alone.
+the seed run covers them over 200 seeds (docs/seeds.md). The largest peak is hot at 1.98 V with
+the passives low (1.047 V at ss in that run; 1.019 V in the crossing run of commit 713fea0, with
+the cascoded mirror and the rebalanced release), which ff_hot (ff, 105 C, 1.98 V, passives low)
+carries in CI over 20 seeds (startup_peak_seeds 1.032 V there in the sign-off run of commit
+bfd6af0); the cold supply case stays in CI as its own row (startup_peak_cold_1v98). Each of the
+five still holds the least margin of some row in that sign-off run: fs_hot tc_box, startup,
+startup_20p and settle_err; ff_hot psrr_10k and startup_peak_seeds; ss_hot loop_pm, startup_peak
+and restart_peak; ss_cold window_margin, startup_seeds and vref_3sigma; tt the rows held there
+alone.
 
 ## Where the figures stand
 
@@ -137,11 +139,12 @@ vref_3sigma; tt the rows held there alone.
   supplies at tt, ss_cold, ff_hot) 1.035 V; start-up at most 30.3 us over the seeds, 49.35 us
   with 20 pF at fs_hot (limit 50). Before the cascodes (clean-clone run of commit 8c46b61):
   1.044, 1.025 and 1.041 V, 30.1 and 47.55 us.
-- Every crossing, both ramps (crossing run of commit 875a50e, bgr's leaves extracted, the
+- Every crossing, both ramps (crossing run of commit 713fea0, bgr's leaves extracted, the
   monitor's schematic in the restart's self-test; docs/crossings.md):
-  x_startup_peak at most 1.047 V (ss, res low, 105 C, 1.98 V, 10 us ramp), x_restart_peak at
-  most 1.033 V.
+  x_startup_peak at most 1.019 V (ss, res low, 105 C, 1.98 V, 10 us ramp), x_restart_peak at
+  most 1.016 V (1.047 and 1.033 V in the crossing run of commit 875a50e, before the cascodes).
 - 200 seeds after the 1 ms ramp at ss and sf, -40 C, both supplies, passives low (800
-  start-ups), and 50 seeds of the whole self-test there (200 runs): seed run of commit 30fd1cf,
-  extracted (docs/seeds.md): every start-up ends at 0.958 V or more (no false state) with its
-  peak at most 1.035 V; every self-test reads pass, its restart peaking at most 1.039 V.
+  start-ups), and 50 seeds of the whole self-test there (200 runs): seed run of commit 71fadb1,
+  extracted (docs/seeds.md): every start-up ends at 0.967 V or more (no false state) with its
+  peak at most 1.034 V; every self-test reads pass, its restart peaking at most 1.040 V (0.958,
+  1.035 and 1.039 V in the seed run of commit 30fd1cf, before the cascodes).
