@@ -18,7 +18,7 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 | window | 120 | about 3 s each (schematic part: the monitor) |
 | selftest | 120 (window_verdict) + 5 corners x 3 (function, 2 pF, 20 pF) | 20 to 30 s each with eight side by side, bgr extracted (about 10 s each before, schematic) |
 | idd | 1 (sequencer in transistors) | about 2 min |
-| faults | 1 command: 324 fault runs and a fault-free one, six at a time, faults in the schematics | the longest item |
+| faults | 1 command: 354 fault runs and a fault-free one, six at a time, faults in the schematics | the longest item |
 | [[fault]] opamp_inputs_swapped | startup at five corners on a patched copy | under a minute |
 | selftest_tr (design review R15) | 1 (tt, the sequencer's netlist in transistors, CLK through 1 kohm) | about 6 min alone, 11 min beside the rest |
 | model | 5 commands (DC temperature sweep of bgr at three supplies, the window bench, a 300 us transient, the model in Icarus) | 45 to 75 s each |
@@ -31,14 +31,19 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 | [[fault]] string_tap_six_units_low | model at five corners on a patched copy | about 2 min |
 | datasheet (make test, after the sign-off) | tools/datasheet.py on the run, into build/datasheet/ | seconds |
 
-Measured last: the whole `.ci/run` on a clean clone of commit db458ab (the same circuits as
-9f25812, documents only after it), cloned beside the shared folder so that sign-off compared the
-lock too, took 33 min 36 s on the idle 8-core build machine (`make test` 2014 s). The README's
-table and the datasheet are from the run of commit 9f25812 (34 min 34 s, `make test` 2071 s, the
-spec check of signoff/thule.toml 1884 s; the faults bench's hang guard at 1800 s); the later
-run's table is the same line for line. The limit is 45 minutes. The run of commit a81d1cb before
-them took 39 min 12 s with development runs beside it for most of the time, and two fault runs
-timed out there (docs/failures.md).
+Measured last: the whole `.ci/run` on a clean clone of commit 951b763, cloned beside the
+shared folder so that sign-off compared the lock too, took 37 min 36 s on the 8-core build
+machine (`make test` 2254 s, the spec check of signoff/thule.toml 2028 s); the README's table
+and the datasheet are from that run. An earlier clean-clone run of the same commit (the
+cascoded mirror, 354 faults) took 28 min 11 s (`make test` 1690 s; the spec check 1526 s); its
+run folder was overwritten before its table was written. The limit is 40 minutes; the
+specification aims at 30.
+
+Before the cascodes: the whole `.ci/run` on a clean clone of commit db458ab took 33 min 36 s
+(`make test` 2014 s), and that of 9f25812 34 min 34 s (`make test` 2071 s, the spec check of
+signoff/thule.toml 1884 s; the faults bench's hang guard at 1800 s). The run of commit a81d1cb
+before them took 39 min 12 s with development runs beside it for most of the time, and two fault
+runs timed out there (docs/failures.md).
 
 Earlier runs, newest first: the whole `.ci/run` on a clean clone of commit 8c46b61 (the core's
 wider units and speed-up capacitors, the vref_seeds bench, the start-up rows over seeds and at
