@@ -29,13 +29,13 @@ Vtm tm0 0 dc 0
 Rtm tm0 tm 1k
 Vts ts00 0 dc 0
 Rts ts00 ts0 1k
-Xamp vdd 0 opp opn vg en ibn vbn bgr_opamp
+Xamp vdd 0 opp opn vg en ibn vbn ni bgr_opamp
 * Tian probe at VG
 Vinj vgm vg dc 0 ac 1
 Iinj 0 vgm dc 0 ac 0
 XM vdd 0 vgm vbn va vb vref bgr_mirror
 XC va vb vref opnt opp 0 bgr_core
-XS vdd 0 vgm opnt opn opp tm ts0 ibn vbn bgr_startup
+XS vdd 0 vgm opnt opn opp tm ts0 ibn vbn ni bgr_startup
 * the monitor's two VG comparator inputs (estimated gate and wire load)
 Cmon vgm 0 20f
 Cl vref 0 2p
@@ -59,7 +59,7 @@ echo "opnt_v = $&t"
 * the supply's DC value, kept as a string: after the AC runs v(vdd) names an AC vector
 let t = v(vdd)
 set vdd_s = "$&t"
-let t = v(xs.ni)
+let t = v(ni)
 echo "startup_ni_v = $&t"
 * run 1 (plot ac1): voltage injection; run 2: current injection
 ac dec 20 0.01 100meg

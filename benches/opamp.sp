@@ -34,7 +34,8 @@ Rs2 s2 opp 1e15
 Vpdc pdc 0 dc 0.42
 Rpdc pdc opp 1e9
 
-X1 vdda 0 opp opn vg en ibn vbn bgr_opamp
+* NI on the supply: the slew boost off, as after the start-up's release
+X1 vdda 0 opp opn vg en ibn vbn vdda bgr_opamp
 XM vddm 0 vg vbn va vb vr bgr_mirror
 Ra va 0 140k
 Rb vb 0 140k

@@ -24,8 +24,8 @@ VG vg 0 {vdd}
 * with the start-up
 Xcore va vb vref opnt opp 0 bgr_core
 Xmir vdd 0 vg vbn va vb vref bgr_mirror
-Xst vdd 0 vg opnt opn opp tm ts0 ibn vbn bgr_startup
-Xamp vdd 0 opp opn vgx men ibn vbn bgr_opamp
+Xst vdd 0 vg opnt opn opp tm ts0 ibn vbn ni bgr_startup
+Xamp vdd 0 opp opn vgx men ibn vbn ni bgr_opamp
 Rgx vgx 0 1meg
 Cgx vgx 0 10p
 Rtm tm 0 1k

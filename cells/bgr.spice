@@ -5,6 +5,6 @@
 .subckt bgr VDD VSS VREF VA VG TM TS0 MON_EN IBN
 Xcore VA VB VREF OPNT OPP VSS bgr_core
 Xmirror VDD VSS VG VBN VA VB VREF bgr_mirror
-Xopamp VDD VSS OPP OPN VG MON_EN IBN VBN bgr_opamp
-Xstart VDD VSS VG OPNT OPN OPP TM TS0 IBN VBN bgr_startup
+Xopamp VDD VSS OPP OPN VG MON_EN IBN VBN NI bgr_opamp
+Xstart VDD VSS VG OPNT OPN OPP TM TS0 IBN VBN NI bgr_startup
 .ends bgr

@@ -25,6 +25,10 @@
 *   Anti-windup: XVF (gate VBN, source VG, drain o1) keeps M2 conducting when the loop wants the
 *     mirror harder on than the supply allows (a slow supply ramp, VG at the rail): o1 does not
 *     wind up to VDD, and the loop takes hold without overshoot once the supply suffices.
+*   Slew boost at start-up: while the start-up injects (NI low) and the mirror is still off (a
+*     1/20 copy of a leg under a tenth of its current), XSL-XSB-XSW source up to one more fold
+*     current into o1, so that VG slews from VDD to the mirror's threshold at about twice the
+*     rate; off in regulation and in the self-test's states.
 *   IBN: gate line of an nfet_01v8 W=2 L=8 diode carrying 0.5 uA, live while MON_EN = 1;
 *     pulled to VSS, with its current off, while MON_EN = 0.
 * Supply current at tt, 1.8 V, 27 C: 8.9 uA with MON_EN = 0 (budget 10 uA), of which 0.25 uA is
@@ -33,8 +37,9 @@
 * share inner diffusions). No estimated wire loads: the leaf is drawn (layout/opamp.tcl) and its
 * extraction carries them.
 *
-* Ports: VDD VSS OPP OPN VG MON_EN IBN VBN (VBN: the bias line VBN, for the start-up's sink)
-.subckt bgr_opamp VDD VSS OPP OPN VG MON_EN IBN VBN
+* Ports: VDD VSS OPP OPN VG MON_EN IBN VBN NI (VBN: the bias line VBN, for the start-up's sink;
+* NI: the start-up injector's mirror gate, at VDD once the start-up has released)
+.subckt bgr_opamp VDD VSS OPP OPN VG MON_EN IBN VBN NI
 
 * ---- beta multiplier ----------------------------------------------------------------------
 * XBL, XBR: pfet_01v8_lvt W=4 L=20, strong inversion (VSG about 0.8 V) so that every pfet copy
@@ -188,6 +193,35 @@ XCC1 o1 ncz sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 XCC2 o1 ncz sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 XCC3 o1 ncz sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 XCC4 o1 ncz sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+
+* ---- slew boost at start-up ---------------------------------------------------------------------
+* With 20 pF on VREF at fs, 105 C, 1.62 V, VG slewed from VDD to the mirror's threshold at the fold
+* current over Cc (about 38 mV/us: 22 us of the 49.35 us start-up), and only then did VREF begin
+* its 4.7 us R3 x 20 pF settling (startup bench, extracted leaves, before the boost). The boost
+* sources a second fold current into o1 while the start-up injects and the mirror is still off,
+* so VG slews at about twice the rate; it ends by itself on either condition. Three devices in
+* series from VDD to o1, and a detector of the mirror's current:
+* XSL: the limit, pfet_01v8_lvt W=20 L=20 on vbt, the top sources' size and gate: at most one
+*   fold current (0.26 uA at tt). Twice that (W=40) saved 0.7 us more at fs_hot with 20 pF but
+*   lifted the 2 pF peak at ss_hot to 1.034 V (1.016 V without a boost); unlimited (a 1:1 copy
+*   of the injection alone, up to ten fold currents at -40 C, 1.98 V) slammed VG low and VREF
+*   peaked at 1.11 V at ss, -40 C over seeds.
+XSL sb vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* XSB: the gate, pfet_01v8_lvt W=1.45 L=4 on NI, the start-up injector's mirror gate (the size of
+*   its diode XMPD): on only while the start-up injects; NI sits at VDD in the zero state of the
+*   self-test and after the release, so the boost is off in regulation and in the test states.
+XSB sc NI sb VDD sky130_fd_pr__pfet_01v8_lvt w=1.45 l=4 ad=0.42 as=0.42 pd=3.48 ps=3.48
+* XSW: the switch into o1, pfet_01v8 W=0.42 L=1 on c: off once the mirror conducts about a tenth
+*   of its working current, long before the release (71 to 78%), so the loop settles alone and
+*   the phase margin is untouched. Thick oxide and L=1: off in regulation, with its gate at VDD,
+*   it leaks nothing that moves VREF (the same nominal VREF at fs_hot with and without the boost).
+XSW o1 c sc VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XBC, XBK: the detector. XBC copies a mirror leg at 1/20 (W=2 L=12 against W=40 L=12, 0.25 uA
+*   working); XBK, nfet_01v8 W=0.5 L=8 on VBN (1/20 of XBN1, about 23 nA), pulls c low while the
+*   copy is under about a tenth of its working current. In regulation c sits at VDD and XBK's
+*   23 nA is the boost's whole standing current.
+XBC c VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBK c VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ---- IBN bias line for the monitors and Iz ------------------------------------------------------
 * MON_EN inverter: minimum devices (logic level in, no static current).

@@ -27,8 +27,9 @@
 * of its offset (design review R4). When TS0 and TM fall, the core restarts through the same
 * start-up path as at power-up.
 *
-* Ports: VDD VSS VG OPNT OPN OPP TM TS0 IBN VBN
-.subckt bgr_startup VDD VSS VG OPNT OPN OPP TM TS0 IBN VBN
+* Ports: VDD VSS VG OPNT OPN OPP TM TS0 IBN VBN NI (NI: the injector's mirror gate, out to the
+* op-amp's slew boost XSB)
+.subckt bgr_startup VDD VSS VG OPNT OPN OPP TM TS0 IBN VBN NI
 * --- current sense ---------------------------------------------------------------------------
 * Copy leg: same L as the mirror legs (12 um) so it tracks them, W = 8 um: 1/5 of a leg, 1 uA.
 XMCP VS VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,4 +1,4 @@
-# bgr_opamp (cells/bgr_opamp.spice): ports VDD VSS OPP OPN VG MON_EN IBN VBN.
+# bgr_opamp (cells/bgr_opamp.spice): ports VDD VSS OPP OPN VG MON_EN IBN VBN NI.
 # Drawn in rows from the netlist (see draw_rows in bgr.tcl): the device list below is the whole
 # placement; nets and sizes come from the netlist.
 #   Input pair XP1/XP2: sixteen single fingers in four rows, each row in an n-well tied to vs, a
@@ -6,9 +6,10 @@
 #   Fold sinks XN1x/XN2x interleaved ABBAAB in one row; top sources XT1/XT2, their cascodes
 #   XTC1/XTC2, the nfet cascodes XC1/XC2 and the mirror XMR1/XMR2 side by side in pairs.
 #   Rows hold devices of like width: the bias start-up's reference stack XSR1..5 has a pfet row of
-#   its own, its nfet mirror XSRD/XSRM shares a short nfet row with the anti-windup XVF, and the
-#   bias copy XSC and injector XSS end the row of the bias legs. RB (two bars) and Rz lie along x
-#   in one stack on top.
+#   its own, its nfet mirror XSRD/XSRM shares a short nfet row with the anti-windup XVF and the
+#   slew boost's detector sink XBK, and the bias copy XSC and injector XSS, then the slew boost's
+#   gate XSB, switch XSW and detector copy XBC, end the row of the bias legs; the boost's limit
+#   XSL (the top sources' size) ends theirs. RB (two bars) and Rz lie along x in one stack on top.
 #   The Miller capacitor (four MIM squares, two columns of two) sits right of the pair's rows: top
 #   plates joined over it, bottom plates (VG) joined under it, both led to their risers on metal4.
 
@@ -18,26 +19,27 @@ set rows [list \
     {n VSS  XMO XBN2 XBN1 XC1 XC2} \
     {n VSS  XN1A XN2A XN2B XN1B XN1C XN2C XMR1 XMR2} \
     {n VSS  XNSB1 XNSB2 XNSB3 XNCB XNCB2 XTBN XPBN XID XIP XENN XCL} \
-    {n VSS  XVF XSRD XSRM} \
+    {n VSS  XVF XSRD XSRM XBK} \
     [concat p vs $pair1] \
     [concat p vs $pair2] \
     [concat p vs $pair1] \
     [concat p vs $pair2] \
-    {p VDD  XT1 XT2 XTC1 XTC2 XM2 XPT XTBP} \
-    {p VDD  XBL XBR XPS XPC XIC XIS XENP XPBP XSC XSS} \
+    {p VDD  XT1 XT2 XTC1 XTC2 XM2 XPT XTBP XSL} \
+    {p VDD  XBL XBR XPS XPC XIC XIS XENP XPBP XSC XSS XSB XSW XBC} \
     {p VDD  XSR1 XSR2 XSR3 XSR4 XSR5} \
     {n VSS  stack:XRB1,XRB2,XRZ} \
 ]
 
 # Riser order, from the rows outward: the nets that sit on VSS or on the inputs, then VSS, then VDD
-# as a shield, then the nets that follow VDD (the bias gates vbp, vbt, vpc, the first stage's
-# output o1, the Miller node ncz, VG). Each row's channel orders its tracks the same way. A
+# as a shield, then the nets that follow VDD (the start-up's NI and the slew boost's c, sb, sc, at
+# or near VDD in regulation; the bias gates vbp, vbt, vpc; the first stage's output o1, the Miller
+# node ncz, VG). Each row's channel orders its tracks the same way. A
 # VDD-following wire beside a VSS-side one couples the supply into that node. In the rows' own
 # order o1's riser ran between vrb's and x1's, vbp's beside VBN's, and o1's track beside vrb's:
 # the cascoded reference's supply rejection at 10 kHz at fs_hot was 41.74 dB so, 42.42 dB with
 # this riser order (both with the mirror's schematic) and 44.11 dB with the tracks ordered too
 # (every leaf extracted; psrr bench).
-set riser_order {OPP OPN vs x1 x2 dn vcn vbs vrb VBN IBN enb MON_EN sr sw VSS VDD vbp vbt vpc o1 ncz VG}
+set riser_order {OPP OPN vs x1 x2 dn vcn vbs vrb VBN IBN enb MON_EN sr sw VSS VDD NI c sb sc vbp vbt vpc o1 ncz VG}
 leaf bgr_opamp
 lassign [read_cell [file join $cells bgr_opamp.spice] bgr_opamp] ports devs
 # the Miller capacitor: an even number of equal MIM squares in parallel (top plate first)

@@ -1,4 +1,4 @@
-# bgr_startup (cells/bgr_startup.spice): ports VDD VSS VG OPNT OPN OPP TM TS0 IBN VBN.
+# bgr_startup (cells/bgr_startup.spice): ports VDD VSS VG OPNT OPN OPP TM TS0 IBN VBN NI.
 # Drawn in rows from the netlist (see draw_rows in bgr.tcl): the device list below is the whole
 # placement; nets and sizes come from the netlist. Rows, bottom up:
 #   nfet row on a VSS substrate tap: the TM inverter's nfet (flipped, so that its VSS source
