@@ -214,7 +214,8 @@ XSB sc NI sb VDD sky130_fd_pr__pfet_01v8_lvt w=1.45 l=4 ad=0.42 as=0.42 pd=3.48 
 * XSW: the switch into o1, pfet_01v8 W=0.42 L=1 on c: off once the mirror conducts about a tenth
 *   of its working current, long before the release (71 to 78%), so the loop settles alone and
 *   the phase margin is untouched. Thick oxide and L=1: off in regulation, with its gate at VDD,
-*   it leaks nothing that moves VREF (the same nominal VREF at fs_hot with and without the boost).
+*   it leaks nothing that moves VREF: 1.00604 V at fs, 27 C and 1.00156 V at fs, 105 C, 1.62 V,
+*   the same to 10 uV with XSW's gate tied to VDD (vref bench, schematic, no mismatch).
 XSW o1 c sc VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * XBC, XBK: the detector. XBC copies a mirror leg at 1/20 (W=2 L=12 against W=40 L=12, 0.25 uA
 *   working); XBK, nfet_01v8 W=0.5 L=8 on VBN (1/20 of XBN1, about 23 nA), pulls c low while the

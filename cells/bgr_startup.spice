@@ -72,8 +72,9 @@ XRS18 rs17 VSS VSS sky130_fd_pr__res_high_po_0p35 l=100
 * five device corners at both supplies (`make release`, schematic; docs/startup.md). A later
 * release drives the core closer to its working point before the loop alone takes over, which
 * costs overshoot when hot (see Rs); an earlier one costs time with 20 pF at fs, 105 C, 1.62 V
-* (49.35 us at fs_hot now, startup bench, extracted leaves; 50 allowed). L = 8 as the bias diode
-* so that the copy is accurate.
+* (49.35 us at fs_hot with this release before the op-amp's slew boost, 37.76 us at most over
+* the corners with it; startup bench, extracted leaves; 50 allowed). L = 8 as the bias diode so
+* that the copy is accurate.
 XSK VS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=8 ad=2.17 as=2.17 pd=15.58 ps=15.58
 * --- reference VC = VBE + VGS ----------------------------------------------------------------
 * XMR1..5: bias of the reference, five pfet_01v8 W=0.5 L=20 in series with their gates on VSS:

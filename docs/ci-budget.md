@@ -14,7 +14,7 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 | signoff run signoff/bgr.toml (DRC in KLayout and Magic, LVS, extraction, the VREF row at three corners, the planted layout fault) | 1 | 15 to 25 s |
 | vref | 60 (vref_27c) | a few s each |
 | tc, psrr, loop | 5 each | tc about 10 s each, the others a few s |
-| startup | 5 corners x (2 ramps x 2 loads) + 120 seeds + 40 (ss_cold at 1.98 V, 20 seeds, both ramps: row startup_peak_cold_1v98) | about 2 s each |
+| startup | 5 corners x (2 ramps x 2 loads) + 120 seeds + 40 (ss_cold at 1.98 V, 20 seeds, both ramps: row startup_peak_cold_1v98) + 80 (20 pF, 20 seeds, both ramps, fs_hot and ss_hot: rows startup_20p_seeds and startup_peak_20p_seeds) | about 2 s each |
 | window | 120 | about 3 s each (schematic part: the monitor) |
 | selftest | 120 (window_verdict) + 5 corners x 3 (function, 2 pF, 20 pF) | 20 to 30 s each with eight side by side, bgr extracted (about 10 s each before, schematic) |
 | idd | 1 (sequencer in transistors) | about 2 min |

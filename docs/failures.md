@@ -523,3 +523,29 @@ said otherwise).
   (from 9). The release is 71.4 to 78.4% over the corners and supplies, nearly flat in
   temperature, and that crossing peaks at 1.019 V; the cost is the start-up with 20 pF at
   fs_hot, 49.35 us (47.55 before; 50 allowed), docs/startup.md.
+
+## An unlimited slew boost slammed VG at cold, 1.98 V
+- Symptom: a copy of the start-up's injection into the op-amp's o1 (gated by the injector's
+  mirror gate NI, 1:1, no limit) cut the 20 pF start-up at fs_hot from 49.35 to 29.5 us, but
+  VREF peaked at 1.86 to 1.88 V at ss, -40 C, 1.98 V after the 10 us ramp over seeds, 1.112 V
+  in startup_peak_seeds at ss_cold and 1.096 V at ss_hot with 2 pF (startup bench, extracted
+  leaves, the op-amp's schematic).
+- Cause: the injection is sized for the worst start, so cold at 1.98 V it is about ten fold
+  currents; VG was driven far below its working point and the boost, gated by NI alone, ended
+  only when NI recovered, which is slow.
+- Fix: a limit of one fold current (XSL, the fold's top-source size and gate) and a detector
+  of the mirror's current (XBC, XBK) that opens the boost's switch XSW at about a tenth of the
+  working current (docs/startup.md).
+
+## A limited boost with a short gate still overshot and leaked into VREF
+- Symptom: with the limit (XSL W=20 or 40, L=20) but the NI gate XSB at L=1 and no detector,
+  the 20 pF start-up at fs_hot took 35.6 or 33.0 us, but VREF peaked at 1.049 to 1.051 V at
+  ss_hot with 2 pF and 1.033 V in one seed at ss_cold; VREF at fs_hot in regulation moved by
+  -13 mV.
+- Cause: the boost ran until NI rose, past the point where the core was already coming up; and
+  XSB at L=1 leaked into o1 in regulation hot, an offset current on the loop's high-impedance
+  node.
+- Fix: XSB at L=4, and the detector-switched XSW (thick oxide) in series, which ends the boost
+  once the mirror conducts; VREF in regulation is the same to 10 uV with and without it (vref
+  bench at fs, 27 C and 105 C, schematic). A limit of two fold currents (W=40) saved 0.7 us more
+  but peaked at 1.034 V at ss_hot, so one fold current was kept.

@@ -117,3 +117,15 @@ Claims that no run backed, from the review's last paragraph:
 - Not taken up here: W_RESTART's and W_OFF's comments in rtl/thule_seq.sv, the start on a rising
   supply, and the CI time against the specification's 30 min aim (docs/ci-budget.md); they
   belong to the self-test's and the verdict's later work.
+
+# Review of commit 89bfa7b: R26
+
+The review found the loaded start-up measured at one draw (startup_20p 47.55 us at fs_hot) and,
+over 20 seeds after the 10 us ramp at fs_hot, up to 50.15 us against 50. "Startup run" below is
+`signoff sim signoff/thule.toml startup` (every corner and row of the startup bench, bgr's leaves
+extracted) on commit 2df5cc3's circuit, a development checkout; the README's table is the
+clean-clone CI run.
+
+| finding | run | figure | result |
+|---|---|---|---|
+| R26: the 20 pF start-up measured at one draw; over seeds at fs_hot it reaches 50.15 us | project rows startup_20p_seeds (at most 50 us) and startup_peak_20p_seeds (at most 1.06 V): 20 fixed seeds, 20 pF, both ramps, at fs_hot and ss_hot (80 runs); the locked startup_20p at the five corners. Change: a slew boost in the op-amp's output stage, one fold current into o1 while the start-up injects and until the mirror conducts a tenth of its current (docs/startup.md) | before (commit 9ec7b41's circuit, development run of the same rows): 47.34 to 52.34 us at fs_hot, 10 us ramp, 7 seeds over 50 us; startup_20p 49.35 us. After (startup run): startup_20p_seeds at most 37.65 us (fs_hot, 10 us ramp, seed 17), ss_hot 26.84 to 27.44 us; startup_peak_20p_seeds at most 1.024 V (ss_hot, seed 7); startup_20p at most 37.76 us (ss_cold); every other startup row met | met, 45 us or less at both corners and ramps |

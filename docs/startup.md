@@ -113,6 +113,61 @@ s1" ff_hot seed 1; "fs20" the start-up time at fs_hot with 20 pF, limit 50 us):
 Larger Cc slows the slewing and helps supply rejection, but the start-up at fs_hot with 20 pF
 then ends late: 52.95 us with 25 um squares, 57.15 us with 27 um (limit 50).
 
+## The loaded start-up: where the time goes, and the slew boost
+
+With 20 pF on VREF the slowest start-up is at fs, 105 C, 1.62 V after the 10 us ramp. Its record
+before the boost (startup bench, fs_hot, 20 pF, no mismatch, extracted leaves, a development run
+of commit 9ec7b41's circuit) splits the 49.35 us as follows:
+
+| from | to | what happens |
+|---|---|---|
+| 0 us | about 12 us | the supply ramps (1.62 V at 10 us) and the op-amp's bias comes up |
+| 12 us | 34 us | VG slews from 1.59 V to about 0.75 V at about 38 mV/us, the first stage's fold current (about 0.15 uA there) over Cc (4 pF); o1 sits at 1.30 V, the core is still off |
+| 34 us | 40 us | the mirror conducts, the core comes up, the injection ends; VG settles at 0.53 V |
+| 40 us | 49.35 us | VREF settles into 20 pF through R3 (time constant about 4.7 us; 1% in about 19 us from the core's turn-on) |
+
+The slewing of VG is nearly half of it. A smaller Cc would shorten it but takes phase margin, and
+an extra sink on VG does nothing (the Miller loop holds VG's slope at the current into o1 over
+Cc). So the op-amp's output stage gets a second fold current into o1 while the start-up injects
+and the mirror is still off (cells/bgr_opamp.spice, "slew boost at start-up"): a limit device
+the size of the fold's top sources (XSL, at most one fold current), a gate on the injector's
+mirror gate NI (XSB: on only while the start-up injects) and a switch (XSW) that a 1/20 copy of
+a mirror leg (XBC against XBK's 23 nA) opens once the mirror carries about a tenth of its
+working current, well before the release at 71 to 78%. In regulation, in the zero state and in
+the test states the boost is off; its standing current is XBK's 23 nA, and VREF is the same to
+10 uV with XSW held off (vref bench at fs, 27 C and 105 C, schematic). The release does not move:
+71.4% (ff, -40 C, 1.62 V) to 78.4% (ss, 105 C, 1.98 V) in `make release` with the boost
+(schematic), as before.
+
+Attempts (development runs of the startup bench on the extracted leaves, the changed op-amp's
+schematic in place of its extraction where it was not drawn yet; "fs20" the start-up with 20 pF
+at fs_hot, no mismatch; peaks with 2 pF unless said):
+
+| boost | fs20 | peak | kept? |
+|---|---|---|---|
+| none (commit 9ec7b41) | 49.35 us | 1.016 V at ss_hot | before |
+| a 1:1 copy of the injection into o1, gated by NI, no limit | 29.5 us (27.4 us at 3x) | 1.86 to 1.88 V at ss, -40 C, 1.98 V over seeds; 1.112 V at ss_cold; 1.096 V at ss_hot | no: cold at 1.98 V the injection is about ten fold currents, VG is slammed low and NI recovers slowly |
+| limit XSL W=20 or 40 L=20, gate XSB L=1 | 35.6 / 33.0 us | 1.049 to 1.051 V at ss_hot; 1.033 V at ss_cold, one seed | no: overshoot, and XSB's leakage at L=1 moved VREF at fs_hot by -13 mV |
+| detector-switched, limit W=40 | 37.8 us | 1.034 V at ss_hot | no: the peak against 1.016 V for 0.7 us |
+| detector-switched, limit W=20 (kept) | 38.5 us | see below | yes |
+
+Before and after, over seeds (the project's rows startup_20p_seeds and startup_peak_20p_seeds:
+20 fixed seeds, 20 pF, both ramps, at fs_hot and ss_hot, 80 runs; extracted leaves):
+
+| | fs_hot, 10 us ramp | ss_hot | peak | startup_20p (five corners) |
+|---|---|---|---|---|
+| before (commit 9ec7b41's circuit, development run) | 47.34 to 52.34 us, 7 seeds over 50 us | 27.5 to 28.2 us | 1.025 V | 49.35 us (fs_hot) |
+| after (development run of the startup bench, commit 2df5cc3's circuit) | 35.95 to 37.65 us (seed 17) | 26.84 to 27.44 us | 1.024 V (ss_hot, seed 7) | 37.76 us (ss_cold); fs_hot 36.94 us |
+
+In the same run after the change: startup_seeds at most 24.94 us, startup_peak_seeds 1.035 V
+(ff_hot, seed 7), startup_peak_cold_1v98 1.028 V, startup_peak 1.019 V, startup 22.86 us; and
+in development runs of the other benches loop_pm 76.2 deg or more (ss_hot), idd_normal 26.0 uA
+(tt, schematic), psrr_10k 43.8 dB or more, restart_peak_seeds 1.036 V, the self-test bench's
+window_verdict, function and selftest_20p all passing. The slowest loaded start-up over the five
+corners is now ss_cold (37.76 us). In the loop bench's operating point at ss_cold NI sits at
+1.35 V, not at VDD, so XSB conducts a little there; XSW alone keeps the boost off in regulation
+(its gate c at VDD), and the loop's phase margin there is the row loop_pm's.
+
 ## The sign-off's five corners
 
 The five corners of signoff/thule.toml stay as they are; no cold corner with the passives low
@@ -137,7 +192,8 @@ alone.
   ss_cold and ff_hot) at most 1.032 V (ff_hot, 10 us ramp, seed 12); startup_peak_cold_1v98
   (ss_cold at 1.98 V, 20 seeds, both ramps) 1.030 V; restart_peak_seeds (20 seeds at both
   supplies at tt, ss_cold, ff_hot) 1.035 V; start-up at most 30.3 us over the seeds, 49.35 us
-  with 20 pF at fs_hot (limit 50). Before the cascodes (clean-clone run of commit 8c46b61):
+  with 20 pF at fs_hot (limit 50); with the slew boost, 37.76 us with 20 pF at the five corners
+  and 37.65 us over seeds (the section above). Before the cascodes (clean-clone run of commit 8c46b61):
   1.044, 1.025 and 1.041 V, 30.1 and 47.55 us.
 - Every crossing, both ramps (crossing run of commit 713fea0, bgr's leaves extracted, the
   monitor's schematic in the restart's self-test; docs/crossings.md):
