@@ -150,9 +150,13 @@ selftest bench with a longer OFF wait, schematic, at tt, ss_cold and ff_hot.
 
 - Start-up (bgr_startup) senses the core current with a copy leg into a resistor, less a copy
   of the op-amp's bias current, against a VBE follower: the follower's current, mirrored into
-  OPNT (and half as much into OPP), is an error that tapers to zero at 70 to 82% of the working
-  current over corners, supplies and temperature, 16 points or more above the current where the
-  core's own error turns into a drive upward (design review R12, R18). Speed-up capacitors
+  OPNT (and half as much into OPP), is an error that tapers to zero at 71 to 78% of the working
+  current over corners, supplies and temperature (`make release`, schematic), 17 points or more
+  above the current where the core's own error turns into a drive upward (design review R12,
+  R18). While the start-up injects and the mirror is still off, a slew boost in the op-amp's
+  output stage sources one more fold current into its first stage's output, so that VG slews to
+  the mirror's threshold at about twice the rate with 20 pF on VREF; it ends by itself once the
+  mirror conducts a tenth of its current (design review R26). Speed-up capacitors
   across the upper part of the core's R2 strings keep the taps in step with the core, so the
   loop does not slew past its working point when hot; an anti-windup device in the op-amp keeps
   it from winding up on a slow supply ramp. The op-amp's self-biased bias starts by a DC

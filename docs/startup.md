@@ -195,12 +195,17 @@ alone.
   with 20 pF at fs_hot (limit 50); with the slew boost, 37.76 us with 20 pF at the five corners
   and 37.65 us over seeds (the section above). Before the cascodes (clean-clone run of commit 8c46b61):
   1.044, 1.025 and 1.041 V, 30.1 and 47.55 us.
-- Every crossing, both ramps (crossing run of commit 713fea0, bgr's leaves extracted, the
-  monitor's schematic in the restart's self-test; docs/crossings.md):
-  x_startup_peak at most 1.019 V (ss, res low, 105 C, 1.98 V, 10 us ramp), x_restart_peak at
-  most 1.016 V (1.047 and 1.033 V in the crossing run of commit 875a50e, before the cascodes).
+- Every crossing, both ramps (crossing run of commit d8f2874, the slew boost in place, bgr's
+  leaves extracted, the monitor's schematic in the self-test; docs/crossings.md):
+  x_startup_peak at most 1.023 V (ss, res low, 105 C, 1.98 V, 10 us ramp), x_restart_peak at
+  most 1.017 V, x_startup at most 23.74 us (32.05 us before the boost), and the whole self-test
+  passing at all 40 crossings (x_selftest). Before the boost (crossing run of commit 713fea0):
+  1.019 and 1.016 V; before the cascodes (commit 875a50e): 1.047 and 1.033 V.
 - 200 seeds after the 1 ms ramp at ss and sf, -40 C, both supplies, passives low (800
-  start-ups), and 50 seeds of the whole self-test there (200 runs): seed run of commit 71fadb1,
-  extracted (docs/seeds.md): every start-up ends at 0.967 V or more (no false state) with its
-  peak at most 1.034 V; every self-test reads pass, its restart peaking at most 1.040 V (0.958,
-  1.035 and 1.039 V in the seed run of commit 30fd1cf, before the cascodes).
+  start-ups), and 50 seeds of the whole self-test there (200 runs): seed run of commit d8f2874,
+  with the slew boost, extracted (docs/seeds.md): every start-up ends at 0.969 V or more (no
+  false state) with its peak at most 1.032 V; every self-test reads pass, its restart peaking at
+  most 1.037 V (0.967, 1.034 and 1.040 V in the seed run of commit 71fadb1, before the boost;
+  0.958, 1.035 and 1.039 V in that of commit 30fd1cf, before the cascodes). The whole self-test
+  after the 1 ms ramp, 24 runs at tt, ss_cold and ff_hot, both supplies, four seeds, passes
+  every time with the boost (development run, docs/seeds.md).
