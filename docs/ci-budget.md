@@ -18,7 +18,7 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 | window | 120 | about 3 s each (schematic part: the monitor) |
 | selftest | 120 (window_verdict) + 5 corners x 3 (function, 2 pF, 20 pF) | 20 to 30 s each with eight side by side, bgr extracted (about 10 s each before, schematic) |
 | idd | 1 (sequencer in transistors) | about 2 min |
-| faults | 1 command: 354 fault runs and a fault-free one, six at a time, faults in the schematics | the longest item |
+| faults | 1 command: 384 fault runs and a fault-free one, eight at a time (six before commit 4f45c5f's run), faults in the schematics | the longest item: the runs' times add up to 10,400 s; 29 min with six at a time in the clean-clone run of commit 4f45c5f |
 | [[fault]] opamp_inputs_swapped | startup at five corners on a patched copy | under a minute |
 | selftest_tr (design review R15) | 1 (tt, the sequencer's netlist in transistors, CLK through 1 kohm) | about 6 min alone, 11 min beside the rest |
 | model | 5 commands (DC temperature sweep of bgr at three supplies, the window bench, a 300 us transient, the model in Icarus) | 45 to 75 s each |

@@ -28,7 +28,20 @@ Expected overall: about 70 to 80% detected.
 
 ## Measured
 
-Latest: the whole sign-off run of commit bfd6af0 (`signoff run signoff/thule.toml`, a
+Latest: the clean-clone CI run of commit 4f45c5f (2026-12-25), with the op-amp's start-up slew
+boost: 230 of 384 faults detected, 59.9% (stretch row fault_coverage, 90% asked). The boost's
+five devices (XSL, XSB, XSW, XBC, XBK) add 30 faults, of which 4 are detected (the gate-source
+shorts of XSL, XBC and XBK and XSW's gate-drain short); the others escape as idle in normal
+mode, since the boost is off there. Of the 354 faults that both runs share, one changed verdict
+(the faults bench of commit 9ec7b41, before the boost, `signoff sim signoff/thule.toml faults
+--corner tt`, a development run: 227 of 354, 64.12%, as in its sign-off run): the source open
+of XPBN, the fold's pfet cascode bias sink, read fail before and reads pass now, VREF ending at
+1.0009 V against the fault-free 1.0046 V. It was caught by the restart's timing alone: VREF
+came back (0.94 V) about 96 us after the zero state's end (145.5 us) before, just past the 96-cycle wait, and
+about 35 us after it with the boost (each run's selftest.dat), which is where good parts restart.
+Timing the restart more tightly is the self-test's own later work.
+
+Before the boost: the whole sign-off run of commit bfd6af0 (`signoff run signoff/thule.toml`, a
 development checkout, 2026-12-25; the clean-clone CI run of the same circuit is the README's)
 detected 227 of 354 faults, 64.12% (its faults.csv and escapes.csv in
 build/signoff/thule/spec/faults/tt/). The mirror now has eight MOSFETs (the legs, their

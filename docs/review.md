@@ -129,3 +129,9 @@ clean-clone CI run.
 | finding | run | figure | result |
 |---|---|---|---|
 | R26: the 20 pF start-up measured at one draw; over seeds at fs_hot it reaches 50.15 us | project rows startup_20p_seeds (at most 50 us) and startup_peak_20p_seeds (at most 1.06 V): 20 fixed seeds, 20 pF, both ramps, at fs_hot and ss_hot (80 runs); the locked startup_20p at the five corners. Change: a slew boost in the op-amp's output stage, one fold current into o1 while the start-up injects and until the mirror conducts a tenth of its current (docs/startup.md) | before (commit 9ec7b41's circuit, development run of the same rows): 47.34 to 52.34 us at fs_hot, 10 us ramp, 7 seeds over 50 us; startup_20p 49.35 us. After (startup run): startup_20p_seeds at most 37.65 us (fs_hot, 10 us ramp, seed 17), ss_hot 26.84 to 27.44 us; startup_peak_20p_seeds at most 1.024 V (ss_hot, seed 7); startup_20p at most 37.76 us (ss_cold); every other startup row met. With the boost: the crossing run of commit d8f2874 meets every row (x_startup at most 23.74 us against 32.05 before, x_startup_peak 1.023 V, the whole self-test passing at all 40 crossings); the seed run of the same commit passes all 800 start-ups and 200 self-tests (peaks 1.032 and 1.037 V); the whole self-test after the 1 ms ramp passes in all 24 runs (docs/seeds.md); the release stays 71.4 to 78.4% (`make release`) | met, 45 us or less at both corners and ramps |
+
+What the boost costs elsewhere (clean-clone CI run of commit 4f45c5f): its five devices add 30
+faults to the specification's list, 4 of them detected, and one fault that was caught only by
+the restart's timing (XPBN's source open) now restarts in a good part's time: fault_coverage
+59.9% of 384 against 64.12% of 354 before (docs/faults.md). idd_normal, loop_pm and the VREF
+spread over 100 seeds are as before within their run-to-run figures (README's table).
