@@ -171,10 +171,10 @@ def classify(dev, kind, figs, nominal):
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
-    # Eight at a time, one a core: in the clean-clone CI run of commit 4f45c5f the 385 runs'
-    # times added up to 10,400 s against 16,500 CPU-seconds for the whole CI run, and for the
-    # last quarter of it they ran alone, so six at a time left two cores idle there.
-    p.add_argument("--jobs", type=int, default=int(os.environ.get("THULE_FAULT_JOBS", "8")))
+    # Six at a time: two cores stay with the sign-off's other benches. Eight at a time (a
+    # clean-clone CI run of commit 2fbc814, stopped) put six of the eight slow op-amp-bias faults
+    # side by side at half a core each, 15 min in and still running, toward the hang guard below.
+    p.add_argument("--jobs", type=int, default=int(os.environ.get("THULE_FAULT_JOBS", "6")))
     # A hang guard, not a figure: the slowest fault run (the op-amp's bias diode XBR open at its
     # drain) took 497 s alone on one core (2026-12-25); 900 s let it and its source open time out
     # in a CI run on a machine loaded with other runs, and count as escapes.

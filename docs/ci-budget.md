@@ -18,7 +18,7 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 | window | 120 | about 3 s each (schematic part: the monitor) |
 | selftest | 120 (window_verdict) + 5 corners x 3 (function, 2 pF, 20 pF) | 20 to 30 s each with eight side by side, bgr extracted (about 10 s each before, schematic) |
 | idd | 1 (sequencer in transistors) | about 2 min |
-| faults | 1 command: 384 fault runs and a fault-free one, eight at a time (six before commit 4f45c5f's run), faults in the schematics | the longest item: the runs' times add up to 10,400 s; 29 min with six at a time in the clean-clone run of commit 4f45c5f |
+| faults | 1 command: 384 fault runs and a fault-free one, six at a time, faults in the schematics | the longest item: the runs' times add up to 10,400 s, 29 min, in the clean-clone run of commit 4f45c5f |
 | [[fault]] opamp_inputs_swapped | startup at five corners on a patched copy | under a minute |
 | selftest_tr (design review R15) | 1 (tt, the sequencer's netlist in transistors, CLK through 1 kohm) | about 6 min alone, 11 min beside the rest |
 | model | 5 commands (DC temperature sweep of bgr at three supplies, the window bench, a 300 us transient, the model in Icarus) | 45 to 75 s each |
@@ -31,10 +31,22 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 | [[fault]] string_tap_six_units_low | model at five corners on a patched copy | about 2 min |
 | datasheet (make test, after the sign-off) | tools/datasheet.py on the run, into build/datasheet/ | seconds |
 
-Measured last: the whole `.ci/run` on a clean clone of commit 951b763, cloned beside the
+Measured last: the whole `.ci/run` on a clean clone of commit 4f45c5f (the op-amp's slew boost,
+384 faults, 80 more start-up runs), cloned beside the shared folder, took 40 min 22 s on the
+8-core build machine (`make test` 2420 s, the spec check of signoff/thule.toml 2223 s, the
+planted faults 156 s after it; 275 CPU-minutes in all, so about 34 minutes is the floor on
+eight cores); the README's table and the datasheet are from that run. The faults bench was the
+critical path: it began 8 min into the spec check and ran 29 min, six runs at a time, whose
+times add up to 10,400 s; seven of them (opens and shorts of the op-amp's bias devices XBR,
+XBN2, XBL and XSS) take 4,400 s of that. A run of commit 2fbc814 with eight fault runs at a time
+was stopped 33 min in, with 107 of the 385 fault runs done: its faults bench began 13 min into
+the spec check, and six of the eight were those slow faults side by side at half a core each.
+
+Before: the whole `.ci/run` on a clean clone of commit 951b763, cloned beside the
 shared folder so that sign-off compared the lock too, took 37 min 36 s on the 8-core build
 machine (`make test` 2254 s, the spec check of signoff/thule.toml 2028 s); the README's table
-and the datasheet are from that run. An earlier clean-clone run of the same commit (the
+and the datasheet were from that run then; that of commit 9ec7b41 (the same circuit) took
+40 min 32 s. An earlier clean-clone run of the same commit (the
 cascoded mirror, 354 faults) took 28 min 11 s (`make test` 1690 s; the spec check 1526 s); its
 run folder was overwritten before its table was written. The limit is 40 minutes; the
 specification aims at 30.
