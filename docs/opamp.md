@@ -18,6 +18,7 @@ and overshoot", since the two blocks share that job.
    fixed sinks XN1*, XN2* (vbs)  +  mirror part XMR1, XMR2 (dn)
  VSS ─────────────────────────────────────────────────────
    anti-windup XVF: drain o1, gate vbn, source VG;  clamp XCL: drain VDD, gate VG, source o1
+   slew boost at start-up: VDD ─ XSL (vbt) ─ XSB (NI) ─ XSW (c) ─ o1;  detector XBC (VG) / XBK (vbn) → c
 ```
 
 - **Stage 1**, p-input folded cascode. The pfet_01v8_lvt pair (W=100 L=16, 1600 um2 each, weak
@@ -84,6 +85,15 @@ and overshoot", since the two blocks share that job.
   81.5 dB there (103 dB without XVF; VREF moves 19 uV).
 - **XCL**, an nfet clamp (drain VDD, gate VG, source o1) that holds o1 about one VGS below VG in
   the zero state, so the restart after the zero state has less charge to move on Cc.
+- **Slew boost at start-up** (review R26): from VDD into o1 through XSL (pfet_01v8_lvt W=20
+  L=20 on vbt: at most one fold current), XSB (gate NI, the start-up injector's mirror gate: on
+  only while the start-up injects) and XSW (gate c); the detector XBC (a 1/20 copy of a mirror
+  leg on VG) against XBK (23 nA on vbn) lifts c to VDD once the mirror carries about a tenth of
+  its current, so the boost ends long before the start-up's release and is off in regulation,
+  in the zero state and in the test states. With 20 pF on VREF at fs_hot, VG slewed at about
+  38 mV/us for 22 of the 49.35 us start-up without it; with it the 20 pF start-up is at most
+  37.76 us at the five corners and 37.65 us over 20 seeds at fs_hot and ss_hot (README's table;
+  docs/startup.md has the record and the attempts).
 - **IBN**: XIC (a copy of XBR) through the switch XIS into the diode XID (nfet_01v8 W=2 L=8):
   0.49 uA at tt while MON_EN = 1. With MON_EN = 0 the switch is open and XIP holds IBN at VSS.
 
