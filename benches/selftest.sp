@@ -10,7 +10,11 @@
 * BUSY still high: VREF settles after the comparators' input gates let go, design review R13),
 * then BUSY falls and DONE rises on one edge at about 258.5 us; the record ends 31.5 us later.
 * pass = 1 only when, at 290 us, DONE = 1, PASS reads pass, and VREF is within 1.000 V +/- 60 mV
-* in normal mode. Also printed: VG and VREF at the end of the zero state (design review R4),
+* in normal mode. ip_done and ip_pass are the IP's own bits at 290 us (1 above VDD/2): the
+* faults bench counts a fault as detected by them alone (design review R23); ip_done = 1 and
+* ip_pass = 1 with VREF outside its window (pass = 0) is the worst escape, a wrong reference
+* read good.
+* Also printed: VG and VREF at the end of the zero state (design review R4),
 * the times of DONE and of BUSY's fall, settle_err_mv (the largest |VREF - VREF at 290 us| from
 * BUSY's fall to the end, R13) and vref_restart_peak_v (the largest VREF from the zero state's
 * end, TS0 falling, to BUSY's fall: the restart must not overshoot, R12).
@@ -83,9 +87,13 @@ if t_busy gt 0
   end
 end
 let ok = (done_end gt half) & (pass_end gt half) & (abs(m_vref_end - 1.0) le 0.06)
+let ip_done = done_end gt half
+let ip_pass = pass_end gt half
 let t_done_us = t_done*1e6
 let t_busy_us = t_busy*1e6
 echo "pass = $&ok"
+echo "ip_done = $&ip_done"
+echo "ip_pass = $&ip_pass"
 echo "vref_end_v = $&m_vref_end"
 echo "vg_zero_v = $&m_vg_zero"
 echo "vref_zero_v = $&m_vref_zero"

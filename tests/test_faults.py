@@ -83,3 +83,66 @@ def test_with_schematic_swaps_only_the_named_cells():
         f.with_schematic(ext, {"bgr_startup": sch})
     with pytest.raises(f.FaultError):
         f.with_schematic(ext, {"bgr_mirror": "* no subcircuit\n"})
+
+
+def _rec(name, kind, figs):
+    return ((("bgr_opamp", name, "a", "b", "c"), kind), figs, "" if figs else "time-out")
+
+
+IP_FAIL = {"pass": 0, "ip_done": 1, "ip_pass": 0, "vref_end_v": 1.0}
+NO_DONE = {"pass": 0, "ip_done": 0, "ip_pass": 0, "vref_end_v": 0.2}
+WRONG_HI = {"pass": 0, "ip_done": 1, "ip_pass": 1, "vref_end_v": 1.132}
+WRONG_LO = {"pass": 0, "ip_done": 1, "ip_pass": 1, "vref_end_v": 0.864}
+GOOD = {"pass": 1, "ip_done": 1, "ip_pass": 1, "vref_end_v": 1.02}
+NOMINAL = {"pass": 1, "ip_done": 1, "ip_pass": 1, "vref_end_v": 1.0}
+
+
+def test_count_by_the_ips_verdict_in_both_orders():
+    recs = [_rec("XA", "short_gd", IP_FAIL), _rec("XB", "short_gs", NO_DONE),
+            _rec("XC", "short_gs", WRONG_HI), _rec("XD", "open_d", GOOD),
+            _rec("XE", "short_ds", None), _rec("XF", "short_gd", WRONG_LO)]
+    for order in (recs, recs[::-1]):
+        det, wrong, rows, esc = f.count(order, NOMINAL)
+        # DONE with PASS low and DONE never rising are detections; the bench's own VREF check is not
+        assert det == 2 and wrong == 2 and len(rows) == 6 and len(esc) == 4
+        assert [e[2] for e in esc[:2]] == [f.WRONG_REF, f.WRONG_REF]
+        assert {e[1] for e in esc[:2]} == {"bgr_opamp.XC", "bgr_opamp.XF"}
+        assert {e[2] for e in esc[2:]} == {"sim-failed", "shift inside every window"}
+        verdict = {r[0]: r[2] for r in rows}
+        assert verdict["bgr_opamp.XA"] == verdict["bgr_opamp.XB"] == "detected"
+        assert verdict["bgr_opamp.XC"] == verdict["bgr_opamp.XE"] == "escape"
+
+
+def test_window_edges_of_the_wrong_reference_class():
+    dev = ("bgr_opamp", "XA", "a", "b", "c")
+    for v, wrong in ((1.0599, False), (1.0601, True), (0.9401, False), (0.9399, True)):
+        cls = f.classify(dev, "short_gs", dict(GOOD, vref_end_v=v), NOMINAL)
+        assert (cls == f.WRONG_REF) == wrong, v
+
+
+def test_garbled_verdict_bits_fail():
+    with pytest.raises(f.FaultError):
+        f.count([_rec("XA", "short_gd", dict(IP_FAIL, ip_pass=0.5))], NOMINAL)
+    with pytest.raises(f.FaultError):
+        f.ip_detects({"ip_pass": 1})
+
+
+def test_summary_counts_and_puts_the_wrong_reference_first(tmp_path):
+    p = tmp_path / "faults.csv"
+    recs = [_rec("XA", "short_gd", IP_FAIL), _rec("XC", "short_gs", WRONG_HI),
+            _rec("XD", "open_d", GOOD), _rec("XG", "open_d", GOOD)]
+    rows = f.count(recs, NOMINAL)[2]
+    p.write_text("device,fault,verdict,class,vref_end_v,error\n" +
+                 "".join(",".join(f'"{x}"' for x in r) + "\n" for r in rows))
+    out = f.summary(str(p)).splitlines()
+    assert out[0] == "detected 1 of 4 (25%)"
+    assert "| bgr_opamp | 1 of 4 |" in out and "| open_d | 0 of 2 |" in out
+    cls = out[out.index("| escape class | faults |") + 2:]
+    assert cls[0] == f"| {f.WRONG_REF} | 1 |" and cls[1] == "| shift inside every window | 2 |"
+    bad = tmp_path / "bad.csv"
+    bad.write_text("device,fault\nx,y\n")
+    with pytest.raises(f.FaultError):
+        f.summary(str(bad))
+    bad.write_text("device,fault,verdict,class\nx,short_gd,maybe,\n")
+    with pytest.raises(f.FaultError):
+        f.summary(str(bad))

@@ -6,8 +6,12 @@ Faults (the specification's list): 10 ohm gate-drain, gate-source and drain-sour
 planted in a patched copy of the cells' netlist, and the whole self-test (benches/selftest.sp, the
 sequencer as XSPICE gates: power-up, self-test, back to normal mode) runs on it at the given
 corner. A fault is detected
-when the bench's verdict `pass` is not 1. A run that fails to simulate is counted as an escape
-(class `sim-failed`), never as a detection.
+only by the IP's own verdict (design review R23): DONE = 1 with PASS = 0 at the record's end, or
+DONE never rising (the bench's ip_done and ip_pass). The bench's own check of VREF is not the IP's
+and detects nothing: a fault that ends with DONE = 1, PASS = 1 and VREF outside 1.000 V +/- 60 mV
+is an escape of its own class, the worst (a wrong reference read good), counted as
+pass_vref_out and listed first. A run that fails to simulate or prints no verdict is counted as
+an escape (class `sim-failed`), never as a detection.
 
 As a sign-off command bench it reads $SIGNOFF_HEADER (models, corner, .param vdd) and
 $SIGNOFF_NETLIST (the cells) and works in $SIGNOFF_DIR. On its own (`make faults`) it builds
@@ -17,8 +21,10 @@ op-amp): where $SIGNOFF_NETLIST holds a drawn leaf's extracted netlist (every fi
 device of its own), the four leaves of bgr are taken from their schematics in cells/ instead, and
 the run says so.
 
-Prints: detected_pct, faults_total, faults_detected, escapes; writes escapes.csv (fault,
-device, class) and faults.csv (every fault with its verdict) in its folder.
+Prints: detected_pct, faults_total, faults_detected, escapes, pass_vref_out; writes escapes.csv
+(fault, device, class; the wrong-reference class first) and faults.csv (every fault with its
+verdict) in its folder. `--summary FAULTS_CSV` prints a faults.csv's counts by cell, fault kind
+and class.
 """
 import argparse
 import concurrent.futures as cf
@@ -31,6 +37,10 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 TARGETS = ("bgr_core", "bgr_mirror", "bgr_opamp")
 BGR_LEAVES = ("bgr_core", "bgr_mirror", "bgr_opamp", "bgr_startup")
+# VREF's window in normal mode (the specification's 1.000 V +/- 60 mV)
+VREF_LO, VREF_HI = 0.94, 1.06
+# The worst class of escape, listed first wherever escapes are listed.
+WRONG_REF = "PASS with VREF outside 1.000 V +/- 60 mV: a wrong reference read good"
 KINDS = ("short_gd", "short_gs", "short_ds", "open_d", "open_s", "open_g")
 FET = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_01v8\S*)(.*)$",
                  re.IGNORECASE)
@@ -147,7 +157,7 @@ def run_one(folder, deck, timeout):
                 figs[m.group(1)] = float(m.group(2))
             except ValueError:
                 pass
-    if "pass" not in figs:
+    if any(k not in figs for k in ("ip_done", "ip_pass", "vref_end_v")):
         return None, "no verdict printed"
     return figs, None
 
@@ -156,6 +166,8 @@ def classify(dev, kind, figs, nominal):
     cell, name, d, g, s = dev
     if figs is None:
         return "sim-failed"
+    if not VREF_LO <= figs["vref_end_v"] <= VREF_HI:
+        return WRONG_REF
     if kind == "short_gd" and g == d:
         return "diode-connected: the short changes nothing"
     if kind == "short_ds" and d == s:
@@ -166,6 +178,66 @@ def classify(dev, kind, figs, nominal):
     if dv < 2e-3:
         return "no visible effect in normal mode (device idle or redundant there)"
     return "shift inside every window"
+
+
+def ip_detects(figs):
+    """True when the IP's own verdict fails the part: DONE = 1 with PASS = 0, or DONE low at the
+    record's end. A run with no figures detects nothing."""
+    if figs is None:
+        return False
+    for k in ("ip_done", "ip_pass"):
+        if figs.get(k) not in (0.0, 1.0):
+            raise FaultError(f"verdict bit {k} reads {figs.get(k)!r}, not 0 or 1")
+    return not (figs["ip_done"] == 1 and figs["ip_pass"] == 1)
+
+
+def count(results, nominal):
+    """Counts a fault run's results [((cell, device, d, g, s), kind), figs or None, error].
+    Returns (detected, pass_vref_out, rows for faults.csv, escapes [kind, cell.device, class])
+    with the wrong-reference escapes first, each group in run order."""
+    detected, rows, escapes = 0, [], []
+    for (dev, kind), figs, err in results:
+        det = ip_detects(figs)
+        detected += det
+        cls = "" if det else classify(dev, kind, figs, nominal)
+        rows.append([f"{dev[0]}.{dev[1]}", kind, "detected" if det else "escape", cls,
+                     "" if figs is None else figs.get("vref_end_v", ""), err or ""])
+        if not det:
+            escapes.append([kind, f"{dev[0]}.{dev[1]}", cls])
+    escapes.sort(key=lambda e: e[2] != WRONG_REF)
+    wrong = sum(1 for e in escapes if e[2] == WRONG_REF)
+    return detected, wrong, rows, escapes
+
+
+def summary(path):
+    """Text tables of a faults.csv: detected of total by cell and by fault kind, escapes by class
+    (the wrong-reference class first). A file without the columns, or with a verdict other than
+    detected or escape, fails."""
+    with open(path, newline="") as f:
+        rd = list(csv.DictReader(f))
+    need = {"device", "fault", "verdict", "class"}
+    if not rd or not need <= set(rd[0]):
+        raise FaultError(f"{path}: not a faults.csv (columns {', '.join(sorted(need))})")
+    by_cell, by_kind, by_cls = {}, {}, {}
+    for r in rd:
+        if r["verdict"] not in ("detected", "escape"):
+            raise FaultError(f"{path}: verdict {r['verdict']!r} of {r['device']} {r['fault']}")
+        det = r["verdict"] == "detected"
+        for key, d in ((r["device"].split(".")[0], by_cell), (r["fault"], by_kind)):
+            n, k = d.get(key, (0, 0))
+            d[key] = (n + 1, k + det)
+        if not det:
+            by_cls[r["class"]] = by_cls.get(r["class"], 0) + 1
+    n = len(rd)
+    det = sum(k for _, k in by_cell.values())
+    out = [f"detected {det} of {n} ({100.0 * det / n:.4g}%)", "", "| cell | detected |", "|---|---|"]
+    out += [f"| {c} | {k} of {m} |" for c, (m, k) in by_cell.items()]
+    out += ["", "| fault | detected |", "|---|---|"]
+    out += [f"| {c} | {by_kind[c][1]} of {by_kind[c][0]} |" for c in KINDS if c in by_kind]
+    out += ["", "| escape class | faults |", "|---|---|"]
+    out.append(f"| {WRONG_REF} | {by_cls.pop(WRONG_REF, 0)} |")
+    out += [f"| {c} | {by_cls[c]} |" for c in sorted(by_cls, key=lambda c: (-by_cls[c], c))]
+    return "\n".join(out)
 
 
 def main(argv=None):
@@ -180,7 +252,15 @@ def main(argv=None):
     # in a CI run on a machine loaded with other runs, and count as escapes.
     p.add_argument("--timeout", type=int, default=1800, help="seconds for one run (a hang fails)")
     p.add_argument("--limit", type=int, default=0, help="first N faults only (0: all)")
+    p.add_argument("--summary", metavar="FAULTS_CSV", help="print a faults.csv's counts and stop")
     a = p.parse_args(argv)
+    if a.summary:
+        try:
+            print(summary(a.summary))
+        except (OSError, FaultError) as e:
+            print(f"faults: {e}", file=sys.stderr)
+            return 1
+        return 0
     if not a.out:
         p.error("no output folder: give --out or set SIGNOFF_DIR")
     os.makedirs(a.out, exist_ok=True)
@@ -209,7 +289,7 @@ def main(argv=None):
     if a.limit:
         faults = faults[:a.limit]
     nominal, err = run_one(os.path.join(a.out, "nominal"), selftest_deck(header, netlist), a.timeout)
-    if nominal is None or nominal.get("pass") != 1:
+    if nominal is None or nominal.get("pass") != 1 or ip_detects(nominal):
         print(f"faults: the fault-free self-test does not pass ({err or nominal}); no coverage",
               file=sys.stderr)
         return 1
@@ -226,16 +306,11 @@ def main(argv=None):
     with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
         for r in ex.map(job, faults):
             results.append(r)
-    detected = 0
-    rows, escapes = [], []
-    for (dev, kind), figs, err in results:
-        det = figs is not None and figs.get("pass") != 1
-        detected += det
-        cls = "" if det else classify(dev, kind, figs, nominal)
-        rows.append([f"{dev[0]}.{dev[1]}", kind, "detected" if det else "escape", cls,
-                     "" if figs is None else figs.get("vref_end_v", ""), err or ""])
-        if not det:
-            escapes.append([kind, f"{dev[0]}.{dev[1]}", cls])
+    try:
+        detected, wrong, rows, escapes = count(results, nominal)
+    except FaultError as e:
+        print(f"faults: {e}", file=sys.stderr)
+        return 1
     with open(os.path.join(a.out, "faults.csv"), "w", newline="") as f:
         w = csv.writer(f)
         w.writerow(["device", "fault", "verdict", "class", "vref_end_v", "error"])
@@ -250,6 +325,7 @@ def main(argv=None):
     print(f"faults_total = {n}")
     print(f"faults_detected = {detected}")
     print(f"escapes = {n - detected}")
+    print(f"pass_vref_out = {wrong}")
     print(f"detected_pct = {100.0 * detected / n:.4g}")
     return 0
 
