@@ -1,7 +1,9 @@
 * Thule-ref idd: supply current of the whole IP in normal mode, monitors powered down
 * The IP (thule, with the sequencer's synthesised netlist in transistors, so that its clock and
-* leakage current count) powers up on a 10 us ramp with RST_N released at 30 us and START held low, so
-* the sequencer idles in normal mode with CLK running at 1 MHz (its clock power is counted). The
+* leakage current count) powers up on a 10 us ramp with RST_N held low and START held low: the
+* sequencer's reset holds the analog part in normal mode with the monitors off (MON_EN = TM = TS0
+* = 0; BUSY high), the state it returns to at DONE, and RST_N's release would start the power-up
+* self-test. CLK runs at 1 MHz into the flip-flops and the clock buffer (its clock power is counted). The
 * current is the mean of the supply current over 100 to 120 us (20 clock cycles), from the transient (never from
 * an operating point).
 .include $ROOT/cells/bgr.spice
@@ -10,8 +12,7 @@
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vclk clk0 0 pulse(0 {vdd} 12u 5n 5n 495n 1u)
 Rclk clk0 clk 1k
-Vrst rst0 0 pwl(0 0 30u 0 30.005u {vdd})
-Rrst rst0 rstn 1k
+Rrst rstn 0 1k
 Rstart start 0 1k
 Xdut vdd 0 vref clk rstn start busy done pass thule
 Cload vref 0 2p

@@ -1,21 +1,22 @@
-* Thule-ref selftest: the whole circuit from power-up, self-test and back to normal mode
+* Thule-ref selftest: the whole circuit from power-up, the power-up self-test, back to normal mode
 * The IP (thule_dig: reference and monitor in transistors, the sequencer as its synthesised
 * netlist in XSPICE gates behind kit buffers in transistors, cells/thule_seq_dig.spice) powers
-* up on a 10 us supply ramp. The system raises START as soon as VDD reaches 1.62 V and holds
-* it; the power-on reset releases RST_N 20 us later, so the test starts on reset release (START
-* already high counts as a rising edge). RST_N and START come through 1 kohm with 5 ns edges.
-* VREF carries cload (2 pF; 20 pF, the port's maximum load, in the project's own row), each
-* digital output 20 fF.
-* Sequence: ON 64 cycles, SAMPLE, TEST 16, ZERO 32, RESTART 96, CHECK, OFF 16 (monitors off,
-* BUSY still high: VREF settles after the comparators' input gates let go, design review R13),
-* then BUSY falls and DONE rises on one edge at about 258.5 us; the record ends 31.5 us later.
-* pass = 1 only when, at 290 us, DONE = 1, PASS reads pass, and VREF is within 1.000 V +/- 60 mV
-* in normal mode. ip_done and ip_pass are the IP's own bits at 290 us (1 above VDD/2): the
+* up on a supply ramp of tramp (10 us; 1 ms in the project's power-up row). The power-on reset
+* releases RST_N when VDD reaches 1.62 V (on the 1 ms ramp the self-test runs while the supply
+* still rises, at 1.98 V for its last 180 us) and the release starts the self-test: START stays
+* low. RST_N comes through 1 kohm with a 5 ns edge. VREF carries cload (2 pF; 20 pF, the
+* port's maximum load, in the project's own rows), each digital output 20 fF.
+* Sequence from the release: GUARD 8 cycles (BUSY high, monitors off, design review R25),
+* ON 64, SAMPLE, TEST 16, ZERO 32, RESTART 96, CHECK, OFF 16 (monitors off, BUSY still high:
+* VREF settles after the comparators' input gates let go, R13), then BUSY falls and DONE rises
+* on one edge about 234 us after the release; the record ends at tend, 266 us after the release.
+* pass = 1 only when, at tend, DONE = 1, PASS reads pass, and VREF is within 1.000 V +/- 60 mV
+* in normal mode. ip_done and ip_pass are the IP's own bits at tend (1 above VDD/2): the
 * faults bench counts a fault as detected by them alone (design review R23); ip_done = 1 and
 * ip_pass = 1 with VREF outside its window (pass = 0) is the worst escape, a wrong reference
 * read good.
 * Also printed: VG and VREF at the end of the zero state (design review R4),
-* the times of DONE and of BUSY's fall, settle_err_mv (the largest |VREF - VREF at 290 us| from
+* the times of DONE and of BUSY's fall, settle_err_mv (the largest |VREF - VREF at tend| from
 * BUSY's fall to the end, R13) and vref_restart_peak_v (the largest VREF from the zero state's
 * end, TS0 falling, to BUSY's fall: the restart must not overshoot, R12).
 .include $ROOT/cells/bgr.spice
@@ -24,16 +25,19 @@
 .include $ROOT/cells/thule_seq_dig.spice
 .include $ROOT/cells/thule.spice
 .include $ROOT/cells/thule_dig.spice
-Vdd vdd 0 pwl(0 0 10u {vdd})
+.param tramp=10u
+.param trel={tramp*1.62/vdd}
+.param tend={trel + 266u}
+Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 * CLK: a 1 MHz digital clock from t = 0 straight into the gates (CLK reaches no analog block).
 * As an analog pulse read by an adc_bridge, its edges made a run take 23 s at tt against 10 s;
 * the transistor view of the logic takes CLK through 1 kohm with 5 ns edges (idd bench).
 Aclk 0 clk clk_1m
 .model clk_1m d_osc cntl_array=[-1 1] freq_array=[1meg 1meg]
-Vrst rst0 0 pwl(0 0 30u 0 30.005u {vdd})
+* RST_N rises in 5 ns at trel, then follows the supply (a power-on reset's output)
+Brst rst0 0 v = v(vdd)*min(max((time - {trel})/5n, 0), 1)
 Rrst rst0 rstn 1k
-Vstart st0 0 pwl(0 0 {10u*1.62/vdd} 0 {10u*1.62/vdd+5n} {vdd})
-Rstart st0 start 1k
+Rstart start 0 1k
 Xdut vdd 0 vref clk rstn start busy done pass thule_dig
 .param cload=2p
 Cload vref 0 {cload}
@@ -41,10 +45,13 @@ Cbusy busy 0 20f
 Cdone done 0 20f
 Cpass pass 0 20f
 .save v(vref) v(done) v(pass) v(busy) v(vdd) v(xdut.xana.vg) v(xdut.ts0)
-.tran 0.1u 290u
+.tran 0.1u {tend}
 .control
 set num_threads=1
 run
+* the record's last point less 10 ns: a measure "at" the printed end may round past the record
+let tend = time[length(time)-1] - 10n
+set tend_s = "$&tend"
 let half = v(vdd)[length(v(vdd))-1]/2
 set half_v = "$&half"
 * A measure that fails keeps the value its vector had: each starts from one that reads as a
@@ -57,9 +64,9 @@ let t_busy = -1
 let t_ts0 = -1
 let m_vg_zero = -1
 let m_vref_zero = -1
-meas tran m_vref_end find v(vref) at=290u
-meas tran done_end find v(done) at=290u
-meas tran pass_end find v(pass) at=290u
+meas tran m_vref_end find v(vref) at=$tend_s
+meas tran done_end find v(done) at=$tend_s
+meas tran pass_end find v(pass) at=$tend_s
 meas tran t_done when v(done)=$half_v rise=1
 meas tran t_busy when v(busy)=$half_v fall=1
 meas tran t_ts0 when v(xdut.ts0)=$half_v fall=1
@@ -74,8 +81,8 @@ if t_busy gt 0
   set t_busy_s = "$&t_busy"
   let v_hi = 9.99
   let v_lo = -9.99
-  meas tran v_hi max v(vref) from=$t_busy_s to=290u
-  meas tran v_lo min v(vref) from=$t_busy_s to=290u
+  meas tran v_hi max v(vref) from=$t_busy_s to=$tend_s
+  meas tran v_lo min v(vref) from=$t_busy_s to=$tend_s
   let e_hi = v_hi - m_vref_end
   let e_lo = m_vref_end - v_lo
   let settle_err_mv = 1e3*(e_hi + e_lo + abs(e_hi - e_lo))/2
@@ -105,7 +112,7 @@ echo "vref_restart_peak_v = $&vref_restart_peak_v"
 * their own, into selftest.dat (about 60 kB)
 set tp = $curplot
 setplot new
-compose time start=0 stop=290u step=1u
+compose time start=0 stop=$tend_s step=1u
 setscale time
 let w_vdd = interpolate({$tp}.v(vdd))
 let w_vref = interpolate({$tp}.v(vref))

@@ -1,13 +1,14 @@
 * Thule-ref selftest_tr: the whole self-test with the sequencer in transistors (design review R15)
-* As benches/selftest.sp (the same stimulus, sequence, record and figures), with the IP's own top
+* As benches/selftest.sp (the same sequence, record and figures), with the IP's own top
 * cell thule: the sequencer is its synthesised sky130_fd_sc_hd netlist in transistors
 * (build/seq/thule_seq.spice, make seq), not XSPICE gates, and CLK is a 1 MHz source through
 * 1 kohm with 5 ns edges, starting once VDD has reached 1.62 V (12 us). This checks what the
 * gate view leaves out: the cells' own thresholds, drive and supply current at the supply ramp
 * and at reset release, and the clock's real edges into the flip-flops.
-* The IP powers up on a 10 us supply ramp. The system raises START as soon as VDD reaches
-* 1.62 V and holds it; the power-on reset releases RST_N 20 us later, so the test starts on
-* reset release. RST_N and START come through 1 kohm with 5 ns edges. VREF carries 2 pF, each
+* The IP powers up on a 10 us supply ramp. START rises when VDD reaches 1.62 V and is held; the
+* power-on reset releases RST_N at 30 us (this stimulus is older than the selftest bench's
+* release at 1.62 V), and the release starts the power-up self-test, in which the START edge
+* is ignored. RST_N and START come through 1 kohm with 5 ns edges. VREF carries 2 pF, each
 * digital output 20 fF.
 * pass = 1 only when, at 290 us, DONE = 1, PASS reads pass, and VREF is within 1.000 V +/- 60 mV
 * in normal mode; the other figures are those of benches/selftest.sp.

@@ -10,10 +10,10 @@
 //   +draws=FILE    one self-test per line "dvref dva dvg dos_r_lo dos_r_hi dos_a_lo dos_a_hi
 //                  dos_g_lo dos_g_hi" (V, added to the loaded nominal values), each from a new
 //                  power-up and reset; prints "draw I PASS MARGIN_V" for each
-// Every self-test: power-up at its start (the model's nodes at their zero values for
-// t_start_us), START high when the supply would reach 1.62 V on a 10 us ramp (as in
-// benches/selftest.sp), RST_N released 30 us after the power-up, so that the self-test starts
-// at reset release; PASS read when DONE rises. MARGIN_V is the model's least window margin 40 us
+// Every self-test is the power-up run: power-up at its start (the model's nodes at their zero
+// values for t_start_us), RST_N released when the supply would reach 1.62 V on a 10 us ramp
+// (as in benches/selftest.sp), START low: the release starts the self-test; PASS read when
+// DONE rises. MARGIN_V is the model's least window margin 40 us
 // into the ON wait (normal mode, monitors on). A self-test whose DONE does not rise within
 // 400 clock cycles is fatal, as is a missing or garbled input. The last line is "end".
 `timescale 1ns / 1ps
@@ -55,8 +55,6 @@ module tb_model;
     m.power_up();
     t0 = $realtime;
     #(10000.0 * 1.62 / corner_vdd);
-    START = 1'b1;
-    #(t0 + 30000.0 - $realtime);
     RST_N = 1'b1;
     @(posedge MON_EN);
     #40000;

@@ -1,11 +1,16 @@
 // thule_seq: self-test sequencer of Thule-ref.
 //
-// One START rising edge runs one self-test: monitors on, window sample, test mode,
-// zero stimulus, timed recovery in normal mode, window check, monitors off and a settle
-// wait with BUSY still high, then DONE with one pass/fail bit. BUSY falls only after the
-// comparators' input gates have let go of VREF and VREF has settled again (review R13).
-// Every output comes straight from a flip-flop. RST_N (asynchronous, active low)
-// forces normal mode: TM = TS0 = MON_EN = BUSY = DONE = PASS = 0.
+// The self-test runs at every power-up: RST_N's release starts it with no START, and one START
+// rising edge after DONE runs it again. A run: guard (BUSY high, monitors still off: a system
+// that follows BUSY holds VREF before the comparators' gates kick it, design review R25),
+// monitors on, window sample, test mode, zero stimulus, timed recovery in normal mode, window
+// check, monitors off and a settle wait with BUSY still high, then DONE with one pass/fail bit.
+// BUSY falls only after the comparators' input gates have let go of VREF and VREF has settled
+// again (review R13). Every output comes straight from a flip-flop. RST_N (asynchronous, active
+// low) forces normal mode with BUSY high: TM = TS0 = MON_EN = DONE = PASS = 0, BUSY = 1 (its
+// flip-flop is set, the others reset), so that BUSY is high from reset until the power-up run's
+// DONE and a reset in the zero state or the restart never shows a dead reference as ready
+// (review R24).
 //
 // Comparator bits: x_lo = 1 when the node is above its low edge, x_hi = 1 when it is
 // above its high edge; a node is inside its window when x_lo & !x_hi. The bits and
@@ -22,16 +27,31 @@
 //
 // Waits are counts of CLK cycles (1 MHz nominal).
 //
+// W_GUARD: BUSY high with the monitors off before MON_EN rises, for the system to take hold of
+// VREF while it is still clean (R25). The comparators' kick at MON_EN's rise is 17.6 to 24.2 mV
+// (2 pF, five corners, rerun bench, 2026-12-25); in the 8 cycles before it VREF moved by 9 uV or
+// less there (row guard_move). 8 cycles give a system clocked from the same 1 MHz several edges
+// to hold VREF; nothing in the reference needs them.
+//
+// W_ON: after RST_N's release at VDD = 1.62 V, GUARD and ON give the reference 72 us to start
+// before SAMPLE: the slowest start-up with 20 pF is 37.8 us from VDD reaching 1.62 V
+// (row startup_20p, clean-clone CI run of commit 4f45c5f); the power-up self-test passes after
+// the 10 us and the 1 ms ramp at the five corners with 2 pF and 20 pF (row powerup_selftest).
+//
 // W_OFF: when MON_EN falls, the six comparator input gates kick VREF (a node of about
 // 200 kohm) by up to -36 and +15 mV (2 pF load; 20 pF: -4 and +2 mV), and the loop rings
 // for a few us. In the selftest bench with W_OFF = 64 (2026-12-24; tt, ss_cold and ff_hot,
 // each with 2 pF and 20 pF on VREF) VREF came within 2 mV of its final value at most
 // 5.4 us after MON_EN fell (ff_hot, 2 pF; tt 5.2, ss_cold 4.3; 20 pF 0.1 to 2.7 us) and
 // within 0.2 mV by 15.0 us (ff_hot, 20 pF). 16 cycles at 1 MHz: three times the slowest
-// 2 mV settling, and 0.2 mV at every corner and load.
+// 2 mV settling, and 0.2 mV at every corner and load. With the guard and the power-up run
+// (2026-12-25): VREF within 0.394 mV of its final value from BUSY's fall on (selftest bench,
+// tt, 20 pF; 0.036 mV with 2 pF) and within 0.225 mV at the five corners after a reset in the
+// zero state or the restart (rerun bench, 2 pF, fs_hot).
 
 module thule_seq #(
-    parameter int unsigned W_ON      = 64,  // monitors settle; start-up done if START came with the supply
+    parameter int unsigned W_GUARD   = 8,   // BUSY high, monitors off (see above)
+    parameter int unsigned W_ON      = 64,  // monitors settle; the reference has started (see above)
     parameter int unsigned W_TEST    = 16,  // test mode (OPN on VTS) settles
     parameter int unsigned W_ZERO    = 32,  // zero stimulus: VREF falls, VG rails high
     parameter int unsigned W_RESTART = 96,  // every good part recovers (29 to 72 us over corners), a slow one does not
@@ -59,11 +79,12 @@ module thule_seq #(
   endfunction
 
   // Counter width: holds the longest wait minus one.
-  localparam int unsigned W_MAX = max2(max2(max2(W_ON, W_TEST), max2(W_ZERO, W_RESTART)), W_OFF);
+  localparam int unsigned W_MAX = max2(max2(max2(W_ON, W_TEST), max2(W_ZERO, W_RESTART)),
+                                       max2(W_OFF, W_GUARD));
   localparam int unsigned CW = (W_MAX > 2) ? $clog2(W_MAX) : 1;
 
   typedef enum logic [3:0] {
-    S_IDLE    = 4'd0,
+    S_GUARD   = 4'd0,
     S_ON      = 4'd1,
     S_SAMPLE  = 4'd2,
     S_TEST    = 4'd3,
@@ -75,8 +96,9 @@ module thule_seq #(
   } state_t;
 
   // ---- synchronisers -------------------------------------------------------
-  // START: two flops, then the edge register. All reset to 0, so a START that is
-  // already high when RST_N rises reads as a rising edge.
+  // START: two flops, then the edge register. All reset to 0, so a START that is already
+  // high when RST_N rises reads as a rising edge, which comes during the power-up run and,
+  // like every START edge while BUSY is high, is ignored.
   logic start_m, start_s, start_d;
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
@@ -117,6 +139,7 @@ module thule_seq #(
   // Counter value on entry to a state: its wait minus one (SAMPLE and CHECK last one cycle).
   function automatic logic [CW-1:0] load(input state_t s);
     case (s)
+      S_GUARD:   load = CW'(W_GUARD - 1);
       S_ON:      load = CW'(W_ON - 1);
       S_TEST:    load = CW'(W_TEST - 1);
       S_ZERO:    load = CW'(W_ZERO - 1);
@@ -129,7 +152,7 @@ module thule_seq #(
   always_comb begin
     state_n = state;
     case (state)
-      S_IDLE:    if (start_rise) state_n = S_ON;
+      S_GUARD:   if (last) state_n = S_ON;
       S_ON:      if (last) state_n = S_SAMPLE;
       S_SAMPLE:  state_n = S_TEST;
       S_TEST:    if (last) state_n = S_ZERO;
@@ -137,8 +160,8 @@ module thule_seq #(
       S_RESTART: if (last) state_n = S_CHECK;
       S_CHECK:   state_n = S_OFF;
       S_OFF:     if (last) state_n = S_DONE;
-      S_DONE:    if (start_rise) state_n = S_ON;
-      default:   state_n = S_IDLE;
+      S_DONE:    if (start_rise) state_n = S_GUARD;
+      default:   state_n = S_GUARD;
     endcase
     cnt_n = (state_n != state) ? load(state_n) : (last ? cnt : cnt - 1'b1);
   end
@@ -156,9 +179,9 @@ module thule_seq #(
   end
 
   // ---- registered outputs, decoded from the next state -------------------------
-  // OFF: monitors off (normal mode) with BUSY still high while VREF settles.
-  wire busy_n = (state_n != S_IDLE) && (state_n != S_DONE);
-  wire mon_n  = busy_n && (state_n != S_OFF);
+  // GUARD and OFF: monitors off (normal mode) with BUSY high.
+  wire busy_n = (state_n != S_DONE);
+  wire mon_n  = busy_n && (state_n != S_GUARD) && (state_n != S_OFF);
   wire tm_n   = (state_n == S_TEST) || (state_n == S_ZERO);
   wire ts0_n  = (state_n == S_ZERO);
   wire done_n = (state_n == S_DONE);
@@ -166,15 +189,15 @@ module thule_seq #(
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      state   <= S_IDLE;
-      cnt     <= '0;
+      state   <= S_GUARD;  // the power-up run starts on RST_N's release
+      cnt     <= load(S_GUARD);
       win_ok  <= 1'b0;
       test_ok <= 1'b0;
       zero_ok <= 1'b0;
       rec_ok  <= 1'b0;
       off_ok  <= 1'b0;
       MON_EN  <= 1'b0;
-      BUSY    <= 1'b0;
+      BUSY    <= 1'b1;
       TM      <= 1'b0;
       TS0     <= 1'b0;
       DONE    <= 1'b0;

@@ -100,6 +100,7 @@ def test_load_run_values_disagreeing_runs_fail(tmp_path):
 
 RTL = """
 module thule_seq #(
+    parameter int unsigned W_GUARD   = 8,
     parameter int unsigned W_ON      = 64,
     parameter int unsigned W_TEST    = 16,
     parameter int unsigned W_ZERO    = 32,
@@ -107,7 +108,7 @@ module thule_seq #(
     parameter int unsigned W_OFF     = 16
 ) ();
   typedef enum logic [3:0] {
-    S_IDLE = 4'd0, S_ON = 4'd1, S_SAMPLE = 4'd2, S_TEST = 4'd3, S_ZERO = 4'd4,
+    S_GUARD = 4'd0, S_ON = 4'd1, S_SAMPLE = 4'd2, S_TEST = 4'd3, S_ZERO = 4'd4,
     S_RESTART = 4'd5, S_CHECK = 4'd6, S_OFF = 4'd7, S_DONE = 4'd8
   } state_t;
 endmodule
@@ -116,12 +117,13 @@ endmodule
 
 def test_sequence_from_rtl():
     w = d.rtl_waits(RTL)
-    assert w == {"W_ON": 64, "W_TEST": 16, "W_ZERO": 32, "W_RESTART": 96, "W_OFF": 16}
+    assert w == {"W_GUARD": 8, "W_ON": 64, "W_TEST": 16, "W_ZERO": 32, "W_RESTART": 96, "W_OFF": 16}
     table, total = d.sequence_table(w)
-    assert total == 64 + 1 + 16 + 32 + 96 + 1 + 16
-    assert "| ZERO | MON_EN, BUSY, TM, TS0 | 32 | 81 | 113 |" in table
+    assert total == 8 + 64 + 1 + 16 + 32 + 96 + 1 + 16
+    assert "| GUARD | BUSY | 8 | 0 | 8 |" in table
+    assert "| ZERO | MON_EN, BUSY, TM, TS0 | 32 | 89 | 121 |" in table
     # at 2 MHz each cycle is 0.5 us
-    assert "| ZERO | MON_EN, BUSY, TM, TS0 | 32 | 40.5 | 56.5 |" in d.sequence_table(w, 2e6)[0]
+    assert "| ZERO | MON_EN, BUSY, TM, TS0 | 32 | 44.5 | 60.5 |" in d.sequence_table(w, 2e6)[0]
     with pytest.raises(d.DatasheetError):
         d.rtl_waits(RTL.replace("W_ZERO", "W_NULL"))
     with pytest.raises(d.DatasheetError):

@@ -106,3 +106,17 @@ def test_bad_netlists_fail():
     d["modules"]["gates"]["cells"] = {}
     with pytest.raises(y.NetlistError):
         y.convert(d, "gates")
+
+
+def test_set_flop_drives_the_set_input():
+    # $_DFF_PN1_ (set to 1 while R = 0): the inverse of R goes to d_dff's set, reset tied low
+    data = load()
+    cells = data["modules"]["gates"]["cells"]
+    flop = [c for c in cells.values() if c["type"] == "$_DFF_PN0_"]
+    assert len(flop) == 1
+    flop[0]["type"] = "$_DFF_PN1_"
+    text, n = y.convert(data, "gates")
+    assert n == 3
+    assert "n3 rh" in text and "n9 n2 rh" in text and "n9 n2 d_const0 rh" not in text
+    line = [ln for ln in text.splitlines() if ln.startswith("Ag") and "g_dff" in ln][0]
+    assert line.split()[3].startswith("rh") and line.split()[4] == "d_const0"

@@ -238,9 +238,9 @@ def electrical_tables(rows, values, corners):
 
 # ---- the RTL's sequence ---------------------------------------------------------------------
 
-STATES = ("S_IDLE", "S_ON", "S_SAMPLE", "S_TEST", "S_ZERO", "S_RESTART", "S_CHECK", "S_OFF",
+STATES = ("S_GUARD", "S_ON", "S_SAMPLE", "S_TEST", "S_ZERO", "S_RESTART", "S_CHECK", "S_OFF",
           "S_DONE")
-WAITS = ("W_ON", "W_TEST", "W_ZERO", "W_RESTART", "W_OFF")
+WAITS = ("W_GUARD", "W_ON", "W_TEST", "W_ZERO", "W_RESTART", "W_OFF")
 
 
 def rtl_waits(text):
@@ -260,8 +260,11 @@ def rtl_waits(text):
 
 
 def sequence_table(waits, clk_hz=CLK_HZ):
-    steps = [("ON", "MON_EN, BUSY", waits["W_ON"], "monitors and their bias settle; the start-up "
-              "ends if START came with the supply"),
+    steps = [("GUARD", "BUSY", waits["W_GUARD"], "from RST_N's release (the power-up run) or "
+              "START's edge in DONE: BUSY high, monitors still off, VREF undisturbed; under reset "
+              "the outputs hold this state"),
+             ("ON", "MON_EN, BUSY", waits["W_ON"], "monitors and their bias settle; after a "
+              "release at VDD = 1.62 V the reference's start-up ends"),
              ("SAMPLE", "MON_EN, BUSY", 1, "win_ok: every node inside its window"),
              ("TEST", "MON_EN, BUSY, TM", waits["W_TEST"], "OPN on the held level VTS; test_ok at "
               "the end: every node inside its window"),
@@ -272,8 +275,8 @@ def sequence_table(waits, clk_hz=CLK_HZ):
              ("CHECK", "MON_EN, BUSY", 1, "rec_ok: every node inside its window again"),
              ("OFF", "BUSY", waits["W_OFF"], "monitors off, VREF settles; off_ok at the end: "
               "every comparator output low"),
-             ("DONE", "DONE, PASS", None, "until the next START; PASS = win_ok, test_ok, zero_ok, "
-              "rec_ok and off_ok")]
+             ("DONE", "DONE, PASS", None, "until the next START or reset; PASS = win_ok, test_ok, "
+              "zero_ok, rec_ok and off_ok")]
     us = 1e6 / clk_hz
     lines = ["| state | outputs high | wait (cycles) | from (us) | to (us) | what it does |",
              "|---|---|---|---|---|---|"]

@@ -11,6 +11,7 @@ simple cell becomes an XSPICE event-driven model:
     $_NAND_ -> d_nand      $_NOR_ -> d_nor   $_XNOR_ -> d_xnor
     $_MUX_ (Y = S ? B : A) -> d_genlut
     $_DFF_P_ -> d_dff      $_DFF_PN0_ (reset to 0 while R = 0) -> d_dff with reset = !R
+                           $_DFF_PN1_ (set to 1 while R = 0)   -> d_dff with set = !R
 
 NETLIST holds one `.subckt NAME <ports in module order>` (default NAME: TOP_gates) whose
 ports are digital (event) nodes; the caller bridges them to analog nets. Every gate has a
@@ -31,7 +32,7 @@ GATES = {"$_NOT_": ("d_inverter", ["A"]), "$_AND_": ("d_and", ["A", "B"]),
          "$_OR_": ("d_or", ["A", "B"]), "$_XOR_": ("d_xor", ["A", "B"]),
          "$_NAND_": ("d_nand", ["A", "B"]), "$_NOR_": ("d_nor", ["A", "B"]),
          "$_XNOR_": ("d_xnor", ["A", "B"])}
-FLOPS = ("$_DFF_P_", "$_DFF_PN0_")
+FLOPS = ("$_DFF_P_", "$_DFF_PN0_", "$_DFF_PN1_")
 
 
 class NetlistError(Exception):
@@ -109,13 +110,17 @@ def convert(data, top, name=None):
                 d, clk, q = net(conn["D"][0]), net(conn["C"][0]), net(conn["Q"][0])
                 used_const.update(x for x in (d, clk) if x.startswith("d_const"))
                 used_const.add("d_const0")
-                if t == "$_DFF_PN0_":
+                sh, rh = "d_const0", "d_const0"
+                if t != "$_DFF_P_":
+                    # the asynchronous input, active low, drives d_dff's active-high set or reset
                     r = net(conn["R"][0])
-                    rh = f"rh{n_cells}"
-                    lines.append(f"Ag{n_cells}r {r} {rh} g_inverter")
-                else:
-                    rh = "d_const0"
-                lines.append(f"Ag{n_cells} {d} {clk} d_const0 {rh} {q} nq{n_cells} g_dff")
+                    inv = f"rh{n_cells}"
+                    lines.append(f"Ag{n_cells}r {r} {inv} g_inverter")
+                    if t == "$_DFF_PN0_":
+                        rh = inv
+                    else:
+                        sh = inv
+                lines.append(f"Ag{n_cells} {d} {clk} {sh} {rh} {q} nq{n_cells} g_dff")
             else:
                 raise NetlistError(f"cell {cname}: type {t} is not handled")
         except (KeyError, IndexError, TypeError):

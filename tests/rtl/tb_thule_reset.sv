@@ -5,11 +5,12 @@
 // whose flip-flops are the kit's primitives and also start at x.
 //
 // Two power-ups, each a simulation of its own from an unknown state: START low, and with
-// +start_high START already high (the system may raise START as soon as the supply is up). The comparator bits are 0, as the comparators
-// hold them while the monitors are off. CLK runs from time 0; RST_N is low from 0 to 4.3 us.
+// +start_high START already high at reset release. Either way RST_N's release starts the
+// power-up self-test. The comparator bits are 0, as the comparators hold them while the
+// monitors are off. CLK runs from time 0; RST_N is low from 0 to 4.3 us.
 // The six outputs (MON_EN, TM, TS0, BUSY, DONE, PASS) are sampled 20 ns after RST_N falls (the
 // reset is asynchronous: the outputs must be known before any clock edge), then 20 ns after
-// every clock edge up to 300 cycles after RST_N rises (a whole self-test with START high).
+// every clock edge up to 300 cycles after RST_N rises (the whole power-up self-test).
 // An output that is x or z at any sample counts once.
 // Closing line: "reset_unknowns = N" (N of the six outputs unknown after reset in this
 // power-up); a line "unknown: ..." names each one.

@@ -1,5 +1,6 @@
-// Self-checking Icarus bench of rtl/thule_seq.sv at its product waits (ON 64, TEST 16,
-// ZERO 32, RESTART 96, OFF 16).
+// Self-checking Icarus bench of rtl/thule_seq.sv at its product waits (GUARD 8, ON 64,
+// TEST 16, ZERO 32, RESTART 96, OFF 16). A run starts at RST_N's release (the power-up run,
+// no START) and at each START rising edge in DONE; BUSY is high from RST_N's fall to DONE.
 //
 // A behavioural model of the monitored reference answers the sequencer's controls with
 // the six comparator bits, asynchronously to CLK:
@@ -18,7 +19,8 @@
 //   F_OFF        g_lo stuck high, also while the monitors are off              -> off_ok = 0
 // Every run also checks the end of the test (review R13): MON_EN falls N_OFF cycles before
 // BUSY falls, DONE rises on the edge where BUSY falls, and in between MON_EN = 0 with BUSY
-// high and the core in normal mode (TM = TS0 = 0).
+// high and the core in normal mode (TM = TS0 = 0); and its start (R25): BUSY rises N_GUARD
+// cycles before MON_EN.
 // Closing line: "N passed, N failed"; exit status 1 on any failure.
 
 `timescale 1ns / 1ps
@@ -26,7 +28,8 @@
 module tb_thule_seq;
 
   localparam int T_CLK = 1000;  // 1 MHz
-  localparam int N_ON = 64, N_TEST = 16, N_ZERO = 32, N_RESTART = 96, N_OFF = 16;
+  localparam int N_GUARD = 8, N_ON = 64, N_TEST = 16, N_ZERO = 32, N_RESTART = 96, N_OFF = 16;
+  localparam logic [5:0] RESET_OUT = 6'b000100;  // {MON_EN, TM, TS0, BUSY, DONE, PASS} in reset
 
   logic CLK = 1'b0;
   logic RST_N, START;
@@ -128,6 +131,8 @@ module tb_thule_seq;
 
   // ---- output trace as run-length segments, 100 ns after each rising edge -------------
   localparam int MAXSEG = 16;
+  // Segments of one run from its first GUARD sample on: GUARD, ON+SAMPLE, TEST, ZERO,
+  // RESTART+CHECK, OFF, DONE.
   bit rec_on = 0;
   logic [5:0] seg_val[MAXSEG];
   int seg_len[MAXSEG];
@@ -168,6 +173,10 @@ module tb_thule_seq;
     start_run(lat);
     #300 START = 0;
     n = 0;
+    while (TS0 !== 1'b1 && n < 400) begin
+      @(posedge CLK);
+      #100 n++;
+    end
     while (!(BUSY === 1'b1 && MON_EN === 1'b0) && n < 400) begin
       @(posedge CLK);
       #100 n++;
@@ -190,22 +199,63 @@ module tb_thule_seq;
     check(DONE === 1'b1, {name, ": DONE"});
     check(PASS === exp_pass, $sformatf("%s: PASS = %b, expected %b", name, PASS, exp_pass));
     check(BUSY === 0 && MON_EN === 0 && TM === 0 && TS0 === 0, {name, ": normal mode at DONE"});
-    // Segment 0 is the state before START; then ON+SAMPLE, TEST, ZERO, RESTART+CHECK, OFF,
-    // DONE.
-    check(nseg == 7, $sformatf("%s: %0d output segments, expected 7", name, nseg));
-    check(seg_val[1] === 6'b110000 && seg_len[1] == N_ON + 1,
-          $sformatf("%s: ON+SAMPLE %b x %0d", name, seg_val[1], seg_len[1]));
-    check(seg_val[2] === 6'b111000 && seg_len[2] == N_TEST,
-          $sformatf("%s: TEST %b x %0d", name, seg_val[2], seg_len[2]));
-    check(seg_val[3] === 6'b111100 && seg_len[3] == N_ZERO,
-          $sformatf("%s: ZERO %b x %0d", name, seg_val[3], seg_len[3]));
-    check(seg_val[4] === 6'b110000 && seg_len[4] == N_RESTART + 1,
-          $sformatf("%s: RESTART+CHECK %b x %0d", name, seg_val[4], seg_len[4]));
-    check(seg_val[5] === 6'b010000 && seg_len[5] == N_OFF,
-          $sformatf("%s: OFF (MON_EN 0, BUSY 1) %b x %0d", name, seg_val[5], seg_len[5]));
-    check(seg_val[6] === {4'b0000, 1'b1, exp_pass},
-          $sformatf("%s: DONE segment %b", name, seg_val[6]));
+    // Segment 0 is the DONE state before START; the run's segments follow.
+    check(nseg == 8, $sformatf("%s: %0d output segments, expected 8", name, nseg));
+    check_segments(1, N_GUARD, exp_pass, name);
     check_end(t0, name);
+  endtask
+
+  // The run's segments from index i: GUARD (g samples), ON+SAMPLE, TEST, ZERO, RESTART+CHECK,
+  // OFF, DONE.
+  task automatic check_segments(input int i, input int g, input bit exp_pass, input string name);
+    check(seg_val[i] === 6'b010000 && seg_len[i] == g,
+          $sformatf("%s: GUARD (MON_EN 0, BUSY 1) %b x %0d, expected %0d", name, seg_val[i],
+                    seg_len[i], g));
+    check(seg_val[i+1] === 6'b110000 && seg_len[i+1] == N_ON + 1,
+          $sformatf("%s: ON+SAMPLE %b x %0d", name, seg_val[i+1], seg_len[i+1]));
+    check(seg_val[i+2] === 6'b111000 && seg_len[i+2] == N_TEST,
+          $sformatf("%s: TEST %b x %0d", name, seg_val[i+2], seg_len[i+2]));
+    check(seg_val[i+3] === 6'b111100 && seg_len[i+3] == N_ZERO,
+          $sformatf("%s: ZERO %b x %0d", name, seg_val[i+3], seg_len[i+3]));
+    check(seg_val[i+4] === 6'b110000 && seg_len[i+4] == N_RESTART + 1,
+          $sformatf("%s: RESTART+CHECK %b x %0d", name, seg_val[i+4], seg_len[i+4]));
+    check(seg_val[i+5] === 6'b010000 && seg_len[i+5] == N_OFF,
+          $sformatf("%s: OFF (MON_EN 0, BUSY 1) %b x %0d", name, seg_val[i+5], seg_len[i+5]));
+    check(seg_val[i+6] === {4'b0000, 1'b1, exp_pass},
+          $sformatf("%s: DONE segment %b", name, seg_val[i+6]));
+  endtask
+
+  // RST_N released 200 ns after an edge with the trace on: the power-up run, no START. Checks
+  // its segments (the reset itself holds the GUARD outputs, so N_GUARD - 1 samples follow
+  // the release) and its verdict.
+  task automatic power_up_run(input bit exp_pass, input string name);
+    longint t0;
+    @(posedge CLK);
+    nseg = 0;
+    #200 RST_N = 1'b1;
+    t0 = $time;
+    rec_on = 1;
+    wait_done();
+    cycles(3);
+    rec_on = 0;
+    check(DONE === 1'b1 && PASS === exp_pass,
+          $sformatf("%s: DONE %b PASS %b, expected 1 %b", name, DONE, PASS, exp_pass));
+    check(nseg == 7, $sformatf("%s: %0d output segments, expected 7", name, nseg));
+    check_segments(0, N_GUARD - 1, exp_pass, name);
+    check_end(t0, name);
+  endtask
+
+  // RST_N low 400 ns after an edge: RESET_OUT within 5 ns, and held for three cycles.
+  task automatic reset_now(input string name);
+    bit ok;
+    #400 RST_N = 1'b0;
+    #5;
+    ok = ({MON_EN, TM, TS0, BUSY, DONE, PASS} === RESET_OUT);
+    repeat (3) begin
+      @(posedge CLK);
+      #100 if ({MON_EN, TM, TS0, BUSY, DONE, PASS} !== RESET_OUT) ok = 0;
+    end
+    check(ok, {name, ": BUSY high, every other output 0, within 5 ns and through 3 cycles"});
   endtask
 
   initial begin
@@ -215,13 +265,14 @@ module tb_thule_seq;
     RST_N = 1'b0;
     START = 1'b0;
 
-    // 1. Reset: normal mode, no unknown output.
+    // 1. Reset: normal mode with BUSY high, no unknown output; its release runs the power-up
+    //    self-test with START low, BUSY high until DONE.
     cycles(3);
     #100;
-    check({MON_EN, TM, TS0, BUSY, DONE, PASS} === 6'b0, "reset: all outputs 0");
-    #200 RST_N = 1'b1;
+    check({MON_EN, TM, TS0, BUSY, DONE, PASS} === RESET_OUT, "reset: BUSY high, every other output 0");
+    power_up_run(1, "power-up run, START low");
     cycles(20);
-    check({MON_EN, TM, TS0, BUSY, DONE, PASS} === 6'b0, "idle after reset, START low: all outputs 0");
+    check(DONE === 1 && PASS === 1 && BUSY === 0, "after the power-up run: DONE held with START low");
 
     // 2. Passing run.
     run(1, "pass run");
@@ -262,14 +313,16 @@ module tb_thule_seq;
     cycles(30);
     rec_on = 0;
     check(DONE === 1 && BUSY === 0 && PASS === 1, "START while BUSY: run completes and stays in DONE");
-    check(nseg == 7 && seg_len[1] == N_ON + 1 && seg_len[2] == N_TEST && seg_len[3] == N_ZERO
-          && seg_len[4] == N_RESTART + 1 && seg_len[5] == N_OFF && seg_len[6] >= 30,
-          $sformatf("START while BUSY: %0d segments, lengths %0d %0d %0d %0d %0d %0d",
+    check(nseg == 8 && seg_len[1] == N_GUARD && seg_len[2] == N_ON + 1 && seg_len[3] == N_TEST
+          && seg_len[4] == N_ZERO && seg_len[5] == N_RESTART + 1 && seg_len[6] == N_OFF
+          && seg_len[7] >= 30,
+          $sformatf("START while BUSY: %0d segments, lengths %0d %0d %0d %0d %0d %0d %0d",
                     nseg, seg_len[1], seg_len[2], seg_len[3], seg_len[4], seg_len[5],
-                    seg_len[6]));
+                    seg_len[6], seg_len[7]));
     #300 START = 0;
 
-    // 6. Reset in the zero state returns to normal mode at once, without a clock edge.
+    // 6. Reset in the zero state returns to normal mode at once, without a clock edge, with
+    //    BUSY kept high; its release runs a whole new self-test with START low.
     cycles(10);
     start_run(lat);
     #300 START = 0;
@@ -280,32 +333,27 @@ module tb_thule_seq;
     end
     cycles(5);
     check(TM === 1 && TS0 === 1 && MON_EN === 1 && BUSY === 1, "zero state reached before reset");
-    #400 RST_N = 1'b0;
-    #5;
-    check({MON_EN, TM, TS0, BUSY, DONE, PASS} === 6'b0, "reset in ZERO: outputs 0 within 5 ns");
-    cycles(3);
-    #200 RST_N = 1'b1;
+    reset_now("reset in ZERO");
+    power_up_run(1, "run after reset in ZERO");
     ok = 1;
     repeat (300) begin
       @(posedge CLK);
-      #100 if ({MON_EN, TM, TS0, BUSY, DONE, PASS} !== 6'b0) ok = 0;
+      #100 if (!(DONE === 1 && PASS === 1 && BUSY === 0 && MON_EN === 0)) ok = 0;
     end
-    check(ok, "after reset with START low: stays idle for 300 cycles");
+    check(ok, "after that run with START low: DONE held for 300 cycles");
 
-    // 7. START already high when RST_N rises runs the test (supply-up start).
-    #100 RST_N = 1'b0;
-    cycles(2);
+    // 7. START already high when RST_N rises: the power-up run alone, its START edge ignored,
+    //    then DONE held with START high.
+    cycles(3);
+    reset_now("reset in DONE");
     #300 START = 1'b1;
-    cycles(4);
-    #150 RST_N = 1'b1;
-    n = 0;
-    while (BUSY !== 1'b1 && n < 10) begin
+    power_up_run(1, "power-up run with START high at release");
+    ok = 1;
+    repeat (300) begin
       @(posedge CLK);
-      #100 n++;
+      #100 if (!(DONE === 1 && PASS === 1 && BUSY === 0)) ok = 0;
     end
-    check(BUSY === 1 && n == 3, $sformatf("START high at reset release: BUSY after %0d edges", n));
-    wait_done();
-    check(DONE === 1 && PASS === 1, "START high at reset release: test runs and passes");
+    check(ok, "START high at reset release: no second run, DONE held for 300 cycles");
     #300 START = 0;
     cycles(5);
 
@@ -326,18 +374,14 @@ module tb_thule_seq;
     check(ok, "START rising in OFF: ignored, DONE with PASS held for 40 cycles");
     #300 START = 0;
 
-    // 9. Reset in OFF returns to idle at once: DONE does not rise, and the next START runs
-    //    a whole test.
+    // 9. Reset in OFF: BUSY stays high, DONE does not rise until the new power-up run ends;
+    //    a START after it runs a whole test again.
     run_to_off();
     cycles(4);
-    #400 RST_N = 1'b0;
-    #5;
-    check({MON_EN, TM, TS0, BUSY, DONE, PASS} === 6'b0, "reset in OFF: outputs 0 within 5 ns");
-    cycles(3);
-    #200 RST_N = 1'b1;
-    cycles(20);
-    check({MON_EN, TM, TS0, BUSY, DONE, PASS} === 6'b0, "after reset in OFF: idle");
-    run(1, "run after reset in OFF");
+    reset_now("reset in OFF");
+    power_up_run(1, "run after reset in OFF");
+    cycles(10);
+    run(1, "START run after reset in OFF");
     #300 START = 0;
     cycles(5);
 
@@ -349,7 +393,7 @@ module tb_thule_seq;
 
   // Bound the run.
   initial begin
-    #5ms;
+    #10ms;
     $display("FAIL: bench timeout");
     $display("%0d passed, %0d failed", n_pass, n_fail + 1);
     $fatal(1, "timeout");

@@ -2,7 +2,8 @@
 
 Thule-ref is a 1.000 V current-mode bandgap reference on SKY130 (1.62 to 1.98 V supply, -40 to
 105 C) with a built-in self-test that returns one pass/fail bit, for a 1.8 V optical-link
-transceiver. On a rising edge of START it samples three nodes of the reference (VREF, the VBE
+transceiver. At every power-up (RST_N's release) and on each rising edge of START after it, with
+BUSY high from reset until DONE, it samples three nodes of the reference (VREF, the VBE
 node VA and the mirror gate VG) against windows cut from one resistor string, drives the core
 through a normal-level and a zero stimulus, checks that the core collapses, times its restart
 through the same start-up path as at power-up, and reports PASS with DONE. It reads fail on
@@ -129,12 +130,14 @@ specification is built. The datasheet, docs/datasheet.md, comes from the same ru
 | VDD, VSS | supply | 1.62 to 1.98 V, one domain for analog and logic |
 | VREF | out | 1.000 V; output resistance about 200 kohm (R3), so loads are gates and capacitance: at most 20 pF, no DC load |
 | CLK | in | 1 MHz nominal; every wait of the self-test is a count of cycles |
-| RST_N | in | asynchronous, active low; forces normal mode (TM = TS0 = 0, monitors off) |
-| START | in | a rising edge starts one self-test; ignored while BUSY; a START already high when RST_N rises counts as a rising edge |
-| BUSY | out | self-test running: VREF is not valid |
+| RST_N | in | asynchronous, active low; forces normal mode (TM = TS0 = 0, monitors off) with BUSY high; its release starts the power-up self-test (no START needed); a power-on reset may release it as soon as VDD reaches 1.62 V (row powerup_selftest: 10 us and 1 ms ramps) |
+| START | in | a rising edge in DONE starts the self-test again; ignored while BUSY (a START already high at RST_N's release runs nothing more than the power-up run) |
+| BUSY | out | high from reset until DONE and during every run: VREF is not valid; it rises 8 cycles before the monitors power up (GUARD), so a system may take hold of VREF on its rise |
 | DONE, PASS | out | DONE rises at the end; PASS = 1 reads pass while DONE |
 
-Self-test sequence (rtl/thule_seq.sv, waits in CLK cycles): ON 64 (monitors on), SAMPLE
+Self-test sequence (rtl/thule_seq.sv, waits in CLK cycles): GUARD 8 (BUSY high, monitors still
+off: the comparators' gates kick VREF by 17.6 to 24.2 mV when they power up, rerun bench, and
+VREF moves by 9 uV or less in the guard, project row guard_move), ON 64 (monitors on), SAMPLE
 (win_ok), TEST 16 (OPN on the held level VTS; test_ok), ZERO 32 (VTS at 0 V and Iz into OPP;
 zero_ok: VREF under its low edge, VG over its high edge), RESTART 96 (normal mode; the core
 restarts through the start-up), CHECK (rec_ok), OFF 16 (monitors off, BUSY still high: the
@@ -142,8 +145,10 @@ comparators' input gates kick VREF by up to 36 mV when they let go, and VREF set
 (BUSY falls and DONE rises on one edge); PASS = win_ok & test_ok & zero_ok & rec_ok & off_ok,
 where off_ok, latched at the end of OFF, says that all six comparator bits read low with the
 monitors off (the comparators hold their outputs low while off): a comparator stuck high reads
-like a good one in every state with the monitors on, and only this check shows it. About 226
-cycles. BUSY low means VREF is valid: from BUSY's fall on, VREF stays within 2 mV of its final
+like a good one in every state with the monitors on, and only this check shows it. About 234
+cycles. A reset at any point holds BUSY high and starts a whole new run on its release (project
+rows reset_busy_held, reset_rerun_pass and reset_settle_err: RST_N pulsed low in the zero state
+and in the restart, five corners). BUSY low means VREF is valid: from BUSY's fall on, VREF stays within 2 mV of its final
 value (project row settle_err, 2 and 20 pF, five corners; its worst figure is in the table above).
 The kick when the monitors let go (up to 36 mV with 2 pF) was seen in development runs of the
 selftest bench with a longer OFF wait, schematic, at tt, ss_cold and ff_hot.
@@ -182,7 +187,7 @@ selftest bench with a longer OFF wait, schematic, at tt, ss_cold and ff_hot.
   With the netlist in transistors one run took 5 min 38 s at tt against a budget of 15 s; the
   plan's fallback, the RTL under d_cosim, ran in about 20 s but stopped on a time reversal in
   1 run of 120; the gates take about 10 s (docs/ci-budget.md). The idd bench keeps the netlist
-  in transistors, for the logic's clock and leakage current, with CLK through 1 kohm and 5 ns
+  in transistors, for the logic's clock and leakage current (RST_N held low: normal mode, monitors off), with CLK through 1 kohm and 5 ns
   edges; in the gate view CLK is a digital clock, since it reaches no analog block.
 - The real-number model (model/thule_model.sv) reads like its equations: each node
   V27 + a1 (T - 27) + a2 (T - 27)^2 + s (VDD - 1.8), each window edge its tap fraction of VDD
@@ -195,8 +200,9 @@ selftest bench with a longer OFF wait, schematic, at tt, ss_cold and ff_hot.
   the corner and runs each through the real sequencer in one Icarus run.
 - The logic: tests/rtl/tb_thule_logic.sv is the self-checking bench around the sequencer and
   the model (a good part at each corner's fitted parameters, stuck comparator bits, VREF stuck,
-  no collapse, a slow restart, START at reset release and while BUSY, reset in every state, the
-  settle wait); tests/rtl/tb_thule_reset.sv the reset test with every flip-flop unknown, on the
+  no collapse, a slow restart, the power-up run with no START and BUSY high from reset, START
+  again after DONE, START at reset release and while BUSY, reset in every state with a new run
+  after it, the guard, the settle wait); tests/rtl/tb_thule_reset.sv the reset test with every flip-flop unknown, on the
   RTL and on the synthesised netlist; both run by tools/logic.py. flow/ takes the sequencer
   through the kit's stock OpenROAD flow (slow and fast Liberty, 5% derate; docs/flow.md).
 - Design review R15, the whole self-test with the sequencer's netlist in transistors
@@ -249,7 +255,7 @@ the picture in docs/; `make crossings` runs the crossings and records them in do
 | flow/ | the sequencer through the kit's stock OpenROAD flow: Makefile, config.mk, SDC, report.py (the flow bench) |
 | layout/, mk/layout.mk | the Magic script that draws the four leaves of bgr (bgr.tcl and one file a leaf), the PNG script, and their build |
 | crossings/ | the crossing, seed and headroom configurations (outside signoff/, so CI does not run them) |
-| benches/ | ngspice decks: vref, tc, psrr, loop, startup, idd, window, selftest, selftest_tr (sign-off benches); opamp, trip (block benches); release (the start-up's release, `make release`); headroom (the mirror legs' saturation, `make headroom`) |
+| benches/ | ngspice decks: vref, tc, psrr, loop, startup, idd, window, selftest, rerun (the power-up run, a START run and a reset inside it), selftest_tr (sign-off benches); opamp, trip (block benches); release (the start-up's release, `make release`); headroom (the mirror legs' saturation, `make headroom`) |
 | tools/ | measure.py (figures the decks can't print), faults.py (fault injection), model.py and falsefail.py (the model's benches), logic.py (logic bench and reset test), budget.py (VREF's error budget), datasheet.py, yosys2spice.py (netlist in transistors), yosys2xspice.py (netlist in XSPICE gates), results.py (the table above and the crossings' record) |
 | tests/ | tests of the tools, the RTL bench, test inputs (tests/cases), planted faults (tests/faults) |
 | signoff/ | thule.limits.toml (locked), thule.toml (the configuration), bgr.toml (the drawn leaves, kind analog), pending |

@@ -549,3 +549,21 @@ said otherwise).
   once the mirror conducts; VREF in regulation is the same to 10 uV with and without it (vref
   bench at fs, 27 C and 105 C, schematic). A limit of two fold currents (W=40) saved 0.7 us more
   but peaked at 1.034 V at ss_hot, so one fold current was kept.
+
+## The power-up self-test's record read nothing at 1.98 V
+- Symptom: with the selftest bench's end moved to 266 us after RST_N's release (tend, from the
+  ramp), every run at 1.98 V printed no VREF, DONE or PASS at the end, and the rows over seeds
+  had no value there (`signoff sim signoff/thule.toml selftest --corner tt`, 2026-12-25); the
+  runs at 1.62 and 1.8 V read as before.
+- Cause: the measures took "at" the record's last time point as printed by ngspice with six
+  digits, which rounded past the record's end at 1.98 V (274.182 us).
+- Fix: the measures read 10 ns before the last point (benches/selftest.sp, and the same in
+  benches/rerun.sp).
+
+## The rerun bench found the START run's BUSY on the supply ramp
+- Symptom: the first run of benches/rerun.sp at tt gave a guard of the wrong length and BUSY's
+  times at the power-up.
+- Cause: BUSY is high from reset, so on the supply ramp it rises with VDD and crosses VDD/2
+  once before any run; the START run's rise is BUSY's second, not its first.
+- Fix: the bench takes BUSY's rise 2 (and DONE's rise 2, RST_N's rise 2) and says why beside
+  the measure.

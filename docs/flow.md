@@ -64,11 +64,14 @@ views as four corners), not part of the bench.
   -ignore_clock_latency (a bound on the wire, 2% of the period) and set_false_path -hold.
 - RST_N is an asynchronous reset from the transceiver's power-on reset. Its release is timed as
   the recovery path it is, bounded by the same 20 ns max delay ignoring clock latency. Removal
-  is not checked (set_false_path -hold): while RST_N is low the logic sits in IDLE with every
-  flip-flop's D equal to its reset value, except the synchronisers' first stages, which take
-  an input at any phase; so a release at any phase, even one that some flip-flops see a cycle
-  after the others, leaves the same state. This holds for the RTL as it stands; a register
-  whose D differs from its reset value while in reset would need the removal check back.
+  is not checked (set_false_path -hold): while RST_N is low the logic sits in GUARD (the
+  power-up run's first state) with every flip-flop's D equal to its reset value, except the
+  synchronisers' first stages, which take an input at any phase, and the wait counter's lowest
+  bit (the counter holds W_GUARD - 1 = 7 and its D is 6); so a release at any phase, even one
+  that some flip-flops see a cycle after the others, leaves the same state or the same state
+  one count on, a guard of 8 or 7 cycles. This holds for the RTL as it stands; a register
+  whose D differs from its reset value in any other way while in reset would need the removal
+  check back.
 - Outputs MON_EN TM TS0 BUSY DONE PASS: output delay 200 ns max (each settled 20% of the
   period before the next edge; the analog switches and enables act within the cycle) and 0 min
   (nothing downstream samples them on CLK); 50 fF load each (MON_EN, the heaviest, drives the
@@ -81,6 +84,14 @@ and sourced flow/thule_seq.sdc (::clock_tree_built set) gave an empty check_setu
 unconstrained endpoint, no unclocked register) and the same slacks as the bench.
 
 ## The run and its figures
+
+The latest run, on the sequencer with the power-up run and the guard (BUSY's flip-flop set by
+the reset, so 4 of the 36 flip-flops are sky130_fd_sc_hd__dfstp_1): `python3 flow/report.py`,
+2026-12-25, a development run, 129 s for the flow: setup slack 18.7471 ns (slow; fast 19.6481),
+hold slack 0.1488 ns (fast; slow 0.6247), route_violations 0 (router 0, antenna nets 0,
+KLayout DRC 0), 155 cells without fill and tap cells, die 75.65 x 75.65 um (5723 um2). The
+paths and cells below are from the run before it, which was read in full; this run's were not
+read beyond these figures, and docs/flow_layout.png is that earlier run's picture.
 
 `signoff sim signoff/thule.toml flow --corner tt`, 2026-12-24, on the sequencer with its five
 latched results (win_ok, test_ok, zero_ok, rec_ok, off_ok): 126 s wall for the whole bench

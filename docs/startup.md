@@ -183,6 +183,49 @@ startup_20p and settle_err; ff_hot psrr_10k and startup_peak_seeds; ss_hot loop_
 and restart_peak; ss_cold window_margin, startup_seeds and vref_3sigma; tt the rows held there
 alone.
 
+## The self-test at every power-up: release, restart and reset figures
+
+From the self-test at every power-up on (rtl/thule_seq.sv), RST_N's release starts the whole
+self-test with no START, after a guard of 8 cycles with BUSY high and the monitors off; a
+power-on reset may release RST_N as soon as VDD reaches 1.62 V. The figures below come from
+development runs of the new sequence on 2026-12-25, outside sign-off: bgr's leaves extracted,
+the monitor's schematic, the sequencer as XSPICE gates, each corner's header as signoff writes
+it; times on the 1 us grid of each run's selftest.dat. The project rows powerup_selftest,
+reset_busy_held, reset_rerun_pass, reset_settle_err and guard_move hold the same in CI.
+
+Power-up self-test after the 1 ms ramp, RST_N released at VDD = 1.62 V (selftest bench with
+tramp = 1 ms; at ff_hot the test runs while VDD still rises to 1.98 V). Start-up is VREF within
+1% of its final value for good, from t = 0; restart is from TS0's fall (the zero state's end)
+to VREF within 1% of its final value.
+
+| corner | load | VREF in 1% (us) | release (us) | restart (us) | DONE (us) | pass | settle_err (mV) | restart peak (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2 pF | 766 | 900 | 17 | 1133.5 | 1 | 0.037 | 1.0105 |
+| tt | 20 pF | 769 | 900 | 32 | 1133.5 | 1 | 0.394 | 1.0065 |
+| ss_cold | 2 pF | 882 | 1000 | 26 | 1233.5 | 1 | 0.060 | 1.0084 |
+| ss_cold | 20 pF | 886 | 1000 | 41 | 1233.5 | 1 | 0.475 | 1.0051 |
+| ff_hot | 2 pF | 676 | 818 | 14 | 1051.5 | 1 | 0.017 | 1.0114 |
+| ff_hot | 20 pF | 679 | 818 | 27 | 1051.5 | 1 | 0.234 | 1.0009 |
+| fs_hot | 2 pF | 801 | 1000 | 25 | 1233.5 | 1 | 0.227 | 1.0087 |
+| fs_hot | 20 pF | 805 | 1000 | 42 | 1233.5 | 1 | 0.820 | 1.0031 |
+| ss_hot | 2 pF | 841 | 1000 | 11 | 1233.5 | 1 | 0.016 | 1.0149 |
+| ss_hot | 20 pF | 844 | 1000 | 25 | 1233.5 | 1 | 0.296 | 1.0060 |
+
+After the 10 us ramp at tt (`signoff sim signoff/thule.toml selftest --corner tt`, the same
+day): release at 9 us, VREF in 1% at 24 us (2 pF) and 39 us (20 pF), restart 17 and 32 us,
+DONE at 242.5 us, pass. The slowest restart, 42 us (fs_hot, 20 pF), is under half of the
+96-cycle RESTART wait; the restart wait is cut from data in the self-test's later work.
+
+Reset in the run and the guard (rerun bench, `signoff sim signoff/thule.toml rerun`, five
+corners, 2 pF): after the power-up run, START at 260 us (251 us after the release) runs the
+test again; RST_N is pulsed low for 2 us 108 us after START (the zero state) or 145 us after it
+(the restart, about 21 us after the zero state's end). At every corner and both pulse times
+BUSY stayed high from the pulse until the new run's DONE and fell on that edge (busy_held = 1),
+the new run read pass, and VREF stayed within 0.225 mV (fs_hot) of its final value from BUSY's
+fall on (0.018 mV at ss_hot). MON_EN rose 8.0 us after BUSY; VREF moved by 0.0009 (ff_hot) to
+0.009 mV (tt) in the guard, and the comparators' kick when MON_EN rose was 17.6 (tt), 19.9
+(ss_cold), 22.6 (fs_hot), 23.4 (ss_hot) and 24.2 mV (ff_hot).
+
 ## Where the figures stand
 
 - Every corner of signoff/thule.toml, mismatch and ramps (whole sign-off run of commit bfd6af0,
