@@ -696,10 +696,15 @@ from that run; each is marked model, schematic or extracted as below.
 
 ## Self-test sequence and timing
 
-The waits are rtl/thule_seq.sv's parameters, in CLK cycles; times at a {CLK_HZ / 1e6:g} MHz CLK from
-BUSY's rise. START passes a two-flop synchroniser and an edge register, so BUSY rises on the
-third CLK edge after START rises (2 to 3 us); a START already high when RST_N rises counts as a
-rising edge. Every output comes from a flip-flop; RST_N forces normal mode.
+The self-test runs at every power-up: RST_N forces normal mode with BUSY high (every output
+from a flip-flop, BUSY's set by the reset), and RST_N's release starts the run with no START;
+a power-on reset may release it as soon as VDD reaches 1.62 V. A rising edge of START in DONE
+runs it again: START passes a two-flop synchroniser and an edge register, so BUSY rises on the
+third CLK edge after START rises (2 to 3 us); START edges while BUSY is high, including one
+from a START already high at RST_N's release, are ignored. A reset at any point holds BUSY high
+until the new run's DONE. The waits are rtl/thule_seq.sv's parameters, in CLK cycles; times at a
+{CLK_HZ / 1e6:g} MHz CLK from BUSY's rise in a START run, or from RST_N's release in the
+power-up run, whose GUARD ends on the 8th CLK edge after the release (7 to 8 us).
 
 {seq}
 

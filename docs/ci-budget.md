@@ -16,9 +16,10 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 | tc, psrr, loop | 5 each | tc about 10 s each, the others a few s |
 | startup | 5 corners x (2 ramps x 2 loads) + 120 seeds + 40 (ss_cold at 1.98 V, 20 seeds, both ramps: row startup_peak_cold_1v98) + 80 (20 pF, 20 seeds, both ramps, fs_hot and ss_hot: rows startup_20p_seeds and startup_peak_20p_seeds) | about 2 s each |
 | window | 120 | about 3 s each (schematic part: the monitor) |
-| selftest | 120 (window_verdict) + 5 corners x 3 (function, 2 pF, 20 pF) | 20 to 30 s each with eight side by side, bgr extracted (about 10 s each before, schematic) |
+| selftest | 120 (window_verdict) + 5 corners x 3 (function, 2 pF, 20 pF) + 5 corners x 2 (the 1 ms ramp with 2 pF and 20 pF, row powerup_selftest) | 20 to 30 s each with eight side by side, bgr extracted (about 10 s each before, schematic); the 1 ms runs (1.05 to 1.27 ms simulated) under 2 min each beside other work |
+| rerun (design review R24, R25) | 5 corners x 2 (RST_N pulsed in the zero state and in the restart; the guard row shares the first) | about 600 us simulated each, about 1 to 2 min beside the rest |
 | idd | 1 (sequencer in transistors) | about 2 min |
-| faults | 1 command: 384 fault runs and a fault-free one, six at a time, faults in the schematics | the longest item: the runs' times add up to 10,400 s, 29 min, in the clean-clone run of commit 4f45c5f |
+| faults | 1 command: 384 fault runs and a fault-free one, six at a time, faults in the schematics | the longest item: the runs' times add up to 10,400 s, 29 min, in the clean-clone run of commit 4f45c5f; its hang guard is 50 min |
 | [[fault]] opamp_inputs_swapped | startup at five corners on a patched copy | under a minute |
 | selftest_tr (design review R15) | 1 (tt, the sequencer's netlist in transistors, CLK through 1 kohm) | about 6 min alone, 11 min beside the rest |
 | model | 5 commands (DC temperature sweep of bgr at three supplies, the window bench, a 300 us transient, the model in Icarus) | 45 to 75 s each |
@@ -27,15 +28,25 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 | vref_seeds (design review R17) | 5 commands (100 fixed seeds of bgr's operating point at the corner, four at a time) | about 2 min each beside the rest (116 to 132 s in a development run) |
 | logic | 1 command, no corner (logic bench and four reset simulations in Icarus) | 2 s |
 | flow | 1 command, no corner (the stock OpenROAD flow on the sequencer and its KLayout DRC) | about 2 to 3 min |
-| [[fault]] seq_zero_check_edge | make -B seq on a patched copy, then the logic bench | seconds |
+| [[fault]] seq_zero_check_edge, seq_no_powerup_run | make -B seq on a patched copy, then the logic bench | seconds each |
 | [[fault]] string_tap_six_units_low | model at five corners on a patched copy | about 2 min |
 | datasheet (make test, after the sign-off) | tools/datasheet.py on the run, into build/datasheet/ | seconds |
 
-Measured last: the whole `.ci/run` on a clean clone of commit 4f45c5f (the op-amp's slew boost,
+Measured last: the whole `.ci/run` on a clean clone of commit d815051 (the self-test at every
+power-up, its guard, the rerun bench and the 1 ms power-up runs) took 36 min 10 s on the
+8-core build machine with nothing else running (`make test` 2168 s, the spec check of
+signoff/thule.toml 1992 s, the planted faults 144 s; 260 CPU-minutes); the README's table and
+the datasheet are from that run. Each fault run simulates 275 us from this commit on (RST_N
+released at VDD = 1.62 V, the record 266 us after it) where it simulated 290 us. The run of
+commit 29566a4 before it took 44 min 55 s while development simulations shared the machine,
+and its faults bench stopped at its 30-minute guard with no coverage figure (a stretch row,
+so a note); the guard is 50 min since.
+
+Before that: the whole `.ci/run` on a clean clone of commit 4f45c5f (the op-amp's slew boost,
 384 faults, 80 more start-up runs), cloned beside the shared folder, took 40 min 22 s on the
 8-core build machine (`make test` 2420 s, the spec check of signoff/thule.toml 2223 s, the
 planted faults 156 s after it; 275 CPU-minutes in all, so about 34 minutes is the floor on
-eight cores); the README's table and the datasheet are from that run. The faults bench was the
+eight cores). The faults bench was the
 critical path: it began 8 min into the spec check and ran 29 min, six runs at a time, whose
 times add up to 10,400 s; seven of them (opens and shorts of the op-amp's bias devices XBR,
 XBN2, XBL and XSS) take 4,400 s of that. A run of commit 2fbc814 with eight fault runs at a time

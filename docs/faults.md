@@ -4,8 +4,12 @@ The specification's faults (10 ohm gate-drain, gate-source and drain-source shor
 with 10 fF opens at drain, source and gate) on every MOSFET of the core, mirror and op-amp:
 the core has none (pnp and res_high_po only), the mirror 8 (3 when first written), the op-amp 51 (52 then): 354 faults now (330 then). Each is
 planted in a copy of the netlist and the whole self-test runs on it at tt (tools/faults.py,
-the sign-off bench `faults`, or `make faults`). A fault is detected when the self-test's
-verdict is not pass.
+the sign-off bench `faults`, or `make faults`). A fault is detected only by the IP's own
+verdict: DONE = 1 with PASS = 0 at the record's end, or DONE never rising (design review R23).
+The bench's own check of VREF is not the IP's: a fault that ends with PASS = 1 and VREF outside
+1.000 V +/- 60 mV is an escape, of the worst class, and it is counted and listed first. Before
+R23 the bench's `pass` (DONE, PASS and VREF in its window) decided, so those faults counted as
+detected; the figures of the sections after the first one below were counted that way.
 
 ## Expected detection, by device group (before layout)
 
@@ -26,7 +30,45 @@ first escapes already seen.
 
 Expected overall: about 70 to 80% detected.
 
-## Measured
+## Measured by the IP's verdict
+
+The clean-clone CI run of commit d815051 (2026-12-25: the self-test at every power-up, RST_N
+released at VDD = 1.62 V, the guard; build/signoff/thule/spec/faults/tt/ of that run, tables
+from `python3 tools/faults.py --summary faults.csv`): 229 of 384 faults detected, 59.64%
+(stretch row fault_coverage, 90% asked). Counted the old way, with the bench's VREF check, the
+same run gives 235 of 384, 61.20%; the review's figure for the run of commit 9f25812 is 207 of
+324 by the IP's verdict (63.9%) against the 214 (66.05%) reported then.
+
+Escapes by class, the worst first:
+
+| escape class | faults |
+|---|---|
+| PASS with VREF outside 1.000 V +/- 60 mV: a wrong reference read good | 6 |
+| no visible effect in normal mode (device idle or redundant there) | 70 |
+| gate open: no DC gate current, the gate only slows | 47 |
+| shift inside every window | 23 |
+| diode-connected: the short changes nothing | 9 |
+
+The six wrong references, each with VREF at the record's end: XN1B gate-source short and XN1C
+gate-drain short, 1.136 V; XN2B gate-source short and XN2C gate-drain short, 0.869 V; XC2
+gate-drain short, 0.905 V; XTC1 gate-drain short, 0.902 V. All are in the op-amp's first stage
+(the three-high sink stacks XN1A..C and XN2A..C, the cascode XC2 and the tail's cascode XTC1):
+the short unbalances the first stage by a fixed offset that the loop carries into VREF, while
+VA, VG and VREF each still read inside their monitor windows and the zero state and the
+restart work as in a good part: the IP's VREF window, cut from the supply-referred string, is
+wider than the specification's +/- 60 mV at tt and 1.8 V, since it passed 0.869 and 1.136 V
+here. The review counted seven such faults in the run of commit 89bfa7b, on these six devices
+and XPBN; in this run XPBN's gate-drain short ends at 1.053 V (inside +/- 60 mV, an escape of
+the class "shift inside every window") and its gate-source short leaves VREF at 0 V, which
+the IP reads fail. Closing these escapes, by a tighter VREF window or a check that sees the
+first stage's offset, is the self-test's later work.
+
+By cell: mirror 33 of 48, op-amp 196 of 336 (the core has no MOSFET). By fault: gate-drain
+shorts 36 of 64, gate-source shorts 52 of 64, drain-source shorts 40 of 64, drain opens 41 of
+64, source opens 43 of 64, gate opens 17 of 64. The group table below was not redone for this
+run.
+
+## Measured (the bench's verdict, before R23)
 
 Latest: the clean-clone CI run of commit 4f45c5f (2026-12-25), with the op-amp's start-up slew
 boost: 230 of 384 faults detected, 59.9% (stretch row fault_coverage, 90% asked). The boost's

@@ -135,3 +135,20 @@ faults to the specification's list, 4 of them detected, and one fault that was c
 the restart's timing (XPBN's source open) now restarts in a good part's time: fault_coverage
 59.9% of 384 against 64.12% of 354 before (docs/faults.md). idd_normal, loop_pm and the VREF
 spread over 100 seeds are as before within their run-to-run figures (README's table).
+
+# Review of commit 89bfa7b: R23 to R25
+
+The review found three faults between the sequencer, the benches and the system that uses
+BUSY. "CI run" below is the clean-clone `.ci/run` of commit d815051 (2026-12-25, green, 36 min 10 s), the run of
+the README's table; "development runs" are `signoff sim signoff/thule.toml BENCH` on the same
+circuit, 2026-12-25 (docs/startup.md).
+
+| finding | case or row | figure | result |
+|---|---|---|---|
+| R23: tools/faults.py counted the bench's own VREF check as the IP's detection; a fault that leaves PASS = 1 with VREF out of its window was neither counted nor listed | tools/faults.py counts a fault as detected only by the IP's own bits (DONE = 1 with PASS = 0, or DONE low at the record's end: the selftest bench's ip_done and ip_pass); PASS = 1 with VREF outside 1.000 V +/- 60 mV is its own escape class, printed as pass_vref_out and listed first (escapes.csv, docs/faults.md, the README's opening); tests/test_faults.py counts known records of each kind in both orders | CI run: 229 of 384 faults detected by the IP's verdict, 59.64% (235, 61.20%, counted the old way on the same run); pass_vref_out 6 (VREF 0.869 to 1.136 V: gate shorts of XN1B, XN1C, XN2B, XN2C, XC2, XTC1); the review's figure for commit 9f25812 is 207 of 324, 63.9%, against the 66.05% reported then | met: counted and listed honestly; the coverage itself stays a listed miss (stretch row, 90% asked) |
+| R24: RST_N cleared BUSY in every state, so a reset in the zero state or the restart showed a dead reference as ready; after a power-on reset BUSY was low while the reference started | the self-test at every power-up: BUSY's flip-flop set by the reset, RST_N's release runs the whole self-test with no START, START reruns it from DONE (rtl/thule_seq.sv); project rows powerup_selftest (RST_N released at VDD = 1.62 V, 10 us and 1 ms ramps, 2 and 20 pF, five corners), reset_busy_held, reset_rerun_pass and reset_settle_err (rerun bench: RST_N pulsed low in the zero state and in the restart, five corners); logic bench cases (BUSY high in reset, the power-up run with no START, reset in each of the nine states followed by a new run); the planted logic fault seq_no_powerup_run (reset left in DONE), caught by logic_bench; the reset test (every flip-flop unknown) on the RTL and the gates | CI run: powerup_selftest 1 in all 20 runs; reset_busy_held 1 and reset_rerun_pass 1 in all 10 runs; reset_settle_err at most 0.225 mV (fs_hot, pulse in the zero state); logic_bench 0 failures of 52 cases (2 listed misses: the high-edge comparators stuck low, signoff/pending); logic_reset 0 unknowns; the planted fault seq_no_powerup_run caught in the CI run (32 logic-bench failures in a development run). Development runs: after the 1 ms ramp the slowest restart is 42 us (fs_hot, 20 pF) and DONE comes 233.5 us after the release (docs/startup.md) | met |
+| R25: BUSY and MON_EN rose on one clock edge, so the comparators' gate charge kicked VREF as the regulators were told to hold it | GUARD: 8 cycles with BUSY high and MON_EN low before the monitors power up, in every run; project row guard_move (VREF's largest move from BUSY's rise to 7.5 us after it, five corners, at most 1 mV); the logic bench checks MON_EN 8 cycles after BUSY on START runs and 8 edges after the release on power-up runs; the RTL bench checks the GUARD segment of every run | CI run: guard_move at most 0.009 mV (tt), against the comparators' kick at MON_EN's rise of 17.6 (tt) to 24.2 mV (ff_hot) in the development run of the rerun bench; MON_EN rises 8.0 us after BUSY at every corner | met |
+
+The RTL's comments on W_GUARD, W_ON and W_OFF name these runs; the datasheet's sequence table
+(tools/datasheet.py, from rtl/thule_seq.sv) has the GUARD state. The idd bench now holds RST_N
+low (normal mode, monitors off), since a release would start the power-up run.
