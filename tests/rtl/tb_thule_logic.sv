@@ -121,22 +121,27 @@ module tb_thule_logic;
     #1000 busy_in_reset = ({MON_EN, TM, TS0, BUSY, DONE, PASS} === 6'b000100);
   endtask
 
-  // Releases RST_N 20 us after the power-up, 300 ns after a clock edge, START low, and waits
-  // for the power-up run's DONE (at most 400 cycles). busy_held: BUSY stayed high from the
-  // release to DONE; guard_ok: MON_EN rose N_GUARD clock edges after the release.
-  bit busy_held, guard_ok;
-  task automatic run_test();
+  // Waits for DONE, at most 400 clock cycles (a run is 234).
+  task automatic wait_done();
     int k;
-    #18500;
-    @(posedge CLK);
-    t_busy_dn = -1;
-    t_men_up = -1;
-    #300 RST_N = 1'b1;
     k = 0;
     while (DONE !== 1'b1 && k < 400) begin
       @(posedge CLK);
       k++;
     end
+  endtask
+
+  // Releases RST_N 20 us after the power-up, 300 ns after a clock edge, START low, and waits
+  // for the power-up run's DONE (at most 400 cycles). busy_held: BUSY stayed high from the
+  // release to DONE; guard_ok: MON_EN rose N_GUARD clock edges after the release.
+  bit busy_held, guard_ok;
+  task automatic run_test();
+    #18500;
+    @(posedge CLK);
+    t_busy_dn = -1;
+    t_men_up = -1;
+    #300 RST_N = 1'b1;
+    wait_done();
     #100;
     busy_held = busy_in_reset && (t_busy_dn < 0 || t_busy_dn >= t_done_up);
     guard_ok = t_men_up > t_rel + (N_GUARD - 1) * T_CLK && t_men_up < t_rel + N_GUARD * T_CLK;
@@ -145,15 +150,10 @@ module tb_thule_logic;
   // From DONE: raises START away from a clock edge and waits for the new DONE (at most 400
   // cycles); guard_ok: BUSY rose N_GUARD cycles before MON_EN.
   task automatic start_run();
-    int k;
     @(posedge CLK);
     #237 START = 1'b1;
     #3000 START = 1'b0;
-    k = 0;
-    while (DONE !== 1'b1 && k < 400) begin
-      @(posedge CLK);
-      k++;
-    end
+    wait_done();
     #100;
     guard_ok = (t_men_up - t_busy_up) == N_GUARD * T_CLK;
   endtask
@@ -209,7 +209,6 @@ module tb_thule_logic;
 
   initial begin
     real supplies[3];
-    int k;
     bit ok;
     $timeformat(-6, 3, " us", 0);
     if (!$value$plusargs("cases=%s", cases_dir)) $fatal(1, "tb_thule_logic: +cases=DIR not given");
@@ -291,11 +290,7 @@ module tb_thule_logic;
     #2000 START = 1'b0;
     wait_state(3);  // TEST
     #300 START = 1'b1;
-    k = 0;
-    while (DONE !== 1'b1 && k < 400) begin
-      @(posedge CLK);
-      k++;
-    end
+    wait_done();
     ok = 1'b1;
     repeat (300) begin
       @(posedge CLK);
