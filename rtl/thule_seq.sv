@@ -29,14 +29,16 @@
 //
 // W_GUARD: BUSY high with the monitors off before MON_EN rises, for the system to take hold of
 // VREF while it is still clean (R25). The comparators' kick at MON_EN's rise is 17.6 to 24.2 mV
-// (2 pF, five corners, rerun bench, 2026-12-25); in the 8 cycles before it VREF moved by 9 uV or
-// less there (row guard_move). 8 cycles give a system clocked from the same 1 MHz several edges
-// to hold VREF; nothing in the reference needs them.
+// (rerun bench, 2 pF, five corners, 2026-12-25, bgr's leaves extracted, the monitor's
+// schematic); in the 8 cycles before it VREF moved by 9 uV or less there (row guard_move).
+// 8 cycles give a system clocked from the same 1 MHz several edges to hold VREF; nothing in
+// the reference needs them.
 //
 // W_ON: after RST_N's release at VDD = 1.62 V, GUARD and ON give the reference 72 us to start
-// before SAMPLE: the slowest start-up with 20 pF is 37.8 us from VDD reaching 1.62 V
-// (row startup_20p, clean-clone CI run of commit 4f45c5f); the power-up self-test passes after
-// the 10 us and the 1 ms ramp at the five corners with 2 pF and 20 pF (row powerup_selftest).
+// before SAMPLE: the slowest start-up with 20 pF is 37.8 us from VDD reaching 1.62 V (row
+// startup_20p, clean-clone CI run of commit d815051, bgr's leaves extracted); the power-up
+// self-test passes after the 10 us and the 1 ms ramp at the five corners with 2 pF and 20 pF
+// (row powerup_selftest, the same run).
 //
 // W_OFF: when MON_EN falls, the six comparator input gates kick VREF (a node of about
 // 200 kohm) by up to -36 and +15 mV (2 pF load; 20 pF: -4 and +2 mV), and the loop rings
@@ -45,9 +47,10 @@
 // 5.4 us after MON_EN fell (ff_hot, 2 pF; tt 5.2, ss_cold 4.3; 20 pF 0.1 to 2.7 us) and
 // within 0.2 mV by 15.0 us (ff_hot, 20 pF). 16 cycles at 1 MHz: three times the slowest
 // 2 mV settling, and 0.2 mV at every corner and load. With the guard and the power-up run
-// (2026-12-25): VREF within 0.394 mV of its final value from BUSY's fall on (selftest bench,
-// tt, 20 pF; 0.036 mV with 2 pF) and within 0.225 mV at the five corners after a reset in the
-// zero state or the restart (rerun bench, 2 pF, fs_hot).
+// (2026-12-25, development runs, bgr's leaves extracted, the monitor's schematic): VREF within
+// 0.394 mV of its final value from BUSY's fall on (selftest bench, tt, 20 pF; 0.036 mV with
+// 2 pF) and within 0.225 mV at the five corners after a reset in the zero state or the
+// restart (rerun bench, 2 pF, fs_hot).
 
 module thule_seq #(
     parameter int unsigned W_GUARD   = 8,   // BUSY high, monitors off (see above)

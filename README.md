@@ -143,8 +143,10 @@ specification is built. The datasheet, docs/datasheet.md, comes from the same ru
 | DONE, PASS | out | DONE rises at the end; PASS = 1 reads pass while DONE |
 
 Self-test sequence (rtl/thule_seq.sv, waits in CLK cycles): GUARD 8 (BUSY high, monitors still
-off: the comparators' gates kick VREF by 17.6 to 24.2 mV when they power up, rerun bench, and
-VREF moves by 9 uV or less in the guard, project row guard_move), ON 64 (monitors on), SAMPLE
+off: the comparators' gates kick VREF by 17.6 to 24.2 mV when they power up, in a development
+run of the rerun bench on 2026-12-25, bgr's leaves extracted and the monitor's schematic, and
+VREF moves by 9 uV or less in the guard, project row guard_move in the table above), ON 64
+(monitors on), SAMPLE
 (win_ok), TEST 16 (OPN on the held level VTS; test_ok), ZERO 32 (VTS at 0 V and Iz into OPP;
 zero_ok: VREF under its low edge, VG over its high edge), RESTART 96 (normal mode; the core
 restarts through the start-up), CHECK (rec_ok), OFF 16 (monitors off, BUSY still high: the

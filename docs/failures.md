@@ -567,3 +567,13 @@ said otherwise).
   once before any run; the START run's rise is BUSY's second, not its first.
 - Fix: the bench takes BUSY's rise 2 (and DONE's rise 2, RST_N's rise 2) and says why beside
   the measure.
+
+## The faults bench cut short on a loaded machine
+- Symptom: in the clean-clone CI run of commit 29566a4 (44 min 55 s, green) the row
+  fault_coverage had no value: "the command of bench faults had not finished after 30 minutes".
+- Cause: the fault runs add up to about 29 min at six at a time on a quiet machine, and
+  development simulations shared the machine during that CI run; the bench's hang guard was
+  30 min, with no room for load.
+- Fix: the guard is 50 min (signoff/thule.toml); the clean-clone CI runs of commits d815051
+  and fac37b4, on a quiet machine, measured the coverage (59.64%) in 36 min 10 s and 34 min
+  13 s in all.

@@ -33,7 +33,8 @@ Expected overall: about 70 to 80% detected.
 ## Measured by the IP's verdict
 
 The clean-clone CI run of commit d815051 (2026-12-25: the self-test at every power-up, RST_N
-released at VDD = 1.62 V, the guard; build/signoff/thule/spec/faults/tt/ of that run, tables
+released at VDD = 1.62 V, the guard; faults planted in the schematics of bgr's leaves, the
+monitor's schematic, the sequencer's gate view, tt; build/signoff/thule/spec/faults/tt/ of that run, tables
 from `python3 tools/faults.py --summary faults.csv`): 229 of 384 faults detected, 59.64%
 (stretch row fault_coverage, 90% asked). Counted the old way, with the bench's VREF check, the
 same run gives 235 of 384, 61.20%; the review's figure for the run of commit 9f25812 is 207 of
