@@ -10,7 +10,7 @@
 * release at 1.62 V), and the release starts the power-up self-test, in which the START edge
 * is ignored. RST_N and START come through 1 kohm with 5 ns edges. VREF carries 2 pF, each
 * digital output 20 fF.
-* pass = 1 only when, at 290 us, DONE = 1, PASS reads pass, and VREF is within 1.000 V +/- 60 mV
+* pass = 1 only when, at 250 us, DONE = 1, PASS reads pass, and VREF is within 1.000 V +/- 60 mV
 * in normal mode; the other figures are those of benches/selftest.sp.
 .include $ROOT/cells/bgr.spice
 .include $ROOT/cells/monitor.spice
@@ -29,7 +29,7 @@ Cbusy busy 0 20f
 Cdone done 0 20f
 Cpass pass 0 20f
 .save v(vref) v(done) v(pass) v(busy) v(vdd) v(xdut.xana.vg) v(xdut.ts0)
-.tran 0.1u 290u
+.tran 0.1u 250u
 .control
 set num_threads=1
 run
@@ -45,9 +45,9 @@ let t_busy = -1
 let t_ts0 = -1
 let m_vg_zero = -1
 let m_vref_zero = -1
-meas tran m_vref_end find v(vref) at=290u
-meas tran done_end find v(done) at=290u
-meas tran pass_end find v(pass) at=290u
+meas tran m_vref_end find v(vref) at=250u
+meas tran done_end find v(done) at=250u
+meas tran pass_end find v(pass) at=250u
 meas tran t_done when v(done)=$half_v rise=1
 meas tran t_busy when v(busy)=$half_v fall=1
 meas tran t_ts0 when v(xdut.ts0)=$half_v fall=1
@@ -62,8 +62,8 @@ if t_busy gt 0
   set t_busy_s = "$&t_busy"
   let v_hi = 9.99
   let v_lo = -9.99
-  meas tran v_hi max v(vref) from=$t_busy_s to=290u
-  meas tran v_lo min v(vref) from=$t_busy_s to=290u
+  meas tran v_hi max v(vref) from=$t_busy_s to=250u
+  meas tran v_lo min v(vref) from=$t_busy_s to=250u
   let e_hi = v_hi - m_vref_end
   let e_lo = m_vref_end - v_lo
   let settle_err_mv = 1e3*(e_hi + e_lo + abs(e_hi - e_lo))/2

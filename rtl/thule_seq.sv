@@ -40,6 +40,17 @@
 // self-test passes after the 10 us and the 1 ms ramp at the five corners with 2 pF and 20 pF
 // (row powerup_selftest, the same run).
 //
+// W_RESTART: the zero state ends straight into normal mode and CHECK reads the bits through the
+// two synchroniser flops, so every node must be inside its window W_RESTART - 1 cycles after
+// TS0 falls. The slowest good restart (TS0's fall to all six bits reading inside, selftest
+// bench's t_restart_us; development run of the sign-off configuration's selftest rows,
+// 2026-12-25, bgr's leaves extracted, the monitor's schematic, the sequencer's gates) is
+// 29.06 us: ss_cold with 20 pF over 20 seeds (27.01 us at the five corners with 20 pF, fs_hot;
+// 25.37 us over seeds with 2 pF, ss_cold, 1.62 V; 9.76 us at the fastest, ss_hot). The project's
+// rows restart_time* hold it under 37 us, and 48 cycles give 47 us: 1.27 times the row's limit,
+// room for a CLK up to 27% fast, and 1.6 times the slowest good restart. A fault that slows the
+// restart past 47 us (the specification's start-up is 50 us) reads fail (design review R20).
+//
 // W_OFF: when MON_EN falls, the six comparator input gates kick VREF (a node of about
 // 200 kohm) by up to -36 and +15 mV (2 pF load; 20 pF: -4 and +2 mV), and the loop rings
 // for a few us. In the selftest bench with W_OFF = 64 (2026-12-24; tt, ss_cold and ff_hot,
@@ -57,7 +68,7 @@ module thule_seq #(
     parameter int unsigned W_ON      = 64,  // monitors settle; the reference has started (see above)
     parameter int unsigned W_TEST    = 16,  // test mode (OPN on VTS) settles
     parameter int unsigned W_ZERO    = 32,  // zero stimulus: VREF falls, VG rails high
-    parameter int unsigned W_RESTART = 96,  // every good part recovers (29 to 72 us over corners), a slow one does not
+    parameter int unsigned W_RESTART = 48,  // every good part restarts, a slow one does not (see above)
     parameter int unsigned W_OFF     = 16   // monitors off, BUSY high: VREF settles (see below)
 ) (
     input  logic CLK,

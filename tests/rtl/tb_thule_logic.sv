@@ -15,7 +15,9 @@
 //   stuck comparator     each of the six bits stuck high and stuck low (tt): reads fail
 //   VREF stuck           VREF held at 0.30 V, and at 1.40 V, in every state (tt): reads fail
 //   no collapse          the zero state never reached (t_collapse_us = 1e9, tt): reads fail
-//   slow restart         t_restart_us = 150, more than the 96 us wait (tt): reads fail
+//   restart time         t_restart_us = 44, inside the 47 us that the 48-cycle wait leaves
+//                        before CHECK reads the bits: reads pass; t_restart_us = 50: reads
+//                        fail (tt)
 //   half a zero state    VREF stays at its normal value while VG rails; and VG's high edge
 //                        out of reach while VREF falls (tt): each reads fail
 //   START at release     START already high when RST_N rises: the power-up run alone, which
@@ -248,8 +250,11 @@ module tb_thule_logic;
     m.t_collapse_us = 1.0e9;
     expect_fail("no collapse in the zero state");
     new_part("tt", 1.8, 27.0);
-    m.t_restart_us = 150.0;
-    expect_fail("slow restart (150 us, wait 96 us)");
+    m.t_restart_us = 44.0;
+    expect_pass("restart in 44 us (wait 48 cycles)");
+    new_part("tt", 1.8, 27.0);
+    m.t_restart_us = 50.0;
+    expect_fail("slow restart (50 us, wait 48 cycles)");
     // VG rails but VREF stays at its normal value in the zero state (the zero check needs both)
     new_part("tt", 1.8, 27.0);
     m.vref_zero = m.vref_v27;

@@ -1,5 +1,5 @@
 // Self-checking Icarus bench of rtl/thule_seq.sv at its product waits (GUARD 8, ON 64,
-// TEST 16, ZERO 32, RESTART 96, OFF 16). A run starts at RST_N's release (the power-up run,
+// TEST 16, ZERO 32, RESTART 48, OFF 16). A run starts at RST_N's release (the power-up run,
 // no START) and at each START rising edge in DONE; BUSY is high from RST_N's fall to DONE.
 //
 // A behavioural model of the monitored reference answers the sequencer's controls with
@@ -15,7 +15,7 @@
 //   F_TEST       VA below its low edge in test mode (a_lo = 0)                -> test_ok = 0
 //   F_ZERO_G     VG does not rail in the zero state (g_hi = 0)                -> zero_ok = 0
 //   F_ZERO_R     VREF does not fall in the zero state (r_lo = 1)              -> zero_ok = 0
-//   F_REC        recovery takes 150 us, longer than RESTART (96 us)           -> rec_ok = 0
+//   F_REC        recovery takes 50 us, longer than RESTART (48 us) less 1 us  -> rec_ok = 0
 //   F_OFF        g_lo stuck high, also while the monitors are off              -> off_ok = 0
 // Every run also checks the end of the test (review R13): MON_EN falls N_OFF cycles before
 // BUSY falls, DONE rises on the edge where BUSY falls, and in between MON_EN = 0 with BUSY
@@ -28,7 +28,7 @@
 module tb_thule_seq;
 
   localparam int T_CLK = 1000;  // 1 MHz
-  localparam int N_GUARD = 8, N_ON = 64, N_TEST = 16, N_ZERO = 32, N_RESTART = 96, N_OFF = 16;
+  localparam int N_GUARD = 8, N_ON = 64, N_TEST = 16, N_ZERO = 32, N_RESTART = 48, N_OFF = 16;
   localparam logic [5:0] RESET_OUT = 6'b000100;  // {MON_EN, TM, TS0, BUSY, DONE, PASS} in reset
 
   logic CLK = 1'b0;
@@ -84,7 +84,7 @@ module tb_thule_seq;
     #130;
     forever begin
       int rec;
-      rec = (fault == F_REC) ? 150 : rec_us;
+      rec = (fault == F_REC) ? 50 : rec_us;
       if (TS0 === 1'b1 && $time - t_ts0_up >= 3000) collapsed = 1;
       if (TS0 !== 1'b1 && collapsed && $time - t_ts0_dn >= rec * 1000) collapsed = 0;
       if (MON_EN !== 1'b1 || $time - t_mon < 5000) begin

@@ -116,7 +116,7 @@ Other figures, each from one run named beside it (schematic, nominal devices):
 
 | figure | value | run |
 |---|---|---|
-| sequencer netlist | 118 sky130_fd_sc_hd cells (1382.58 um2; 32 dfrtp_1 and 4 dfstp_1, the flip-flops that the reset sets) and 6 output buffers: 124 cells, 1596 transistors | `make seq` (synth/thule_seq.ys) |
+| sequencer netlist | 117 sky130_fd_sc_hd cells (1370.06 um2; 31 dfrtp_1 and 4 dfstp_1, the flip-flops that the reset sets) and 6 output buffers: 123 cells, 1581 transistors | `make seq` (synth/thule_seq.ys) |
 | RTL bench | 185 checks passed, 0 failed | `make rtl-test` |
 | one whole-circuit run, sequencer in transistors | 5 min 38 s at tt | the first selftest bench (2026-12-23: sequencer netlist in transistors, 240 us simulated), `signoff sim ... selftest --corner tt` |
 | one whole-circuit run, sequencer as XSPICE gates | 31 s for the three cases of ss_cold (2 pF, 20 pF, the row's own), run side by side, bgr extracted | `signoff sim signoff/thule.toml selftest --corner ss_cold --samples 0`, 2026-12-24, the machine otherwise idle, on the leaves before the last start-up change (hold capacitor and injector ratio) |
@@ -148,13 +148,16 @@ run of the rerun bench on 2026-12-25, bgr's leaves extracted and the monitor's s
 VREF moves by 9 uV or less in the guard, project row guard_move in the table above), ON 64
 (monitors on), SAMPLE
 (win_ok), TEST 16 (OPN on the held level VTS; test_ok), ZERO 32 (VTS at 0 V and Iz into OPP;
-zero_ok: VREF under its low edge, VG over its high edge), RESTART 96 (normal mode; the core
-restarts through the start-up), CHECK (rec_ok), OFF 16 (monitors off, BUSY still high: the
+zero_ok: VREF under its low edge, VG over its high edge), RESTART 48 (normal mode; the core
+restarts through the start-up: every node must read inside its window 47 us after the zero
+state's end, and the slowest good restart is under the project rows restart_time,
+restart_time_seeds and restart_time_20p_seeds' 37 us, so a restart that a fault slows past
+47 us reads fail, design review R20), CHECK (rec_ok), OFF 16 (monitors off, BUSY still high: the
 comparators' input gates kick VREF by up to 36 mV when they let go, and VREF settles), DONE
 (BUSY falls and DONE rises on one edge); PASS = win_ok & test_ok & zero_ok & rec_ok & off_ok,
 where off_ok, latched at the end of OFF, says that all six comparator bits read low with the
 monitors off (the comparators hold their outputs low while off): a comparator stuck high reads
-like a good one in every state with the monitors on, and only this check shows it. About 234
+like a good one in every state with the monitors on, and only this check shows it. About 186
 cycles. A reset at any point holds BUSY high and starts a whole new run on its release (project
 rows reset_busy_held, reset_rerun_pass and reset_settle_err: RST_N pulsed low in the zero state
 and in the restart, five corners). BUSY low means VREF is valid: from BUSY's fall on, VREF stays within 2 mV of its final

@@ -26,7 +26,7 @@ first escapes already seen.
 | bias legs | XPT XPS XNSB1..3 XPC XNCB XNCB2 XTBN XTBP XPBN XPBP | about half | they set the tail, sink, cascode and top-source biases with wide margins: many faults shift a bias that the loop absorbs |
 | bias start-up | XSC XSD1..5 XSPD XSCAP XSIN XSIP XSS | nearly all escape | idle once the bias runs; a fault shows only if it keeps the bias from starting or loads it in regulation (design review R8) |
 | IBN line | XENP XENN XIC XIS XID XIP | the faults that kill IBN | IBN feeds the monitors only while MON_EN = 1; a dead line leaves the comparators unbiased (bits low: fail), a line that is only weaker still decides correctly |
-| o1 clamp | XCL | shorts detected, opens escape | idle in regulation; an open should only slow the restart, which 96 cycles are expected to cover |
+| o1 clamp | XCL | shorts detected, opens escape | idle in regulation; an open should only slow the restart, which the 48-cycle wait bounds at 47 us |
 
 Expected overall: about 70 to 80% detected.
 
