@@ -10,13 +10,15 @@
 #                in docs/crossings.md, misses too
 #   make seeds   200 seeds of the start-up after the 1 ms ramp and 50 of the self-test at ss and sf,
 #                -40 C, passives low, both supplies (outside CI), recorded in docs/seeds.md
+#   make seq-trace  the sequencer's netlist alone in transistors, its flip-flops compared cycle by
+#                cycle with the same netlist's Icarus run (outside CI: about an hour; docs/seq_trace.md)
 #   make headroom  the mirror legs' saturation margins at the 40 crossings (schematic leaves,
 #                outside CI), recorded in docs/headroom.md
 SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: release all test demo unit signoff pending faults blocks crossings seeds headroom datasheet clean
+.PHONY: release all test demo unit signoff pending faults blocks crossings seeds headroom seq-trace datasheet clean
 
 all: seq
 
@@ -96,6 +98,17 @@ headroom: seq
 	  --values build/signoff/headroom/spec/values.csv --readme docs/headroom.md --cases \
 	  --run "the headroom run \`make headroom\` of commit $$(git rev-parse --short HEAD) ($$(date +%F)): bgr's four leaves as schematics" \
 	  || rc=1; exit $$rc
+
+# The sequencer's netlist in transistors against its own Icarus run (design review R19): the
+# comparison's exit status is the target's.
+SC_V := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+seq-trace: seq
+	@mkdir -p build/seqtrace
+	cd build/seqtrace && ngspice -b ../../benches/seq_trace.sp > seq_trace.log 2>&1 && grep -q "seq_trace: written" seq_trace.log
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/seqtrace/trace.vvp $(SC_V)/primitives.v \
+	  $(SC_V)/sky130_fd_sc_hd.v build/seq/thule_seq.v tests/rtl/tb_seq_trace.sv
+	vvp -n build/seqtrace/trace.vvp > build/seqtrace/icarus.txt
+	$(PYTHON) tools/seq_trace.py --spice build/seqtrace/seqtrace.dat --icarus build/seqtrace/icarus.txt
 
 clean:
 	rm -rf build

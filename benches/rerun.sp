@@ -1,12 +1,12 @@
 * Thule-ref rerun: the power-up self-test, a START run with its guard, RST_N pulsed low inside it
 * The IP as in the selftest bench (thule_dig, the sequencer as XSPICE gates), on a 10 us supply
 * ramp with RST_N released at VDD = 1.62 V (trel), START low: the power-up self-test runs and
-* ends in DONE about 186 us later. START rises at tst = trel + 203 us (5 ns edge, through
+* ends in DONE about 194 us later. START rises at tst = trel + 211 us (5 ns edge, through
 * 1 kohm) and runs the test again: BUSY rises, then GUARD holds the monitors off for 8 cycles
 * before MON_EN rises (design review R25). At tst + prst RST_N is pulsed low for 2 us: prst = 108 us
 * falls in the zero state (VREF near 0 V, TS0 high), prst = 145 us in the restart, about 20 us
 * after the zero state's end, with VREF still on its way up (R24). BUSY must stay high through
-* the pulse and until the new run that the release starts reaches DONE; the record ends 218 us
+* the pulse and until the new run that the release starts reaches DONE; the record ends 226 us
 * after the release. VREF carries cload (2 pF; 20 pF in the project's rows), each digital output
 * 20 fF.
 * Printed:
@@ -33,9 +33,9 @@
 .include $ROOT/cells/thule_dig.spice
 .param tramp=10u
 .param trel={tramp*1.62/vdd}
-.param tst={trel + 203u}
+.param tst={trel + 211u}
 .param prst=108u
-.param tend={tst + prst + 220u}
+.param tend={tst + prst + 228u}
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 * CLK as in the selftest bench: a 1 MHz digital clock straight into the gates
 Aclk 0 clk clk_1m

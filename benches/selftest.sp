@@ -7,9 +7,10 @@
 * low. RST_N comes through 1 kohm with a 5 ns edge. VREF carries cload (2 pF; 20 pF, the
 * port's maximum load, in the project's own rows), each digital output 20 fF.
 * Sequence from the release: GUARD 8 cycles (BUSY high, monitors off, design review R25),
-* ON 64, SAMPLE, TEST 16, ZERO 32, RESTART 48, CHECK, OFF 16 (monitors off, BUSY still high:
+* ON 64, SAMPLE, TEST 16, ZERO 32, RESTART 48, CHECK, HIGH 8 (HC: VREF and VA over their
+* lowered high edges), OFF 16 (monitors off, BUSY still high:
 * VREF settles after the comparators' input gates let go, R13), then BUSY falls and DONE rises
-* on one edge about 186 us after the release; the record ends at tend, 218 us after the release.
+* on one edge about 194 us after the release; the record ends at tend, 226 us after the release.
 * pass = 1 only when, at tend, DONE = 1, PASS reads pass, and VREF is within 1.000 V +/- 60 mV
 * in normal mode. ip_done and ip_pass are the IP's own bits at tend (1 above VDD/2): the
 * faults bench counts a fault as detected by them alone (design review R23); ip_done = 1 and
@@ -19,7 +20,8 @@
 * the times of DONE and of BUSY's fall, settle_err_mv (the largest |VREF - VREF at tend| from
 * BUSY's fall to the end, R13) and vref_restart_peak_v (the largest VREF from the zero state's
 * end, TS0 falling, to BUSY's fall: the restart must not overshoot, R12) and t_restart_us (the
-* zero state's end to every comparator bit reading its node inside the window, below).
+* zero state's end to every comparator bit reading its node inside the window, below) and
+* t_high_us (HC's rise to VREF's and VA's high-edge bits reading high).
 .include $ROOT/cells/bgr.spice
 .include $ROOT/cells/monitor.spice
 .include $ROOT/build/seq/thule_seq_gates.spice
@@ -28,7 +30,7 @@
 .include $ROOT/cells/thule_dig.spice
 .param tramp=10u
 .param trel={tramp*1.62/vdd}
-.param tend={trel + 218u}
+.param tend={trel + 226u}
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 * CLK: a 1 MHz digital clock from t = 0 straight into the gates (CLK reaches no analog block).
 * As an analog pulse read by an adc_bridge, its edges made a run take 23 s at tt against 10 s;
@@ -46,7 +48,7 @@ Cbusy busy 0 20f
 Cdone done 0 20f
 Cpass pass 0 20f
 .save v(vref) v(done) v(pass) v(busy) v(vdd) v(xdut.xana.vg) v(xdut.ts0) v(xdut.mon_en)
-.save v(xdut.a_lo) v(xdut.a_hi) v(xdut.r_lo) v(xdut.r_hi) v(xdut.g_lo) v(xdut.g_hi)
+.save v(xdut.a_lo) v(xdut.a_hi) v(xdut.r_lo) v(xdut.r_hi) v(xdut.g_lo) v(xdut.g_hi) v(xdut.hc)
 .tran 0.1u {tend}
 .control
 set num_threads=1
@@ -65,6 +67,7 @@ let t_done = -1
 let t_busy = -1
 let t_ts0 = -1
 let t_men = -1
+let t_hc = -1
 let m_vg_zero = -1
 let m_vref_zero = -1
 meas tran m_vref_end find v(vref) at=$tend_s
@@ -74,6 +77,7 @@ meas tran t_done when v(done)=$half_v rise=1
 meas tran t_busy when v(busy)=$half_v fall=1
 meas tran t_ts0 when v(xdut.ts0)=$half_v fall=1
 meas tran t_men when v(xdut.mon_en)=$half_v fall=1
+meas tran t_hc when v(xdut.hc)=$half_v rise=1
 meas tran m_vg_zero find v(xdut.xana.vg) when v(xdut.ts0)=$half_v fall=1
 meas tran m_vref_zero find v(vref) when v(xdut.ts0)=$half_v fall=1
 * settle_err_mv: largest |VREF - VREF(end)| from BUSY's fall to the end (R13);
@@ -97,20 +101,33 @@ if t_busy gt 0
     let vref_restart_peak_v = m_restart_peak
   end
 end
-* t_restart_us: from the zero state's end (TS0 falling) to the last time, before MON_EN falls,
-* that all six comparator bits come to read every node inside its window (x_lo high, x_hi
-* low): the restart as the CHECK state sees it, less the synchronisers' two cycles. The
-* RESTART wait is cut from this figure (rtl/thule_seq.sv). Without that entry: 999 us.
+* t_restart_us: from the zero state's end (TS0 falling) to the last time, before the high-edge
+* check (HC rising), that all six comparator bits come to read every node inside its window
+* (x_lo high, x_hi low): the restart as the CHECK state sees it, less the synchronisers' two
+* cycles. The RESTART wait is cut from this figure (rtl/thule_seq.sv). Without that entry: 999 us.
 let t_restart_us = 999
-if (t_ts0 gt 0) & (t_men gt t_ts0)
+if (t_ts0 gt 0) & (t_hc gt t_ts0)
   let inwin = (v(xdut.a_lo) gt half) * (v(xdut.a_hi) lt half) * (v(xdut.r_lo) gt half)
   let inwin = inwin * (v(xdut.r_hi) lt half) * (v(xdut.g_lo) gt half) * (v(xdut.g_hi) lt half)
   set t_ts0_s = "$&t_ts0"
-  set t_men_s = "$&t_men"
+  set t_hc_s = "$&t_hc"
   let t_inw = -1
-  meas tran t_inw when inwin=0.5 rise=LAST from=$t_ts0_s to=$t_men_s
+  meas tran t_inw when inwin=0.5 rise=LAST from=$t_ts0_s to=$t_hc_s
   if t_inw gt t_ts0
     let t_restart_us = (t_inw - t_ts0)*1e6
+  end
+end
+* t_high_us: from HC's rise (the high-edge check, design review R22) to VREF's and VA's
+* high-edge bits both reading high; W_HIGH is cut from it. Without that entry: 999 us.
+let t_high_us = 999
+if (t_hc gt 0) & (t_men gt t_hc)
+  let hiok = (v(xdut.a_hi) gt half) * (v(xdut.r_hi) gt half)
+  set t_hc_s = "$&t_hc"
+  set t_men_s = "$&t_men"
+  let t_hok = -1
+  meas tran t_hok when hiok=0.5 rise=1 from=$t_hc_s to=$t_men_s
+  if t_hok gt t_hc
+    let t_high_us = (t_hok - t_hc)*1e6
   end
 end
 let ok = (done_end gt half) & (pass_end gt half) & (abs(m_vref_end - 1.0) le 0.06)
@@ -129,6 +146,7 @@ echo "t_busy_us = $&t_busy_us"
 echo "settle_err_mv = $&settle_err_mv"
 echo "vref_restart_peak_v = $&vref_restart_peak_v"
 echo "t_restart_us = $&t_restart_us"
+echo "t_high_us = $&t_high_us"
 * the datasheet's waveform (tools/datasheet.py): the saved vectors on a 1 us grid, in a plot of
 * their own, into selftest.dat (about 60 kB)
 set tp = $curplot

@@ -5,12 +5,15 @@
 * 1 kohm with 5 ns edges, starting once VDD has reached 1.62 V (12 us). This checks what the
 * gate view leaves out: the cells' own thresholds, drive and supply current at the supply ramp
 * and at reset release, and the clock's real edges into the flip-flops.
-* The IP powers up on a 10 us supply ramp. START rises when VDD reaches 1.62 V and is held; the
-* power-on reset releases RST_N at 30 us (this stimulus is older than the selftest bench's
-* release at 1.62 V), and the release starts the power-up self-test, in which the START edge
-* is ignored. RST_N and START come through 1 kohm with 5 ns edges. VREF carries 2 pF, each
-* digital output 20 fF.
-* pass = 1 only when, at 250 us, DONE = 1, PASS reads pass, and VREF is within 1.000 V +/- 60 mV
+* The IP powers up on a 10 us supply ramp. START rises at 20.7 us and is held; the power-on
+* reset releases RST_N at 30.7 us, and the release starts the power-up self-test, in which the
+* START edge is ignored. CLK rises at 12 us + n us and is high for 0.5 us: RST_N and START
+* change 0.7 us after a rising edge, in the clock's low phase, so that no flip-flop sees its
+* reset's release or its input move at its clock edge (design review R19). RST_N and START come
+* through 1 kohm with 5 ns edges. VREF carries 2 pF, each digital output 20 fF.
+* Tolerances: chgtol = 1e-17 and reltol = 1e-4 (trapezoidal), where ngspice's defaults let the
+* kit's flip-flops take D on the wrong edge or race (docs/failures.md).
+* pass = 1 only when, at 258 us, DONE = 1, PASS reads pass, and VREF is within 1.000 V +/- 60 mV
 * in normal mode; the other figures are those of benches/selftest.sp.
 .include $ROOT/cells/bgr.spice
 .include $ROOT/cells/monitor.spice
@@ -18,9 +21,9 @@
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vclk clk0 0 pulse(0 {vdd} 12u 5n 5n 495n 1u)
 Rclk clk0 clk 1k
-Vrst rst0 0 pwl(0 0 30u 0 30.005u {vdd})
+Vrst rst0 0 pwl(0 0 30.7u 0 30.705u {vdd})
 Rrst rst0 rstn 1k
-Vstart st0 0 pwl(0 0 {10u*1.62/vdd} 0 {10u*1.62/vdd+5n} {vdd})
+Vstart st0 0 pwl(0 0 20.7u 0 20.705u {vdd})
 Rstart st0 start 1k
 Xdut vdd 0 vref clk rstn start busy done pass thule
 .param cload=2p
@@ -29,7 +32,8 @@ Cbusy busy 0 20f
 Cdone done 0 20f
 Cpass pass 0 20f
 .save v(vref) v(done) v(pass) v(busy) v(vdd) v(xdut.xana.vg) v(xdut.ts0)
-.tran 0.1u 250u
+.options chgtol=1e-17 reltol=1e-4
+.tran 0.1u 258u
 .control
 set num_threads=1
 run
@@ -45,9 +49,9 @@ let t_busy = -1
 let t_ts0 = -1
 let m_vg_zero = -1
 let m_vref_zero = -1
-meas tran m_vref_end find v(vref) at=250u
-meas tran done_end find v(done) at=250u
-meas tran pass_end find v(pass) at=250u
+meas tran m_vref_end find v(vref) at=258u
+meas tran done_end find v(done) at=258u
+meas tran pass_end find v(pass) at=258u
 meas tran t_done when v(done)=$half_v rise=1
 meas tran t_busy when v(busy)=$half_v fall=1
 meas tran t_ts0 when v(xdut.ts0)=$half_v fall=1
@@ -62,8 +66,8 @@ if t_busy gt 0
   set t_busy_s = "$&t_busy"
   let v_hi = 9.99
   let v_lo = -9.99
-  meas tran v_hi max v(vref) from=$t_busy_s to=250u
-  meas tran v_lo min v(vref) from=$t_busy_s to=250u
+  meas tran v_hi max v(vref) from=$t_busy_s to=258u
+  meas tran v_lo min v(vref) from=$t_busy_s to=258u
   let e_hi = v_hi - m_vref_end
   let e_lo = m_vref_end - v_lo
   let settle_err_mv = 1e3*(e_hi + e_lo + abs(e_hi - e_lo))/2

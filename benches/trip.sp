@@ -32,7 +32,8 @@ CAL a_lo 0 5f
 CAH a_hi 0 5f
 CGL g_lo 0 5f
 CGH g_hi 0 5f
-XMON vdd 0 mon_en ib vref va vg r_lo r_hi a_lo a_hi g_lo g_hi monitor
+* HC (the high-edge check) low: the edges of normal mode
+XMON vdd 0 mon_en ib vref va vg r_lo r_hi a_lo a_hi g_lo g_hi 0 monitor
 
 .control
 set num_threads=1

@@ -20,7 +20,8 @@ Rtm tm 0 1k
 Rts0 ts0 0 1k
 Rmen men vdd 1k
 Cload vref 0 2p
-Xmon vdd 0 men ibn sref sva svg r_lo r_hi a_lo a_hi g_lo g_hi monitor
+* HC (the high-edge check) low: the windows of normal mode
+Xmon vdd 0 men ibn sref sva svg r_lo r_hi a_lo a_hi g_lo g_hi 0 monitor
 * ramp timing: settle S, slow ramp R across 80 mV, jump J between a node's two edges
 .param S=20u R=400u J=20u W=40m
 * VREF's edges at 0.45 and 0.68 VDD, VA's at 0.22 and 0.56, VG's at 0.12 and 0.53

@@ -4,6 +4,6 @@
 * benches use it to stay within one run's time budget; they include cells/thule.spice too.
 * Ports: VDD VSS VREF CLK RST_N START BUSY DONE PASS; CLK is a digital node in this view.
 .subckt thule_dig VDD VSS VREF CLK RST_N START BUSY DONE PASS
-Xana VDD VSS VREF r_lo r_hi a_lo a_hi g_lo g_hi MON_EN TM TS0 thule_analog
-Xseq VDD VSS CLK RST_N START a_lo a_hi r_lo r_hi g_lo g_hi MON_EN TM TS0 BUSY DONE PASS thule_seq_dig
+Xana VDD VSS VREF r_lo r_hi a_lo a_hi g_lo g_hi MON_EN TM TS0 HC thule_analog
+Xseq VDD VSS CLK RST_N START a_lo a_hi r_lo r_hi g_lo g_hi MON_EN TM TS0 HC BUSY DONE PASS thule_seq_dig
 .ends thule_dig

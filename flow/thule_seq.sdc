@@ -49,9 +49,9 @@ set_max_delay 20 -ignore_clock_latency -from [get_ports RST_N]
 # RST_N release: no removal check (see above).
 set_false_path -hold -from [get_ports RST_N]
 
-# Outputs MON_EN TM TS0 BUSY DONE PASS drive analog switches, enables and the system's
+# Outputs MON_EN TM TS0 HC BUSY DONE PASS drive analog switches, enables and the system's
 # pins, which act on them within the cycle: each must be settled 200 ns (20% of the period)
 # before the next clock edge. Nothing downstream samples them on CLK, so the minimum is 0.
-set ctrl_out [get_ports {MON_EN TM TS0 BUSY DONE PASS}]
+set ctrl_out [get_ports {MON_EN TM TS0 HC BUSY DONE PASS}]
 set_output_delay -max [expr {0.2 * $clk_period}] -clock clk $ctrl_out
 set_output_delay -min 0 -clock clk $ctrl_out

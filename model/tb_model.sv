@@ -25,17 +25,17 @@ module tb_model;
   logic CLK = 1'b0;
   logic RST_N = 1'b0, START = 1'b0;
   wire a_lo, a_hi, r_lo, r_hi, g_lo, g_hi;
-  wire MON_EN, TM, TS0, BUSY, DONE, PASS;
+  wire MON_EN, TM, TS0, HC, BUSY, DONE, PASS;
 
   thule_model m (
-      .MON_EN(MON_EN), .TM(TM), .TS0(TS0),
+      .MON_EN(MON_EN), .TM(TM), .TS0(TS0), .HC(HC),
       .a_lo(a_lo), .a_hi(a_hi), .r_lo(r_lo), .r_hi(r_hi), .g_lo(g_lo), .g_hi(g_hi)
   );
 
   thule_seq dut (
       .CLK(CLK), .RST_N(RST_N), .START(START),
       .a_lo(a_lo), .a_hi(a_hi), .r_lo(r_lo), .r_hi(r_hi), .g_lo(g_lo), .g_hi(g_hi),
-      .MON_EN(MON_EN), .TM(TM), .TS0(TS0), .BUSY(BUSY), .DONE(DONE), .PASS(PASS)
+      .MON_EN(MON_EN), .TM(TM), .TS0(TS0), .HC(HC), .BUSY(BUSY), .DONE(DONE), .PASS(PASS)
   );
 
   always #(T_CLK / 2) CLK = ~CLK;

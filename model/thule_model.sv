@@ -9,6 +9,9 @@
 // and os_E the comparator's offset referred to its input, string mismatch included:
 //   trip_E = k_E VDD + os_E
 //   E = MON_EN & (node > trip_E)              (r_ = VREF, a_ = VA, g_ = VG)
+// With HC = 1 (the high-edge check) the string's tap of r_lo is held at VSS, so every tap's
+// fraction above it becomes (k_E - k_r_lo) / (1 - k_r_lo) and every one at or below it 0:
+//   trip_E = max(0, (k_E - k_r_lo) / (1 - k_r_lo)) VDD + os_E        (the switch's drop left out)
 // States of the nodes:
 //   power-up      from time 0 (or power_up()): the zero values until t_start_us
 //   zero          t_collapse_us after TS0 rises: vref = vref_zero, va = va_zero, vg = VDD
@@ -31,7 +34,7 @@
 `timescale 1ns / 1ps
 
 module thule_model (
-    input  logic MON_EN, TM, TS0,                       // from the sequencer
+    input  logic MON_EN, TM, TS0, HC,                   // from the sequencer
     output logic a_lo, a_hi, r_lo, r_hi, g_lo, g_hi     // comparator bits, to the sequencer
 );
 
@@ -69,18 +72,25 @@ module thule_model (
   endfunction
 
   // trip point of edge e: 0 r_lo, 1 r_hi, 2 a_lo, 3 a_hi, 4 g_lo, 5 g_hi
+  function automatic real frac(input real k);
+    real f;
+    f = (HC === 1'b1) ? (k - k_r_lo) / (1.0 - k_r_lo) : k;
+    frac = (f > 0.0) ? f : 0.0;
+  endfunction
+
   function automatic real trip(input int e);
     case (e)
-      0: trip = k_r_lo * vdd + os_r_lo;
-      1: trip = k_r_hi * vdd + os_r_hi;
-      2: trip = k_a_lo * vdd + os_a_lo;
-      3: trip = k_a_hi * vdd + os_a_hi;
-      4: trip = k_g_lo * vdd + os_g_lo;
-      default: trip = k_g_hi * vdd + os_g_hi;
+      0: trip = frac(k_r_lo) * vdd + os_r_lo;
+      1: trip = frac(k_r_hi) * vdd + os_r_hi;
+      2: trip = frac(k_a_lo) * vdd + os_a_lo;
+      3: trip = frac(k_a_hi) * vdd + os_a_hi;
+      4: trip = frac(k_g_lo) * vdd + os_g_lo;
+      default: trip = frac(k_g_hi) * vdd + os_g_hi;
     endcase
   endfunction
 
-  // least distance of the three nodes inside their windows, in V (negative when outside)
+  // least distance of the three nodes inside their windows, in V (negative when outside);
+  // called in normal mode (HC = 0)
   function automatic real margin();
     real m;
     m = vref - trip(0);
@@ -139,7 +149,7 @@ module thule_model (
   // TS0's edges are taken here, before the nodes are evaluated, so that one block sees them
   // in order.
   logic ts0_seen = 1'b0;
-  always @(MON_EN or TM or TS0 or vdd or temp_c or wake or t_pwr
+  always @(MON_EN or TM or TS0 or HC or vdd or temp_c or wake or t_pwr
            or vref_v27 or vref_a1 or vref_a2 or vref_s or va_v27 or va_a1 or va_a2 or va_s
            or vg_v27 or vg_a1 or vg_a2 or vg_s
            or k_r_lo or os_r_lo or k_r_hi or os_r_hi or k_a_lo or os_a_lo or k_a_hi or os_a_hi

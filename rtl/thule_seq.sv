@@ -4,10 +4,11 @@
 // rising edge after DONE runs it again. A run: guard (BUSY high, monitors still off: a system
 // that follows BUSY holds VREF before the comparators' gates kick it, design review R25),
 // monitors on, window sample, test mode, zero stimulus, timed recovery in normal mode, window
-// check, monitors off and a settle wait with BUSY still high, then DONE with one pass/fail bit.
+// check, high-edge check, monitors off and a settle wait with BUSY still high, then DONE with one
+// pass/fail bit.
 // BUSY falls only after the comparators' input gates have let go of VREF and VREF has settled
 // again (review R13). Every output comes straight from a flip-flop. RST_N (asynchronous, active
-// low) forces normal mode with BUSY high: TM = TS0 = MON_EN = DONE = PASS = 0, BUSY = 1 (its
+// low) forces normal mode with BUSY high: TM = TS0 = HC = MON_EN = DONE = PASS = 0, BUSY = 1 (its
 // flip-flop is set, the others reset), so that BUSY is high from reset until the power-up run's
 // DONE and a reset in the zero state or the restart never shows a dead reference as ready
 // (review R24).
@@ -17,13 +18,21 @@
 // START are asynchronous to CLK and pass through two-flop synchronisers; the bits
 // are used only at the latch points, each at the end of a wait.
 //
-// Latched results, all five needed for PASS: win_ok (SAMPLE: every node inside its window),
+// Latched results, all six needed for PASS: win_ok (SAMPLE: every node inside its window),
 // test_ok (end of TEST: the same in test mode), zero_ok (end of ZERO: VREF below its low edge
 // and VG above its high edge), rec_ok (CHECK: every node inside again after the timed
-// recovery) and off_ok (end of OFF: every bit low, as the comparators hold their outputs low
-// while the monitors are off). off_ok is the check of the monitor itself: a comparator whose
-// output is stuck high reads like a good one in every state with the monitors on (x_lo of a
-// node inside its window, g_lo in the zero state), and only the off state shows it.
+// recovery), high_ok (end of HIGH: VREF and VA above their high edges, a_hi = r_hi = 1) and
+// off_ok (end of OFF: every bit low, as the comparators hold their outputs low while the
+// monitors are off). off_ok is the check of the monitor itself: a comparator whose output is
+// stuck high reads like a good one in every state with the monitors on (x_lo of a node inside
+// its window, g_lo in the zero state), and only the off state shows it. high_ok is its
+// counterpart for VREF's and VA's high-edge comparators stuck low (design review R22): no other
+// state takes VREF or VA above its high edge, so without it such a comparator reads like a good
+// one. In HIGH the sequencer raises HC, which holds the threshold string's tap t3 at VSS
+// (cells/win_string.spice): the taps above it fall to (k - 0.45) / 0.55 of VDD, VREF's high
+// edge to 0.42 VDD and VA's to 0.20 VDD, well under VREF and VA, while the reference runs in
+// normal mode. VG's high-edge bit is not read there (VG may sit at 0.23 V, near its lowered
+// edge of 0.15 VDD); g_hi stuck low already fails the zero check.
 //
 // Waits are counts of CLK cycles (1 MHz nominal).
 //
@@ -51,6 +60,13 @@
 // room for a CLK up to 27% fast, and 1.6 times the slowest good restart. A fault that slows the
 // restart past 47 us (the specification's start-up is 50 us) reads fail (design review R20).
 //
+// W_HIGH: VREF's and VA's high-edge bits read high 0.095 to 0.153 us after HC rises (selftest
+// bench's t_high_us, development run of the sign-off configuration's selftest rows, 2026-12-25:
+// five corners, both ramps and loads, 160 seeds; bgr's leaves extracted, the monitor's
+// schematic). The latch at HIGH's last cycle reads the bits of W_HIGH - 2 cycles after HC's
+// rise; 8 cycles leave 6 us, 39 times the slowest, and the project row high_time holds the
+// figure under 3 us.
+//
 // W_OFF: when MON_EN falls, the six comparator input gates kick VREF (a node of about
 // 200 kohm) by up to -36 and +15 mV (2 pF load; 20 pF: -4 and +2 mV), and the loop rings
 // for a few us. In the selftest bench with W_OFF = 64 (2026-12-24; tt, ss_cold and ff_hot,
@@ -69,6 +85,7 @@ module thule_seq #(
     parameter int unsigned W_TEST    = 16,  // test mode (OPN on VTS) settles
     parameter int unsigned W_ZERO    = 32,  // zero stimulus: VREF falls, VG rails high
     parameter int unsigned W_RESTART = 48,  // every good part restarts, a slow one does not (see above)
+    parameter int unsigned W_HIGH    = 8,   // high edges lowered: VREF and VA read above them
     parameter int unsigned W_OFF     = 16   // monitors off, BUSY high: VREF settles (see below)
 ) (
     input  logic CLK,
@@ -83,6 +100,7 @@ module thule_seq #(
     output logic MON_EN,
     output logic TM,
     output logic TS0,
+    output logic HC,
     output logic BUSY,
     output logic DONE,
     output logic PASS
@@ -94,7 +112,7 @@ module thule_seq #(
 
   // Counter width: holds the longest wait minus one.
   localparam int unsigned W_MAX = max2(max2(max2(W_ON, W_TEST), max2(W_ZERO, W_RESTART)),
-                                       max2(W_OFF, W_GUARD));
+                                       max2(max2(W_OFF, W_GUARD), W_HIGH));
   localparam int unsigned CW = (W_MAX > 2) ? $clog2(W_MAX) : 1;
 
   typedef enum logic [3:0] {
@@ -105,8 +123,9 @@ module thule_seq #(
     S_ZERO    = 4'd4,
     S_RESTART = 4'd5,
     S_CHECK   = 4'd6,
-    S_OFF     = 4'd7,
-    S_DONE    = 4'd8
+    S_HIGH    = 4'd7,
+    S_OFF     = 4'd8,
+    S_DONE    = 4'd9
   } state_t;
 
   // ---- synchronisers -------------------------------------------------------
@@ -144,6 +163,8 @@ module thule_seq #(
   wire all_in = a_in & r_in & g_in;
   // Zero state: VREF below its low edge and VG above its high edge.
   wire zero_seen = ~bits_s[3] & bits_s[0];
+  // HIGH: VREF and VA above their lowered high edges.
+  wire high_seen = bits_s[4] & bits_s[2];
 
   // ---- state and wait counter -------------------------------------------------
   state_t state, state_n;
@@ -158,6 +179,7 @@ module thule_seq #(
       S_TEST:    load = CW'(W_TEST - 1);
       S_ZERO:    load = CW'(W_ZERO - 1);
       S_RESTART: load = CW'(W_RESTART - 1);
+      S_HIGH:    load = CW'(W_HIGH - 1);
       S_OFF:     load = CW'(W_OFF - 1);
       default:   load = '0;
     endcase
@@ -172,7 +194,8 @@ module thule_seq #(
       S_TEST:    if (last) state_n = S_ZERO;
       S_ZERO:    if (last) state_n = S_RESTART;
       S_RESTART: if (last) state_n = S_CHECK;
-      S_CHECK:   state_n = S_OFF;
+      S_CHECK:   state_n = S_HIGH;
+      S_HIGH:    if (last) state_n = S_OFF;
       S_OFF:     if (last) state_n = S_DONE;
       S_DONE:    if (start_rise) state_n = S_GUARD;
       default:   state_n = S_GUARD;
@@ -181,13 +204,14 @@ module thule_seq #(
   end
 
   // ---- latched results ----------------------------------------------------------
-  logic win_ok, test_ok, zero_ok, rec_ok, off_ok;
-  logic win_ok_n, test_ok_n, zero_ok_n, rec_ok_n, off_ok_n;
+  logic win_ok, test_ok, zero_ok, rec_ok, high_ok, off_ok;
+  logic win_ok_n, test_ok_n, zero_ok_n, rec_ok_n, high_ok_n, off_ok_n;
   always_comb begin
     win_ok_n  = (state == S_SAMPLE) ? all_in : win_ok;
     test_ok_n = (state == S_TEST && last) ? all_in : test_ok;
     zero_ok_n = (state == S_ZERO && last) ? zero_seen : zero_ok;
     rec_ok_n  = (state == S_CHECK) ? all_in : rec_ok;
+    high_ok_n = (state == S_HIGH && last) ? high_seen : high_ok;
     // W_OFF cycles after MON_EN fell: the synchronisers have long passed the held-low bits.
     off_ok_n  = (state == S_OFF && last) ? (bits_s == '0) : off_ok;
   end
@@ -198,8 +222,9 @@ module thule_seq #(
   wire mon_n  = busy_n && (state_n != S_GUARD) && (state_n != S_OFF);
   wire tm_n   = (state_n == S_TEST) || (state_n == S_ZERO);
   wire ts0_n  = (state_n == S_ZERO);
+  wire hc_n   = (state_n == S_HIGH);
   wire done_n = (state_n == S_DONE);
-  wire pass_n = done_n & win_ok_n & test_ok_n & zero_ok_n & rec_ok_n & off_ok_n;
+  wire pass_n = done_n & win_ok_n & test_ok_n & zero_ok_n & rec_ok_n & high_ok_n & off_ok_n;
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
@@ -209,11 +234,13 @@ module thule_seq #(
       test_ok <= 1'b0;
       zero_ok <= 1'b0;
       rec_ok  <= 1'b0;
+      high_ok <= 1'b0;
       off_ok  <= 1'b0;
       MON_EN  <= 1'b0;
       BUSY    <= 1'b1;
       TM      <= 1'b0;
       TS0     <= 1'b0;
+      HC      <= 1'b0;
       DONE    <= 1'b0;
       PASS    <= 1'b0;
     end else begin
@@ -223,11 +250,13 @@ module thule_seq #(
       test_ok <= test_ok_n;
       zero_ok <= zero_ok_n;
       rec_ok  <= rec_ok_n;
+      high_ok <= high_ok_n;
       off_ok  <= off_ok_n;
       MON_EN  <= mon_n;
       BUSY    <= busy_n;
       TM      <= tm_n;
       TS0     <= ts0_n;
+      HC      <= hc_n;
       DONE    <= done_n;
       PASS    <= pass_n;
     end

@@ -105,11 +105,12 @@ module thule_seq #(
     parameter int unsigned W_TEST    = 16,
     parameter int unsigned W_ZERO    = 32,
     parameter int unsigned W_RESTART = 96,
+    parameter int unsigned W_HIGH    = 8,
     parameter int unsigned W_OFF     = 16
 ) ();
   typedef enum logic [3:0] {
     S_GUARD = 4'd0, S_ON = 4'd1, S_SAMPLE = 4'd2, S_TEST = 4'd3, S_ZERO = 4'd4,
-    S_RESTART = 4'd5, S_CHECK = 4'd6, S_OFF = 4'd7, S_DONE = 4'd8
+    S_RESTART = 4'd5, S_CHECK = 4'd6, S_HIGH = 4'd7, S_OFF = 4'd8, S_DONE = 4'd9
   } state_t;
 endmodule
 """
@@ -117,9 +118,11 @@ endmodule
 
 def test_sequence_from_rtl():
     w = d.rtl_waits(RTL)
-    assert w == {"W_GUARD": 8, "W_ON": 64, "W_TEST": 16, "W_ZERO": 32, "W_RESTART": 96, "W_OFF": 16}
+    assert w == {"W_GUARD": 8, "W_ON": 64, "W_TEST": 16, "W_ZERO": 32, "W_RESTART": 96,
+                 "W_HIGH": 8, "W_OFF": 16}
     table, total = d.sequence_table(w)
-    assert total == 8 + 64 + 1 + 16 + 32 + 96 + 1 + 16
+    assert total == 8 + 64 + 1 + 16 + 32 + 96 + 1 + 8 + 16
+    assert "| HIGH | MON_EN, BUSY, HC | 8 | 218 | 226 |" in table
     assert "| GUARD | BUSY | 8 | 0 | 8 |" in table
     assert "| ZERO | MON_EN, BUSY, TM, TS0 | 32 | 89 | 121 |" in table
     # at 2 MHz each cycle is 0.5 us

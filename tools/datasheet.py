@@ -238,13 +238,13 @@ def electrical_tables(rows, values, corners):
 
 # ---- the RTL's sequence ---------------------------------------------------------------------
 
-STATES = ("S_GUARD", "S_ON", "S_SAMPLE", "S_TEST", "S_ZERO", "S_RESTART", "S_CHECK", "S_OFF",
-          "S_DONE")
-WAITS = ("W_GUARD", "W_ON", "W_TEST", "W_ZERO", "W_RESTART", "W_OFF")
+STATES = ("S_GUARD", "S_ON", "S_SAMPLE", "S_TEST", "S_ZERO", "S_RESTART", "S_CHECK", "S_HIGH",
+          "S_OFF", "S_DONE")
+WAITS = ("W_GUARD", "W_ON", "W_TEST", "W_ZERO", "W_RESTART", "W_HIGH", "W_OFF")
 
 
 def rtl_waits(text):
-    """{W_ON: cycles, ...} of the sequencer's parameters; its states must be the nine known."""
+    """{W_ON: cycles, ...} of the sequencer's parameters; its states must be the ten known."""
     waits = {m.group(1): int(m.group(2)) for m in
              re.finditer(r"parameter\s+int\s+unsigned\s+(W_\w+)\s*=\s*(\d+)", text)}
     missing = [w for w in WAITS if w not in waits]
@@ -273,10 +273,12 @@ def sequence_table(waits, clk_hz=CLK_HZ):
              ("RESTART", "MON_EN, BUSY", waits["W_RESTART"], "normal mode: the core restarts "
               "through the start-up path"),
              ("CHECK", "MON_EN, BUSY", 1, "rec_ok: every node inside its window again"),
+             ("HIGH", "MON_EN, BUSY, HC", waits["W_HIGH"], "the string's taps above VREF's low "
+              "edge lowered; high_ok at the end: VREF and VA above their high edges"),
              ("OFF", "BUSY", waits["W_OFF"], "monitors off, VREF settles; off_ok at the end: "
               "every comparator output low"),
              ("DONE", "DONE, PASS", None, "until the next START or reset; PASS = win_ok, test_ok, "
-              "zero_ok, rec_ok and off_ok")]
+              "zero_ok, rec_ok, high_ok and off_ok")]
     us = 1e6 / clk_hz
     lines = ["| state | outputs high | wait (cycles) | from (us) | to (us) | what it does |",
              "|---|---|---|---|---|---|"]

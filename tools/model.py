@@ -88,7 +88,7 @@ def string_fractions(text):
     units (every unit the same w and l)."""
     body = subckt_body(text, "win_string")
     ports = body[0].split()[2:]
-    taps = [p for p in ports if p.upper() not in ("VDD", "VSS", "MON_EN")]
+    taps = [p for p in ports if p.upper() not in ("VDD", "VSS", "MON_EN", "HC")]
     adj, sizes = {}, set()
     for ln in body[1:]:
         s = ln.split()
@@ -451,7 +451,8 @@ def tran_deck(header, netlist):
         f".include {ROOT}/cells/monitor.spice",
         f".include {ROOT}/cells/thule.spice",
         f"Vdd vdd 0 pwl(0 0 {T_RAMP}u {{vdd}})",
-        "Xana vdd 0 vref r_lo r_hi a_lo a_hi g_lo g_hi men tm ts0 thule_analog",
+        "* HC low: the high-edge check moves the string's taps, not the nodes this deck fits",
+        "Xana vdd 0 vref r_lo r_hi a_lo a_hi g_lo g_hi men tm ts0 0 thule_analog",
         "* the monitors on from the start; TM and TS0 from the sequencer through 1 kohm, 5 ns edges",
         "Rmen men vdd 1k",
         f"Vtm tm0 0 pwl(0 0 {T_TM}u 0 {T_TM + e}u {{vdd}} {T_OFF}u {{vdd}} {T_OFF + e}u 0)",

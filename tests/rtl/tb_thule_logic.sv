@@ -12,7 +12,9 @@
 //                        and 1.98 V, at the corner's temperature: the power-up run reads pass,
 //                        BUSY high from reset to its DONE (BUSY high under reset, no START)
 //   START reruns         a START after the power-up run's DONE runs a whole new test: pass
-//   stuck comparator     each of the six bits stuck high and stuck low (tt): reads fail
+//   stuck comparator     each of the six bits stuck high and stuck low (tt): reads fail; r_hi
+//                        and a_hi stuck low by the high-edge check alone (HIGH, design review
+//                        R22), the one state that takes VREF and VA above their high edges
 //   VREF stuck           VREF held at 0.30 V, and at 1.40 V, in every state (tt): reads fail
 //   no collapse          the zero state never reached (t_collapse_us = 1e9, tt): reads fail
 //   restart time         t_restart_us = 44, inside the 47 us that the 48-cycle wait leaves
@@ -23,20 +25,19 @@
 //   START at release     START already high when RST_N rises: the power-up run alone, which
 //                        passes, and no second run while START stays high
 //   START while BUSY     START pulses and a START held high from TEST on start no second test
-//   reset in each state  RST_N falling in GUARD, ON, SAMPLE, TEST, ZERO, RESTART, CHECK, OFF
-//                        and DONE returns TM, TS0, MON_EN, DONE and PASS to 0 and holds BUSY
+//   reset in each state  RST_N falling in GUARD, ON, SAMPLE, TEST, ZERO, RESTART, CHECK, HIGH,
+//                        OFF and DONE returns TM, TS0, HC, MON_EN, DONE and PASS to 0 and holds BUSY
 //                        at 1 within 5 ns, with no clock edge; on release a whole new run with
 //                        no START, BUSY high until its DONE, which reads pass
 //   guard (R25)          on every run from START: BUSY rises 8 cycles (W_GUARD) before MON_EN;
 //                        on the power-up run MON_EN stays low for 8 clock edges after release
 //   settle wait (R13)    on every passing run: BUSY falls at least 16 cycles (the settling
 //                        wait that the RTL's W_OFF comment derives) after MON_EN, with the
-//                        core in normal mode (TM = TS0 = 0) and every node at its normal value
+//                        core in normal mode (TM = TS0 = HC = 0) and every node at its normal
+//                        value
 //
-// Listed misses: a high-edge comparator of VREF or VA stuck low (r_hi, a_hi) reads like a good
-// one in every state the sequencer samples, since no state takes VREF or VA above its high
-// edge; those two cases are run and printed as "MISS (listed)" and are not counted as
-// failures. Any other case that fails is.
+// A case may be run as a listed miss (printed "MISS (listed)", counted in bench_misses and not
+// as a failure); none is now. Any other case that fails counts as a failure.
 // Closing lines: "bench_cases = N", "bench_misses = N", "bench_failures = N".
 
 `timescale 1ns / 1ps
@@ -50,12 +51,12 @@ module tb_thule_logic;
   logic CLK = 1'b0;
   logic RST_N = 1'b0;
   logic START = 1'b0;
-  wire MON_EN, TM, TS0, BUSY, DONE, PASS;
+  wire MON_EN, TM, TS0, HC, BUSY, DONE, PASS;
   wire a_lo_m, a_hi_m, r_lo_m, r_hi_m, g_lo_m, g_hi_m;   // from the model
   wire a_lo, a_hi, r_lo, r_hi, g_lo, g_hi;               // into the sequencer
 
   thule_model m (
-      .MON_EN(MON_EN), .TM(TM), .TS0(TS0),
+      .MON_EN(MON_EN), .TM(TM), .TS0(TS0), .HC(HC),
       .a_lo(a_lo_m), .a_hi(a_hi_m), .r_lo(r_lo_m), .r_hi(r_hi_m), .g_lo(g_lo_m), .g_hi(g_hi_m)
   );
 
@@ -70,7 +71,7 @@ module tb_thule_logic;
   thule_seq dut (
       .CLK(CLK), .RST_N(RST_N), .START(START),
       .a_lo(a_lo), .a_hi(a_hi), .r_lo(r_lo), .r_hi(r_hi), .g_lo(g_lo), .g_hi(g_hi),
-      .MON_EN(MON_EN), .TM(TM), .TS0(TS0), .BUSY(BUSY), .DONE(DONE), .PASS(PASS)
+      .MON_EN(MON_EN), .TM(TM), .TS0(TS0), .HC(HC), .BUSY(BUSY), .DONE(DONE), .PASS(PASS)
   );
 
   always #(T_CLK / 2) CLK = ~CLK;
@@ -101,7 +102,7 @@ module tb_thule_logic;
   always @(posedge DONE) t_done_up = $realtime;
   always @(negedge BUSY) begin
     t_busy_dn = $realtime;
-    normal_mode_at_busy_dn = (TM === 1'b0 && TS0 === 1'b0);
+    normal_mode_at_busy_dn = (TM === 1'b0 && TS0 === 1'b0 && HC === 1'b0);
     nodes_normal_at_busy_dn = !m.zero;
   end
 
@@ -120,10 +121,10 @@ module tb_thule_logic;
     m.load({cases_dir, "/model_", corner, ".txt"});
     #500;
     m.power_up();
-    #1000 busy_in_reset = ({MON_EN, TM, TS0, BUSY, DONE, PASS} === 6'b000100);
+    #1000 busy_in_reset = ({MON_EN, TM, TS0, HC, BUSY, DONE, PASS} === 7'b0000100);
   endtask
 
-  // Waits for DONE, at most 400 clock cycles (a run is 234).
+  // Waits for DONE, at most 400 clock cycles (a run is 194).
   task automatic wait_done();
     int k;
     k = 0;
@@ -207,7 +208,8 @@ module tb_thule_logic;
   real c_vdd[5] = '{1.8, 1.62, 1.98, 1.62, 1.62};
   real c_temp[5] = '{27.0, -40.0, 105.0, 105.0, 105.0};
   string bits[6] = '{"a_lo", "a_hi", "r_lo", "r_hi", "g_lo", "g_hi"};
-  string states[9] = '{"GUARD", "ON", "SAMPLE", "TEST", "ZERO", "RESTART", "CHECK", "OFF", "DONE"};
+  string states[10] = '{"GUARD", "ON", "SAMPLE", "TEST", "ZERO", "RESTART", "CHECK", "HIGH", "OFF",
+                        "DONE"};
 
   initial begin
     real supplies[3];
@@ -231,8 +233,7 @@ module tb_thule_logic;
       for (int lvl = 0; lvl < 2; lvl++) begin
         new_part("tt", 1.8, 27.0);
         stick(b, lvl);
-        expect_fail($sformatf("%s stuck %0d", bits[b], lvl),
-                    lvl == 0 && (bits[b] == "r_hi" || bits[b] == "a_hi"));
+        expect_fail($sformatf("%s stuck %0d", bits[b], lvl));
       end
 
     // ---- VREF stuck low and high in every state ---------------------------------------------
@@ -305,7 +306,7 @@ module tb_thule_logic;
     START = 1'b0;
 
     // ---- RST_N in every state: BUSY held high, a whole new run on release ----------------------
-    for (int s = 0; s <= 8; s++) begin
+    for (int s = 0; s <= 9; s++) begin
       new_part("tt", 1.8, 27.0);
       run_test();
       @(posedge CLK);
@@ -315,7 +316,7 @@ module tb_thule_logic;
       ok = (int'(dut.state) == s);
       #200 RST_N = 1'b0;
       #5;
-      ok = ok && {MON_EN, TM, TS0, BUSY, DONE, PASS} === 6'b000100;
+      ok = ok && {MON_EN, TM, TS0, HC, BUSY, DONE, PASS} === 7'b0000100;
       busy_in_reset = ok;
       run_test();
       check(ok && DONE === 1'b1 && PASS === 1'b1 && busy_held,

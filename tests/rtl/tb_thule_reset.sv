@@ -8,11 +8,11 @@
 // +start_high START already high at reset release. Either way RST_N's release starts the
 // power-up self-test. The comparator bits are 0, as the comparators hold them while the
 // monitors are off. CLK runs from time 0; RST_N is low from 0 to 4.3 us.
-// The six outputs (MON_EN, TM, TS0, BUSY, DONE, PASS) are sampled 20 ns after RST_N falls (the
+// The seven outputs (MON_EN, TM, TS0, HC, BUSY, DONE, PASS) are sampled 20 ns after RST_N falls (the
 // reset is asynchronous: the outputs must be known before any clock edge), then 20 ns after
 // every clock edge up to 300 cycles after RST_N rises (the whole power-up self-test).
 // An output that is x or z at any sample counts once.
-// Closing line: "reset_unknowns = N" (N of the six outputs unknown after reset in this
+// Closing line: "reset_unknowns = N" (N of the seven outputs unknown after reset in this
 // power-up); a line "unknown: ..." names each one.
 
 `timescale 1ns / 1ps
@@ -23,23 +23,23 @@ module tb_thule_reset;
   logic RST_N = 1'b1;
   logic START = 1'b0;
   logic a_lo = 1'b0, a_hi = 1'b0, r_lo = 1'b0, r_hi = 1'b0, g_lo = 1'b0, g_hi = 1'b0;
-  wire MON_EN, TM, TS0, BUSY, DONE, PASS;
+  wire MON_EN, TM, TS0, HC, BUSY, DONE, PASS;
 
   thule_seq dut (
       .CLK(CLK), .RST_N(RST_N), .START(START),
       .a_lo(a_lo), .a_hi(a_hi), .r_lo(r_lo), .r_hi(r_hi), .g_lo(g_lo), .g_hi(g_hi),
-      .MON_EN(MON_EN), .TM(TM), .TS0(TS0), .BUSY(BUSY), .DONE(DONE), .PASS(PASS)
+      .MON_EN(MON_EN), .TM(TM), .TS0(TS0), .HC(HC), .BUSY(BUSY), .DONE(DONE), .PASS(PASS)
   );
 
   always #500 CLK = ~CLK;  // 1 MHz
 
   int unknowns = 0;
-  bit [5:0] seen;  // {MON_EN, TM, TS0, BUSY, DONE, PASS} seen unknown in this power-up
+  bit [6:0] seen;  // {MON_EN, TM, TS0, HC, BUSY, DONE, PASS} seen unknown in this power-up
 
   task automatic sample(input string when_s);
-    logic [5:0] o;
-    o = {MON_EN, TM, TS0, BUSY, DONE, PASS};
-    for (int i = 0; i < 6; i++)
+    logic [6:0] o;
+    o = {MON_EN, TM, TS0, HC, BUSY, DONE, PASS};
+    for (int i = 0; i < 7; i++)
       if ((o[i] === 1'bx || o[i] === 1'bz) && !seen[i]) begin
         seen[i] = 1'b1;
         $display("unknown: %s %s", name(i), when_s);
@@ -48,9 +48,10 @@ module tb_thule_reset;
 
   function automatic string name(input int i);
     case (i)
-      5: name = "MON_EN";
-      4: name = "TM";
-      3: name = "TS0";
+      6: name = "MON_EN";
+      5: name = "TM";
+      4: name = "TS0";
+      3: name = "HC";
       2: name = "BUSY";
       1: name = "DONE";
       default: name = "PASS";
@@ -68,7 +69,7 @@ module tb_thule_reset;
       @(posedge CLK);
       #20 sample({label, $sformatf(", cycle %0d after release", k)});
     end
-    for (int i = 0; i < 6; i++) unknowns += seen[i];
+    for (int i = 0; i < 7; i++) unknowns += seen[i];
   endtask
 
   // One power-up a simulation: +start_high selects START already high at reset release.

@@ -1,5 +1,5 @@
 // Self-checking Icarus bench of rtl/thule_seq.sv at its product waits (GUARD 8, ON 64,
-// TEST 16, ZERO 32, RESTART 48, OFF 16). A run starts at RST_N's release (the power-up run,
+// TEST 16, ZERO 32, RESTART 48, HIGH 8, OFF 16). A run starts at RST_N's release (the power-up run,
 // no START) and at each START rising edge in DONE; BUSY is high from RST_N's fall to DONE.
 //
 // A behavioural model of the monitored reference answers the sequencer's controls with
@@ -9,6 +9,7 @@
 //   normal and test mode    every node inside its window: x_lo = 1, x_hi = 0
 //   zero state (TS0)        3 us after TS0 rises: VA and VREF near 0 (a_lo = r_lo = 0),
 //                           VG at the rail (g_lo = g_hi = 1); kept until REC_US after TS0 falls
+//   high-edge check (HC)    VREF and VA above their lowered high edges: every bit 1 but g_hi
 // Faults, one at a time, each aimed at one latch:
 //   F_WIN        VREF above its high edge before the test mode (r_hi = 1)     -> win_ok = 0
 //   F_WIN_EARLY  the same, only for the first 40 us of ON                     -> still a pass
@@ -17,6 +18,8 @@
 //   F_ZERO_R     VREF does not fall in the zero state (r_lo = 1)              -> zero_ok = 0
 //   F_REC        recovery takes 50 us, longer than RESTART (48 us) less 1 us  -> rec_ok = 0
 //   F_OFF        g_lo stuck high, also while the monitors are off              -> off_ok = 0
+//   F_HIGH_R     r_hi stuck low                                                -> high_ok = 0
+//   F_HIGH_A     a_hi stuck low                                                -> high_ok = 0
 // Every run also checks the end of the test (review R13): MON_EN falls N_OFF cycles before
 // BUSY falls, DONE rises on the edge where BUSY falls, and in between MON_EN = 0 with BUSY
 // high and the core in normal mode (TM = TS0 = 0); and its start (R25): BUSY rises N_GUARD
@@ -28,18 +31,19 @@
 module tb_thule_seq;
 
   localparam int T_CLK = 1000;  // 1 MHz
-  localparam int N_GUARD = 8, N_ON = 64, N_TEST = 16, N_ZERO = 32, N_RESTART = 48, N_OFF = 16;
-  localparam logic [5:0] RESET_OUT = 6'b000100;  // {MON_EN, TM, TS0, BUSY, DONE, PASS} in reset
+  localparam int N_GUARD = 8, N_ON = 64, N_TEST = 16, N_ZERO = 32, N_RESTART = 48, N_HIGH = 8;
+  localparam int N_OFF = 16;
+  localparam logic [6:0] RESET_OUT = 7'b0000100;  // {MON_EN, TM, TS0, HC, BUSY, DONE, PASS} in reset
 
   logic CLK = 1'b0;
   logic RST_N, START;
   logic a_lo, a_hi, r_lo, r_hi, g_lo, g_hi;
-  wire MON_EN, TM, TS0, BUSY, DONE, PASS;
+  wire MON_EN, TM, TS0, HC, BUSY, DONE, PASS;
 
   thule_seq dut (
       .CLK(CLK), .RST_N(RST_N), .START(START),
       .a_lo(a_lo), .a_hi(a_hi), .r_lo(r_lo), .r_hi(r_hi), .g_lo(g_lo), .g_hi(g_hi),
-      .MON_EN(MON_EN), .TM(TM), .TS0(TS0), .BUSY(BUSY), .DONE(DONE), .PASS(PASS)
+      .MON_EN(MON_EN), .TM(TM), .TS0(TS0), .HC(HC), .BUSY(BUSY), .DONE(DONE), .PASS(PASS)
   );
 
   always #(T_CLK / 2) CLK = ~CLK;  // rising edges at 500, 1500, ... ns
@@ -65,7 +69,8 @@ module tb_thule_seq;
   endtask
 
   // ---- reference and monitor model -----------------------------------------------
-  enum {F_NONE, F_WIN, F_WIN_EARLY, F_TEST, F_ZERO_G, F_ZERO_R, F_REC, F_OFF} fault = F_NONE;
+  enum {F_NONE, F_WIN, F_WIN_EARLY, F_TEST, F_ZERO_G, F_ZERO_R, F_REC, F_OFF, F_HIGH_R, F_HIGH_A}
+      fault = F_NONE;
   int rec_us = 20;
   longint t_mon = 0, t_ts0_up = 0, t_ts0_dn = 0;
   bit seen_tm = 0, collapsed = 0;
@@ -93,6 +98,8 @@ module tb_thule_seq;
         {a_lo, a_hi} = 2'b00;
         {r_lo, r_hi} = (fault == F_ZERO_R) ? 2'b10 : 2'b00;
         {g_lo, g_hi} = (fault == F_ZERO_G) ? 2'b10 : 2'b11;
+      end else if (HC === 1'b1) begin
+        {a_lo, a_hi, r_lo, r_hi, g_lo, g_hi} = 6'b11_11_10;
       end else begin
         {a_lo, a_hi, r_lo, r_hi, g_lo, g_hi} = 6'b10_10_10;
         if (fault == F_WIN && !seen_tm) r_hi = 1;
@@ -100,6 +107,8 @@ module tb_thule_seq;
         if (fault == F_TEST && TM === 1'b1 && TS0 !== 1'b1) a_lo = 0;
       end
       if (fault == F_OFF) g_lo = 1;
+      if (fault == F_HIGH_R) r_hi = 0;
+      if (fault == F_HIGH_A) a_hi = 0;
       #250;
     end
   end
@@ -124,7 +133,7 @@ module tb_thule_seq;
   int n_x = 0;
   always @(negedge RST_N) reset_seen = 1;
   always @(negedge CLK)
-    if (reset_seen && (^{MON_EN, TM, TS0, BUSY, DONE, PASS}) === 1'bx) begin  // any X or Z
+    if (reset_seen && (^{MON_EN, TM, TS0, HC, BUSY, DONE, PASS}) === 1'bx) begin  // any X or Z
       n_x++;
       if (n_x == 1) $display("FAIL at %t: unknown output", $time);
     end
@@ -132,12 +141,12 @@ module tb_thule_seq;
   // ---- output trace as run-length segments, 100 ns after each rising edge -------------
   localparam int MAXSEG = 16;
   // Segments of one run from its first GUARD sample on: GUARD, ON+SAMPLE, TEST, ZERO,
-  // RESTART+CHECK, OFF, DONE.
+  // RESTART+CHECK, HIGH, OFF, DONE.
   bit rec_on = 0;
-  logic [5:0] seg_val[MAXSEG];
+  logic [6:0] seg_val[MAXSEG];
   int seg_len[MAXSEG];
   int nseg = 0;
-  wire [5:0] outs = {MON_EN, BUSY, TM, TS0, DONE, PASS};
+  wire [6:0] outs = {MON_EN, BUSY, TM, TS0, HC, DONE, PASS};
 
   always @(posedge CLK) begin
     #100;
@@ -198,31 +207,34 @@ module tb_thule_seq;
     #300 START = 0;
     check(DONE === 1'b1, {name, ": DONE"});
     check(PASS === exp_pass, $sformatf("%s: PASS = %b, expected %b", name, PASS, exp_pass));
-    check(BUSY === 0 && MON_EN === 0 && TM === 0 && TS0 === 0, {name, ": normal mode at DONE"});
+    check(BUSY === 0 && MON_EN === 0 && TM === 0 && TS0 === 0 && HC === 0,
+          {name, ": normal mode at DONE"});
     // Segment 0 is the DONE state before START; the run's segments follow.
-    check(nseg == 8, $sformatf("%s: %0d output segments, expected 8", name, nseg));
+    check(nseg == 9, $sformatf("%s: %0d output segments, expected 9", name, nseg));
     check_segments(1, N_GUARD, exp_pass, name);
     check_end(t0, name);
   endtask
 
   // The run's segments from index i: GUARD (g samples), ON+SAMPLE, TEST, ZERO, RESTART+CHECK,
-  // OFF, DONE.
+  // HIGH, OFF, DONE. Each as {MON_EN, BUSY, TM, TS0, HC, DONE, PASS}.
   task automatic check_segments(input int i, input int g, input bit exp_pass, input string name);
-    check(seg_val[i] === 6'b010000 && seg_len[i] == g,
+    check(seg_val[i] === 7'b0100000 && seg_len[i] == g,
           $sformatf("%s: GUARD (MON_EN 0, BUSY 1) %b x %0d, expected %0d", name, seg_val[i],
                     seg_len[i], g));
-    check(seg_val[i+1] === 6'b110000 && seg_len[i+1] == N_ON + 1,
+    check(seg_val[i+1] === 7'b1100000 && seg_len[i+1] == N_ON + 1,
           $sformatf("%s: ON+SAMPLE %b x %0d", name, seg_val[i+1], seg_len[i+1]));
-    check(seg_val[i+2] === 6'b111000 && seg_len[i+2] == N_TEST,
+    check(seg_val[i+2] === 7'b1110000 && seg_len[i+2] == N_TEST,
           $sformatf("%s: TEST %b x %0d", name, seg_val[i+2], seg_len[i+2]));
-    check(seg_val[i+3] === 6'b111100 && seg_len[i+3] == N_ZERO,
+    check(seg_val[i+3] === 7'b1111000 && seg_len[i+3] == N_ZERO,
           $sformatf("%s: ZERO %b x %0d", name, seg_val[i+3], seg_len[i+3]));
-    check(seg_val[i+4] === 6'b110000 && seg_len[i+4] == N_RESTART + 1,
+    check(seg_val[i+4] === 7'b1100000 && seg_len[i+4] == N_RESTART + 1,
           $sformatf("%s: RESTART+CHECK %b x %0d", name, seg_val[i+4], seg_len[i+4]));
-    check(seg_val[i+5] === 6'b010000 && seg_len[i+5] == N_OFF,
-          $sformatf("%s: OFF (MON_EN 0, BUSY 1) %b x %0d", name, seg_val[i+5], seg_len[i+5]));
-    check(seg_val[i+6] === {4'b0000, 1'b1, exp_pass},
-          $sformatf("%s: DONE segment %b", name, seg_val[i+6]));
+    check(seg_val[i+5] === 7'b1100100 && seg_len[i+5] == N_HIGH,
+          $sformatf("%s: HIGH (HC 1) %b x %0d", name, seg_val[i+5], seg_len[i+5]));
+    check(seg_val[i+6] === 7'b0100000 && seg_len[i+6] == N_OFF,
+          $sformatf("%s: OFF (MON_EN 0, BUSY 1) %b x %0d", name, seg_val[i+6], seg_len[i+6]));
+    check(seg_val[i+7] === {5'b00000, 1'b1, exp_pass},
+          $sformatf("%s: DONE segment %b", name, seg_val[i+7]));
   endtask
 
   // RST_N released 200 ns after an edge with the trace on: the power-up run, no START. Checks
@@ -240,7 +252,7 @@ module tb_thule_seq;
     rec_on = 0;
     check(DONE === 1'b1 && PASS === exp_pass,
           $sformatf("%s: DONE %b PASS %b, expected 1 %b", name, DONE, PASS, exp_pass));
-    check(nseg == 7, $sformatf("%s: %0d output segments, expected 7", name, nseg));
+    check(nseg == 8, $sformatf("%s: %0d output segments, expected 8", name, nseg));
     check_segments(0, N_GUARD - 1, exp_pass, name);
     check_end(t0, name);
   endtask
@@ -250,10 +262,10 @@ module tb_thule_seq;
     bit ok;
     #400 RST_N = 1'b0;
     #5;
-    ok = ({MON_EN, TM, TS0, BUSY, DONE, PASS} === RESET_OUT);
+    ok = ({MON_EN, TM, TS0, HC, BUSY, DONE, PASS} === RESET_OUT);
     repeat (3) begin
       @(posedge CLK);
-      #100 if ({MON_EN, TM, TS0, BUSY, DONE, PASS} !== RESET_OUT) ok = 0;
+      #100 if ({MON_EN, TM, TS0, HC, BUSY, DONE, PASS} !== RESET_OUT) ok = 0;
     end
     check(ok, {name, ": BUSY high, every other output 0, within 5 ns and through 3 cycles"});
   endtask
@@ -269,7 +281,7 @@ module tb_thule_seq;
     //    self-test with START low, BUSY high until DONE.
     cycles(3);
     #100;
-    check({MON_EN, TM, TS0, BUSY, DONE, PASS} === RESET_OUT, "reset: BUSY high, every other output 0");
+    check({MON_EN, TM, TS0, HC, BUSY, DONE, PASS} === RESET_OUT, "reset: BUSY high, every other output 0");
     power_up_run(1, "power-up run, START low");
     cycles(20);
     check(DONE === 1 && PASS === 1 && BUSY === 0, "after the power-up run: DONE held with START low");
@@ -292,6 +304,8 @@ module tb_thule_seq;
     fault = F_ZERO_R;    cycles(10); run(0, "zero fault, VREF does not fall");
     fault = F_REC;       cycles(10); run(0, "slow recovery");
     fault = F_OFF;       cycles(10); run(0, "g_lo stuck high, also with the monitors off");
+    fault = F_HIGH_R;    cycles(10); run(0, "r_hi stuck low");
+    fault = F_HIGH_A;    cycles(10); run(0, "a_hi stuck low");
     fault = F_WIN_EARLY; cycles(10); run(1, "window fault cleared before SAMPLE");
     fault = F_NONE;
 
@@ -313,12 +327,12 @@ module tb_thule_seq;
     cycles(30);
     rec_on = 0;
     check(DONE === 1 && BUSY === 0 && PASS === 1, "START while BUSY: run completes and stays in DONE");
-    check(nseg == 8 && seg_len[1] == N_GUARD && seg_len[2] == N_ON + 1 && seg_len[3] == N_TEST
-          && seg_len[4] == N_ZERO && seg_len[5] == N_RESTART + 1 && seg_len[6] == N_OFF
-          && seg_len[7] >= 30,
-          $sformatf("START while BUSY: %0d segments, lengths %0d %0d %0d %0d %0d %0d %0d",
+    check(nseg == 9 && seg_len[1] == N_GUARD && seg_len[2] == N_ON + 1 && seg_len[3] == N_TEST
+          && seg_len[4] == N_ZERO && seg_len[5] == N_RESTART + 1 && seg_len[6] == N_HIGH
+          && seg_len[7] == N_OFF && seg_len[8] >= 30,
+          $sformatf("START while BUSY: %0d segments, lengths %0d %0d %0d %0d %0d %0d %0d %0d",
                     nseg, seg_len[1], seg_len[2], seg_len[3], seg_len[4], seg_len[5],
-                    seg_len[6], seg_len[7]));
+                    seg_len[6], seg_len[7], seg_len[8]));
     #300 START = 0;
 
     // 6. Reset in the zero state returns to normal mode at once, without a clock edge, with
@@ -360,7 +374,7 @@ module tb_thule_seq;
     // 8. A START rising edge in OFF (monitors off, BUSY still high) is ignored: the run ends
     //    in DONE as usual and stays there with START held high.
     run_to_off();
-    check(BUSY === 1 && MON_EN === 0 && TM === 0 && TS0 === 0 && DONE === 0,
+    check(BUSY === 1 && MON_EN === 0 && TM === 0 && TS0 === 0 && HC === 0 && DONE === 0,
           "OFF reached: BUSY high, monitors off, normal mode");
     cycles(3);
     #237 START = 1;

@@ -36,7 +36,7 @@ schematic.
    beta-multiplier bias with its own start-up, IBN for the monitors and Iz)      │
                                                    thule_seq (rtl/thule_seq.sv)  │
                                   CLK RST_N START -> BUSY DONE PASS              │
-                                                     MON_EN TM TS0 -> monitor, stimulus
+                                                  MON_EN TM TS0 HC -> monitor, stimulus
 ```
 
 bgr (cells/bgr.spice) joins core, mirror, op-amp and start-up: the drawn block (layout/bgr.tcl,
@@ -116,16 +116,15 @@ Other figures, each from one run named beside it (schematic, nominal devices):
 
 | figure | value | run |
 |---|---|---|
-| sequencer netlist | 117 sky130_fd_sc_hd cells (1370.06 um2; 31 dfrtp_1 and 4 dfstp_1, the flip-flops that the reset sets) and 6 output buffers: 123 cells, 1581 transistors | `make seq` (synth/thule_seq.ys) |
-| RTL bench | 185 checks passed, 0 failed | `make rtl-test` |
+| sequencer netlist | 132 sky130_fd_sc_hd cells (1517.71 um2; 34 dfrtp_1 and 4 dfstp_1, the flip-flops that the reset sets) and 7 output buffers: 139 cells, 1751 transistors | `make seq` (synth/thule_seq.ys) |
+| RTL bench | 228 checks passed, 0 failed | `make rtl-test` |
 | one whole-circuit run, sequencer in transistors | 5 min 38 s at tt | the first selftest bench (2026-12-23: sequencer netlist in transistors, 240 us simulated), `signoff sim ... selftest --corner tt` |
 | one whole-circuit run, sequencer as XSPICE gates | 31 s for the three cases of ss_cold (2 pF, 20 pF, the row's own), run side by side, bgr extracted | `signoff sim signoff/thule.toml selftest --corner ss_cold --samples 0`, 2026-12-24, the machine otherwise idle, on the leaves before the last start-up change (hold capacitor and injector ratio) |
 
 Open items, printed by every CI run, are in signoff/pending: the project row
 selftest_transistors (design review R15: the whole self-test with the sequencer's netlist in
 transistors reads fail, the kit's flip-flop netlists taking the wrong clock edge in ngspice;
-three recorded attempts), the stretch rows fault_coverage and vref_sigma_budget, the logic
-bench's two listed misses (VA's and VREF's high-edge comparators stuck low read like good ones),
+three recorded attempts), the stretch rows fault_coverage and vref_sigma_budget,
 the planted string-tap case, which the model bench catches at four corners but gives no figure
 for at ss_hot, and the specification's later work not built yet (the trim DAC on R3). Every other part of the
 specification is built. The datasheet, docs/datasheet.md, comes from the same run as this table.
@@ -152,13 +151,15 @@ zero_ok: VREF under its low edge, VG over its high edge), RESTART 48 (normal mod
 restarts through the start-up: every node must read inside its window 47 us after the zero
 state's end, and the slowest good restart is under the project rows restart_time,
 restart_time_seeds and restart_time_20p_seeds' 37 us, so a restart that a fault slows past
-47 us reads fail, design review R20), CHECK (rec_ok), OFF 16 (monitors off, BUSY still high: the
+47 us reads fail, design review R20), CHECK (rec_ok), HIGH 8 (HC lowers the string's taps
+above VREF's low edge, so that VREF and VA read above their high edges; high_ok: a_hi and r_hi
+high, design review R22, docs/monitor.md), OFF 16 (monitors off, BUSY still high: the
 comparators' input gates kick VREF by up to 36 mV when they let go, and VREF settles), DONE
-(BUSY falls and DONE rises on one edge); PASS = win_ok & test_ok & zero_ok & rec_ok & off_ok,
-where off_ok, latched at the end of OFF, says that all six comparator bits read low with the
-monitors off (the comparators hold their outputs low while off): a comparator stuck high reads
-like a good one in every state with the monitors on, and only this check shows it. About 186
-cycles. A reset at any point holds BUSY high and starts a whole new run on its release (project
+(BUSY falls and DONE rises on one edge); PASS = win_ok & test_ok & zero_ok & rec_ok & high_ok &
+off_ok, where off_ok, latched at the end of OFF, says that all six comparator bits read low with
+the monitors off (the comparators hold their outputs low while off): a comparator stuck high
+reads like a good one in every state with the monitors on, and only this check shows it; a
+high-edge comparator of VREF or VA stuck low, only high_ok. About 194 cycles. A reset at any point holds BUSY high and starts a whole new run on its release (project
 rows reset_busy_held, reset_rerun_pass and reset_settle_err: RST_N pulsed low in the zero state
 and in the restart, five corners). BUSY low means VREF is valid: from BUSY's fall on, VREF stays within 2 mV of its final
 value (project row settle_err, 2 and 20 pF, five corners; its worst figure is in the table above).
@@ -211,8 +212,8 @@ selftest bench with a longer OFF wait, schematic, at tt, ss_cold and ff_hot.
   (tools/falsefail.py) draws 10,000 parts from the spreads of 20 mismatch seeds simulated at
   the corner and runs each through the real sequencer in one Icarus run.
 - The logic: tests/rtl/tb_thule_logic.sv is the self-checking bench around the sequencer and
-  the model (a good part at each corner's fitted parameters, stuck comparator bits, VREF stuck,
-  no collapse, a slow restart, the power-up run with no START and BUSY high from reset, START
+  the model (a good part at each corner's fitted parameters, every comparator bit stuck high
+  and stuck low, each caught, VREF stuck, no collapse, a restart on both sides of the wait, the power-up run with no START and BUSY high from reset, START
   again after DONE, START at reset release and while BUSY, reset in every state with a new run
   after it, the guard, the settle wait); tests/rtl/tb_thule_reset.sv the reset test with every flip-flop unknown, on the
   RTL and on the synthesised netlist; both run by tools/logic.py. flow/ takes the sequencer
