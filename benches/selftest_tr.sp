@@ -11,10 +11,14 @@
 * change 0.7 us after a rising edge, in the clock's low phase, so that no flip-flop sees its
 * reset's release or its input move at its clock edge (design review R19). RST_N and START come
 * through 1 kohm with 5 ns edges. VREF carries 2 pF, each digital output 20 fF.
-* Tolerances: chgtol = 1e-17 and reltol = 1e-4 (trapezoidal), where ngspice's defaults let the
-* kit's flip-flops take D on the wrong edge or race (docs/failures.md).
+* Tolerances: chgtol = 1e-17 and reltol = 1e-4 (trapezoidal) and a 10 ns time-step limit: with
+* them the sequencer's netlist alone matched its own Icarus run cycle for cycle (docs/seq_trace.md),
+* where ngspice's defaults, and the two tolerances without the step limit, let it miscount.
 * pass = 1 only when, at 258 us, DONE = 1, PASS reads pass, and VREF is within 1.000 V +/- 60 mV
-* in normal mode; the other figures are those of benches/selftest.sp.
+* in normal mode, and DONE rose on the clock edge that the RTL gives: the release's first edge
+* (31 us) plus 193 cycles (GUARD 8, ON 64, SAMPLE 1, TEST 16, ZERO 32, RESTART 48, CHECK 1,
+* HIGH 8, OFF 16, less the first edge), 224 us, within 0.5 us (a sequencer that miscounts may
+* still read pass); the other figures are those of benches/selftest.sp.
 .include $ROOT/cells/bgr.spice
 .include $ROOT/cells/monitor.spice
 .include $ROOT/cells/thule.spice
@@ -33,7 +37,7 @@ Cdone done 0 20f
 Cpass pass 0 20f
 .save v(vref) v(done) v(pass) v(busy) v(vdd) v(xdut.xana.vg) v(xdut.ts0)
 .options chgtol=1e-17 reltol=1e-4
-.tran 0.1u 258u
+.tran 0.1u 258u 0 10n
 .control
 set num_threads=1
 run
@@ -79,6 +83,7 @@ if t_busy gt 0
   end
 end
 let ok = (done_end gt half) & (pass_end gt half) & (abs(m_vref_end - 1.0) le 0.06)
+let ok = ok & (abs(t_done - 224e-6) le 0.5e-6)
 let t_done_us = t_done*1e6
 let t_busy_us = t_busy*1e6
 echo "pass = $&ok"

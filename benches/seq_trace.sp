@@ -9,8 +9,9 @@
 * checks read fail and the run ends in DONE with PASS low; what is compared is the sequence.
 * Each output carries 20 fF. The record runs to 200 us: the power-up run (194 cycles from the
 * release) and DONE.
-* Tolerances: chgtol = 1e-17 and reltol = 1e-4 (trapezoidal). ngspice's defaults let the kit's
-* flip-flops take D on the wrong edge in this netlist (docs/failures.md).
+* Tolerances: chgtol = 1e-17 and reltol = 1e-4 (trapezoidal) and a 10 ns time-step limit.
+* ngspice's defaults, and the two tolerances without the step limit, let the kit's flip-flops
+* miscount in this netlist (docs/seq_trace.md).
 * Writes seqtrace.dat: time and the 38 flip-flops' Q on a 0.25 us grid (tools/seq_trace.py
 * samples it 0.75 us after each rising edge).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -40,7 +41,7 @@ Cbusy busy 0 20f
 Cdone done 0 20f
 Cpass pass 0 20f
 .options chgtol=1e-17 reltol=1e-4
-.tran 0.25u 200u
+.tran 0.25u 200u 0 10n
 .control
 set num_threads=1
 run

@@ -52,13 +52,15 @@
 // W_RESTART: the zero state ends straight into normal mode and CHECK reads the bits through the
 // two synchroniser flops, so every node must be inside its window W_RESTART - 1 cycles after
 // TS0 falls. The slowest good restart (TS0's fall to all six bits reading inside, selftest
-// bench's t_restart_us; development run of the sign-off configuration's selftest rows,
-// 2026-12-25, bgr's leaves extracted, the monitor's schematic, the sequencer's gates) is
-// 29.06 us: ss_cold with 20 pF over 20 seeds (27.01 us at the five corners with 20 pF, fs_hot;
-// 25.37 us over seeds with 2 pF, ss_cold, 1.62 V; 9.76 us at the fastest, ss_hot). The project's
-// rows restart_time* hold it under 37 us, and 48 cycles give 47 us: 1.27 times the row's limit,
-// room for a CLK up to 27% fast, and 1.6 times the slowest good restart. A fault that slows the
-// restart past 47 us (the specification's start-up is 50 us) reads fail (design review R20).
+// bench's t_restart_us, bgr's leaves extracted, the monitor's schematic, the sequencer's gates)
+// is 32.66 us: fs, passives high, -40 C, 1.98 V, 20 pF, in the crossing run of commit 97f3369
+// (docs/crossings.md; 26.36 us with 2 pF). At the five corners (development run of the sign-off
+// configuration's selftest rows, 2026-12-25) it is 29.09 us, ss_cold with 20 pF over 20 seeds
+// (27.01 us at fs_hot with 20 pF, 25.38 us over seeds with 2 pF, 9.76 us at the fastest,
+// ss_hot). The project's rows restart_time* and their crossing and seed rows hold it under
+// 37 us, and 48 cycles give 47 us: 1.27 times the rows' limit, room for a CLK up to 27% fast,
+// and 1.44 times the slowest good restart. A fault that slows the restart past 47 us (the
+// specification's start-up is 50 us) reads fail (design review R20).
 //
 // W_HIGH: VREF's and VA's high-edge bits read high 0.095 to 0.153 us after HC rises (selftest
 // bench's t_high_us, development run of the sign-off configuration's selftest rows, 2026-12-25:

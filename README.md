@@ -122,9 +122,10 @@ Other figures, each from one run named beside it (schematic, nominal devices):
 | one whole-circuit run, sequencer as XSPICE gates | 31 s for the three cases of ss_cold (2 pF, 20 pF, the row's own), run side by side, bgr extracted | `signoff sim signoff/thule.toml selftest --corner ss_cold --samples 0`, 2026-12-24, the machine otherwise idle, on the leaves before the last start-up change (hold capacitor and injector ratio) |
 
 Open items, printed by every CI run, are in signoff/pending: the project row
-selftest_transistors (design review R15: the whole self-test with the sequencer's netlist in
-transistors reads fail, the kit's flip-flop netlists taking the wrong clock edge in ngspice;
-three recorded attempts), the stretch rows fault_coverage and vref_sigma_budget,
+selftest_transistors (design review R15, R19: the whole self-test with the sequencer's netlist
+in transistors needs a 10 ns time-step limit in ngspice to count right, as a cycle-by-cycle
+comparison with the netlist's Icarus run shows, and then outlasts the bench's 20-minute
+time-out; docs/seq_trace.md), the stretch rows fault_coverage and vref_sigma_budget,
 the planted string-tap case, which the model bench catches at four corners but gives no figure
 for at ss_hot, and the specification's later work not built yet (the trim DAC on R3). Every other part of the
 specification is built. The datasheet, docs/datasheet.md, comes from the same run as this table.
@@ -218,10 +219,13 @@ selftest bench with a longer OFF wait, schematic, at tt, ss_cold and ff_hot.
   after it, the guard, the settle wait); tests/rtl/tb_thule_reset.sv the reset test with every flip-flop unknown, on the
   RTL and on the synthesised netlist; both run by tools/logic.py. flow/ takes the sequencer
   through the kit's stock OpenROAD flow (slow and fast Liberty, 5% derate; docs/flow.md).
-- Design review R15, the whole self-test with the sequencer's netlist in transistors
-  (benches/selftest_tr.sp, project row selftest_transistors), reads fail: in ngspice the kit's
-  flip-flop netlists switch on the wrong clock edge (docs/failures.md); it stays in the run as
-  a listed miss, and the gate view stands in.
+- Design review R15 and R19, the whole self-test with the sequencer's netlist in transistors
+  (benches/selftest_tr.sp, project row selftest_transistors): with ngspice's default tolerances
+  the netlist miscounts; `make seq-trace` (benches/seq_trace.sp, tests/rtl/tb_seq_trace.sv,
+  tools/seq_trace.py) compares its 38 flip-flops cycle by cycle with its own Icarus run and
+  shows chgtol = 1e-17, reltol = 1e-4 and a 10 ns step limit to be what serves. The whole run
+  with them is longer than the bench's 20-minute time-out (docs/seq_trace.md); the row stays a
+  listed miss, and the gate view stands in.
 - The datasheet (docs/datasheet.md, tools/datasheet.py) and VREF's error budget before trim
   (tools/budget.py, the budget bench: the kit's mismatch switched on one device group at a time).
 - Design failures met on the way, with cause and fix: docs/failures.md. The design review's

@@ -16,19 +16,19 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 | tc, psrr, loop | 5 each | tc about 10 s each, the others a few s |
 | startup | 5 corners x (2 ramps x 2 loads) + 120 seeds + 40 (ss_cold at 1.98 V, 20 seeds, both ramps: row startup_peak_cold_1v98) + 80 (20 pF, 20 seeds, both ramps, fs_hot and ss_hot: rows startup_20p_seeds and startup_peak_20p_seeds) | about 2 s each |
 | window | 120 | about 3 s each (schematic part: the monitor) |
-| selftest | 120 (window_verdict) + 5 corners x 3 (function, 2 pF, 20 pF) + 5 corners x 2 (the 1 ms ramp with 2 pF and 20 pF, row powerup_selftest) | 20 to 30 s each with eight side by side, bgr extracted (about 10 s each before, schematic); the 1 ms runs (1.05 to 1.27 ms simulated) under 2 min each beside other work |
+| selftest | 120 (window_verdict) + 5 corners x 3 (function, 2 pF, 20 pF) + 5 corners x 2 (the 1 ms ramp with 2 pF and 20 pF, row powerup_selftest) + 40 (20 pF, 20 seeds, fs_hot and ss_cold: row restart_time_20p_seeds); the records 226 us from the release since RESTART is 48 cycles and HIGH 8 (266 us before) | 20 to 30 s each with eight side by side, bgr extracted (about 10 s each before, schematic); the 1 ms runs (1.05 to 1.27 ms simulated) under 2 min each beside other work |
 | rerun (design review R24, R25) | 5 corners x 2 (RST_N pulsed in the zero state and in the restart; the guard row shares the first) | about 600 us simulated each, about 1 to 2 min beside the rest |
 | idd | 1 (sequencer in transistors) | about 2 min |
 | faults | 1 command: 384 fault runs and a fault-free one, six at a time, faults in the schematics | the longest item: the runs' times add up to 10,400 s, 29 min, in the clean-clone run of commit 4f45c5f; its hang guard is 50 min |
 | [[fault]] opamp_inputs_swapped | startup at five corners on a patched copy | under a minute |
-| selftest_tr (design review R15) | 1 (tt, the sequencer's netlist in transistors, CLK through 1 kohm) | about 6 min alone, 11 min beside the rest |
+| selftest_tr (design review R15, R19) | 1 (tt, the sequencer's netlist in transistors, CLK through 1 kohm, chgtol = 1e-17, reltol = 1e-4 and a 10 ns step limit) | stopped by its 20-minute time-out: the whole run takes STR2_TIME alone (docs/seq_trace.md) |
 | model | 5 commands (DC temperature sweep of bgr at three supplies, the window bench, a 300 us transient, the model in Icarus) | 45 to 75 s each |
 | falsefail | 5 commands (the nominal fit, the window bench at 20 seeds, 10,000 draws in one Icarus run) | 2.5 to 3 min each alone, up to 6 min beside the rest |
 | budget | 1 command (tt: 20 seeds x five operating points of bgr) | about 1.5 min |
 | vref_seeds (design review R17) | 5 commands (100 fixed seeds of bgr's operating point at the corner, four at a time) | about 2 min each beside the rest (116 to 132 s in a development run) |
 | logic | 1 command, no corner (logic bench and four reset simulations in Icarus) | 2 s |
 | flow | 1 command, no corner (the stock OpenROAD flow on the sequencer and its KLayout DRC) | about 2 to 3 min |
-| [[fault]] seq_zero_check_edge, seq_no_powerup_run | make -B seq on a patched copy, then the logic bench | seconds each |
+| [[fault]] seq_zero_check_edge, seq_no_powerup_run, seq_no_high_check | make -B seq on a patched copy, then the logic bench | seconds each |
 | [[fault]] string_tap_six_units_low | model at five corners on a patched copy | about 2 min |
 | datasheet (make test, after the sign-off) | tools/datasheet.py on the run, into build/datasheet/ | seconds |
 

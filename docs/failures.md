@@ -311,25 +311,28 @@ said otherwise).
   and what was tried: "The anti-windup's leakage took the supply rejection under 40 dB" below,
   and docs/opamp.md.
 
-## The sequencer's netlist in transistors runs the self-test short (design review R15)
+## The sequencer's netlist in transistors runs the self-test short (design review R15, R19)
 - Symptom: benches/selftest_tr.sp (the whole self-test at tt with the sequencer's synthesised
   netlist in transistors, CLK through 1 kohm with 5 ns edges) read fail: DONE rose at 163 us
   instead of 258.5 us, PASS 0 (signoff sim at tt, extracted bgr); in the clean-clone CI run of
-  commit 335e022 BUSY fell at 32.0 us and DONE never rose. The sequencer alone in
-  transistors with constant comparator bits (a development deck, plain ngspice, tt) showed the
-  cause: flip-flops (sky130_fd_sc_hd__dfrtp_1, the kit's transistor netlists, no parasitics)
-  took D on the falling clock edge, or not at all, or raced through the two-flop synchronisers
-  in one edge; which of these happened changed with the integration settings.
-- Attempts, each on the sequencer alone (280 us, 7 to 12 minutes a run): (1) as built, default
-  time step: BUSY never rose; (2) junction areas on every cell transistor (ad = as = 0.29 w) and
-  an estimated wire load on every net (1 fF + 0.5 fF a pin): BUSY rose at the falling edge of
-  30.5 us and the waits ran short; (3) the same with gear integration: BUSY 2 us early and the ON
-  wait 12 cycles long. A 2 ns step limit was wrong too. Two flip-flops behind a clkbuf_4 were
-  right only with a step limit of 0.5 or 1 ns, which would make one whole run hours long.
-- Status: not mended. The project row selftest_transistors stays in the run and in
-  signoff/pending; the gate view (XSPICE gates behind kit buffers in transistors) holds the
-  verdict everywhere else, and the OpenROAD flow's static timing gives the sequencer 0.14 ns of
-  hold slack at ff, -40 C, 1.95 V (flow bench).
+  commit 335e022 BUSY fell at 32.0 us and DONE never rose.
+- Cause, as first written here: the kit's flip-flops taking D on the wrong clock edge. That was
+  not shown, and it was wrong (design review R19): the kit's cells compute their functions, and
+  the stimulus released RST_N on a clock edge. What was shown since (docs/seq_trace.md): the
+  sequencer's netlist alone, with its Icarus run of the same stimulus compared flip-flop by
+  flip-flop and cycle by cycle (`make seq-trace`), differs with ngspice's default tolerances from
+  the edge into ON (10.75 us), with chgtol = 1e-17 and reltol = 1e-4 from 35.75 us (a counter bit
+  changing twice or not at all at an edge), and matches over 80 us with those tolerances and a
+  10 ns time-step limit: the simulator's time steps, not the cells.
+- Earlier attempts, each on the sequencer alone (280 us, 7 to 12 minutes a run): (1) as built,
+  default time step: BUSY never rose; (2) junction areas on every cell transistor and an
+  estimated wire load on every net: the waits ran short; (3) the same with gear integration: BUSY
+  2 us early and the ON wait 12 cycles long.
+- Fix: RST_N and START change in the clock's low phase; chgtol = 1e-17, reltol = 1e-4 and a 10 ns
+  step limit in the bench; the bench reads pass only with DONE on the RTL's edge. With the two
+  tolerances and no step limit the whole self-test read PASS but DONE came four cycles early.
+- Status: the whole self-test with the step limit is longer than the bench's 20-minute time-out;
+  its development run's figures are in docs/seq_trace.md and the row stays in signoff/pending.
 
 ## A comparator stuck high read like a good one
 - Symptom: the logic bench's first runs around the model read pass with a_lo stuck high and
