@@ -21,7 +21,7 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 | idd | 1 (sequencer in transistors) | about 2 min |
 | faults | 1 command: 384 fault runs and a fault-free one, six at a time, faults in the schematics | the longest item: the runs' times add up to 10,400 s, 29 min, in the clean-clone run of commit 4f45c5f; its hang guard is 50 min |
 | [[fault]] opamp_inputs_swapped | startup at five corners on a patched copy | under a minute |
-| selftest_tr (design review R15, R19) | 1 (tt, the sequencer's netlist in transistors, CLK through 1 kohm, chgtol = 1e-17, reltol = 1e-4 and a 10 ns step limit) | stopped by its 20-minute time-out: the whole run takes STR2_TIME alone (docs/seq_trace.md) |
+| selftest_tr (design review R15, R19) | 1 (tt, the sequencer's netlist in transistors, CLK through 1 kohm, chgtol = 1e-17, reltol = 1e-4 and a 10 ns step limit) | stopped by its 10-minute time-out (20 minutes in the clean-clone run of commit 2e8d30b, where it was the last to end): the whole run took 84 min in a development run beside a CI run (docs/seq_trace.md) |
 | model | 5 commands (DC temperature sweep of bgr at three supplies, the window bench, a 300 us transient, the model in Icarus) | 45 to 75 s each |
 | falsefail | 5 commands (the nominal fit, the window bench at 20 seeds, 10,000 draws in one Icarus run) | 2.5 to 3 min each alone, up to 6 min beside the rest |
 | budget | 1 command (tt: 20 seeds x five operating points of bgr) | about 1.5 min |
@@ -32,7 +32,12 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 | [[fault]] string_tap_six_units_low | model at five corners on a patched copy | about 2 min |
 | datasheet (make test, after the sign-off) | tools/datasheet.py on the run, into build/datasheet/ | seconds |
 
-Measured last: the whole `.ci/run` on a clean clone of commit d815051 (the self-test at every
+The clean-clone `.ci/run` of commit 2e8d30b (RESTART 48, the high-edge check, selftest_tr with
+the 10 ns step limit) was green but took 50 min 39 s (`make test` 3038 s, 264 CPU-minutes), with
+an 84-minute development simulation beside it on one core, and selftest_tr, which began 26 min
+in, the last to end at its 20-minute time-out; its time-out is 10 minutes since.
+
+Before that: the whole `.ci/run` on a clean clone of commit d815051 (the self-test at every
 power-up, its guard, the rerun bench and the 1 ms power-up runs) took 36 min 10 s on the
 8-core build machine with nothing else running (`make test` 2168 s, the spec check of
 signoff/thule.toml 1992 s, the planted faults 144 s; 260 CPU-minutes); the README's table and

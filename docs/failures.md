@@ -331,8 +331,10 @@ said otherwise).
 - Fix: RST_N and START change in the clock's low phase; chgtol = 1e-17, reltol = 1e-4 and a 10 ns
   step limit in the bench; the bench reads pass only with DONE on the RTL's edge. With the two
   tolerances and no step limit the whole self-test read PASS but DONE came four cycles early.
-- Status: the whole self-test with the step limit is longer than the bench's 20-minute time-out;
-  its development run's figures are in docs/seq_trace.md and the row stays in signoff/pending.
+- Status: mended in simulation: with the step limit the whole self-test reads pass at tt with
+  DONE on the RTL's edge (84 min, a development run with no time-out, docs/seq_trace.md). That
+  is longer than the bench's 10-minute time-out, so in CI the row has no figure and stays in
+  signoff/pending.
 
 ## A comparator stuck high read like a good one
 - Symptom: the logic bench's first runs around the model read pass with a_lo stuck high and

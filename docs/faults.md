@@ -32,20 +32,26 @@ Expected overall: about 70 to 80% detected.
 
 ## Measured by the IP's verdict
 
-The clean-clone CI run of commit d815051 (2026-12-25: the self-test at every power-up, RST_N
-released at VDD = 1.62 V, the guard; faults planted in the schematics of bgr's leaves, the
-monitor's schematic, the sequencer's gate view, tt; build/signoff/thule/spec/faults/tt/ of that run, tables
-from `python3 tools/faults.py --summary faults.csv`): 229 of 384 faults detected, 59.64%
-(stretch row fault_coverage, 90% asked). Counted the old way, with the bench's VREF check, the
-same run gives 235 of 384, 61.20%; the review's figure for the run of commit 9f25812 is 207 of
-324 by the IP's verdict (63.9%) against the 214 (66.05%) reported then.
+The clean-clone CI run of commit 2e8d30b (2026-12-25: RESTART 48 cycles cut from the slowest
+good restart, and the high-edge check HIGH, design review R20 and R22; the self-test at every
+power-up, RST_N released at VDD = 1.62 V; faults planted in the schematics of bgr's leaves, the
+monitor's schematic, the sequencer's gate view, tt; build/signoff/thule/spec/faults/tt/ of that
+run, tables from `python3 tools/faults.py --summary faults.csv`): 230 of 384 faults detected,
+59.9% (stretch row fault_coverage, 90% asked): the mirror 33 of 48, the op-amp 197 of 336. The
+run of commit d815051 before the two changes detected 229 (59.64%): the shorter restart wait and
+the high-edge check together caught one more fault, of the class "no visible effect in normal
+mode" (70 there, 69 here). The high-edge check was built to see the monitor's own comparators,
+which are not in the specification's fault list; which fault changed verdict was not traced
+(the earlier run's records are not kept). Counted the old way, with the bench's VREF check, the run of d815051 gave 235 of 384,
+61.20%; the review's figure for the run of commit 9f25812 is 207 of 324 by the IP's verdict
+(63.9%) against the 214 (66.05%) reported then.
 
 Escapes by class, the worst first:
 
 | escape class | faults |
 |---|---|
 | PASS with VREF outside 1.000 V +/- 60 mV: a wrong reference read good | 6 |
-| no visible effect in normal mode (device idle or redundant there) | 70 |
+| no visible effect in normal mode (device idle or redundant there) | 69 |
 | gate open: no DC gate current, the gate only slows | 47 |
 | shift inside every window | 23 |
 | diode-connected: the short changes nothing | 9 |
@@ -64,9 +70,10 @@ the class "shift inside every window") and its gate-source short leaves VREF at 
 the IP reads fail. Closing these escapes, by a tighter VREF window or a check that sees the
 first stage's offset, is the self-test's later work.
 
-By cell: mirror 33 of 48, op-amp 196 of 336 (the core has no MOSFET). By fault: gate-drain
+By cell: mirror 33 of 48, op-amp 197 of 336 (the core has no MOSFET). By fault: gate-drain
 shorts 36 of 64, gate-source shorts 52 of 64, drain-source shorts 40 of 64, drain opens 41 of
-64, source opens 43 of 64, gate opens 17 of 64. The group table below was not redone for this
+64, source opens 44 of 64 (43 in the run of d815051: the one more is a source open), gate opens
+17 of 64. The group table below was not redone for this
 run.
 
 ## Measured (the bench's verdict, before R23)

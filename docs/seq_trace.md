@@ -50,8 +50,12 @@ still end with PASS high.
 | tolerances | time | result |
 |---|---|---|
 | chgtol = 1e-17, reltol = 1e-4, no step limit (development run of the deck that `signoff sim signoff/thule.toml selftest_tr --corner tt` writes, run on its own with no time-out) | 66 min 58 s | DONE and PASS high, VREF 1.0045 V, but DONE at 220.0 us, four cycles early: the sequence miscounted as on the sequencer alone; under the bench's check above it reads fail |
-| the same with the 10 ns step limit | STR2_TIME | STR2_RESULT |
-| the same, `signoff sim signoff/thule.toml selftest_tr --corner tt` | 20 min | stopped by the bench's 20-minute time-out: no figure |
+| the same with the 10 ns step limit (the bench as committed; the same hand run of its deck, beside the CI run) | 84 min 5 s | pass: DONE and PASS high with DONE at 224.003 us, the RTL's edge; VREF 1.0045 V at the end, 1.7721 V on VG and 1.0115 V VREF's peak at the restart, within 0.047 mV of its final value from BUSY's fall: the figures of the gate view's run at tt (selftest bench: VREF 1.0045 V, peak 1.0115 V, settle 0.045 mV) |
+| the same, `signoff sim signoff/thule.toml selftest_tr --corner tt` | 20 min | stopped by the bench's time-out, 20 minutes then (10 now): no figure |
 
-CI runs the bench with the step limit under its 20-minute time-out, which a run of this length
-does not fit; the row selftest_transistors stays in signoff/pending with these figures.
+The whole self-test with the sequencer in transistors reads pass at tt, on the RTL's cycle, in
+that run. CI runs the same bench under its 10-minute time-out, which a run of 84 minutes does not
+fit, so in CI the row selftest_transistors has no figure and stays in signoff/pending, with the
+development run's figures as its reason. No cut of the record, the saved nodes or the analog
+part was tried: the sequence alone is 194 us of the record's 258, and the step limit, not the
+analog part, sets the run's length (the sequencer alone took 43 minutes for 200 us).
