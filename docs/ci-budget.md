@@ -35,7 +35,11 @@ corners with 20 seeds; idd_normal, function_tt and the faults at tt) are as befo
 The clean-clone `.ci/run` of commit 2e8d30b (RESTART 48, the high-edge check, selftest_tr with
 the 10 ns step limit) was green but took 50 min 39 s (`make test` 3038 s, 264 CPU-minutes), with
 an 84-minute development simulation beside it on one core, and selftest_tr, which began 26 min
-in, the last to end at its 20-minute time-out; its time-out is 10 minutes since.
+in, the last to end at its 20-minute time-out; its time-out is 10 minutes since. Measured last:
+the clean-clone `.ci/run` of commit b74b7f0 (the same circuit, that time-out) took 40 min 52 s on
+the 8-core machine with nothing else running (`make test` 2451 s, the spec check of
+signoff/thule.toml 2158 s); every figure as in the run of 2e8d30b; the README's table and the
+datasheet are from it.
 
 Before that: the whole `.ci/run` on a clean clone of commit d815051 (the self-test at every
 power-up, its guard, the rerun bench and the 1 ms power-up runs) took 36 min 10 s on the

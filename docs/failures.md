@@ -582,3 +582,13 @@ said otherwise).
 - Fix: the guard is 50 min (signoff/thule.toml); the clean-clone CI runs of commits d815051
   and fac37b4, on a quiet machine, measured the coverage (59.64%) in 36 min 10 s and 34 min
   13 s in all.
+
+## CI over its budget: a time-out at the end of the run
+- Symptom: the clean-clone `.ci/run` of commit 2e8d30b was green but took 50 min 39 s (45 min
+  is the budget).
+- Cause: selftest_tr, now with the 10 ns step limit, cannot finish in CI (about 84 minutes a
+  run); sign-off started it 26 minutes in and it ended at its 20-minute time-out, last of all;
+  an 84-minute development simulation shared the machine.
+- Fix: the bench's time-out is 10 minutes (it gives no figure in CI either way; its row stays in
+  signoff/pending with the development run's result), and development runs stay off the machine
+  while CI runs.

@@ -32,7 +32,7 @@ Expected overall: about 70 to 80% detected.
 
 ## Measured by the IP's verdict
 
-The clean-clone CI run of commit 2e8d30b (2026-12-25: RESTART 48 cycles cut from the slowest
+The clean-clone CI run of commit 2e8d30b (the same figures in that of b74b7f0; 2026-12-25: RESTART 48 cycles cut from the slowest
 good restart, and the high-edge check HIGH, design review R20 and R22; the self-test at every
 power-up, RST_N released at VDD = 1.62 V; faults planted in the schematics of bgr's leaves, the
 monitor's schematic, the sequencer's gate view, tt; build/signoff/thule/spec/faults/tt/ of that
