@@ -23,15 +23,17 @@
 * The header's drop (about 1 mV at 10 uA) lowers each tap by f times that drop.
 
 * HC (the sequencer's high-edge check, design review R22): an nfet holds t3 at VSS. The 55
-* units above it then set t4 to 8/55, t5 to 11/55 and t6 to 23/55 of VDD: VA's high edge 0.20
-* VDD (0.40 V at 1.98 V, under VA's 0.56 V at 105 C) and VREF's 0.42 VDD (0.83 V at 1.98 V,
-* under VREF's window of 0.94 V), so a good part reads a_hi = r_hi = 1. The string draws
-* about 18 uA at 1.8 V while HC is high (8 us of the self-test).
+* units above it then set t4 to 8/55, t5 to 11/55 and t6 to 23/55 of VDD: VA's high edge about
+* 0.20 VDD and VREF's about 0.42 VDD. benches/hc_switch.sp (the string alone, schematic,
+* 2026-12-26): t5 0.405 V and t6 0.834 V at ff, 105 C, 1.98 V, under VA's lowest of about
+* 0.56 V at 105 C (the model bench's fit at tt) and VREF's window of 0.94 V, so a good part reads
+* a_hi = r_hi = 1; the string draws 16.6 to 18.8 uA while HC is high (8 us of the self-test).
 
 .subckt win_string VDD VSS MON_EN t1 t2 t3 t4 t5 t6 HC
-* HC switch: w=4 l=0.5 is about 0.7 kohm on at 1.62 V, so t3 sits about 14 mV over VSS at
-* 20 uA and t6 moves by under 10 mV; l=0.5 rather than 0.15 keeps its leakage off, at ff,
-* 105 C, to nA, under 0.5 mV on t3 through the string's 45 kohm.
+* HC switch: w=4 l=0.5 holds t3 at 7.3 mV (ss, -40 C, 1.62 V) to 11.3 mV (ff, 105 C, 1.98 V)
+* with the string's current through it (benches/hc_switch.sp, the run above); l=0.5 rather than
+* 0.15 keeps its leakage off small: it moves t3 by 2 uV at ff, 105 C, 1.98 V (the same deck
+* against a copy of the string without XMHC).
 XMHC t3 HC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MON_EN inverter for the header gate (logic-sized, no static current)
 XMIN enb MON_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -30,9 +30,10 @@ own mismatch (unit sigma 2.06%/sqrt(20) = 0.46%).
 
 The high-edge check (design review R22): the sequencer's HC, high only in the self-test's HIGH
 state, turns on an nfet_01v8 (w = 4, l = 0.5) from t3 to VSS. The 55 units above t3 then set
-t4 to 8/55, t5 to 11/55 and t6 to 23/55 of VDD: VA's high edge falls to 0.20 VDD (0.40 V at
-1.98 V, under VA's lowest, about 0.56 V at 105 C) and VREF's to 0.42 VDD (0.83 V at 1.98 V,
-under VREF's window), so a good part reads a_hi = r_hi = 1 and a comparator of those two stuck
+t4 to 8/55, t5 to 11/55 and t6 to 23/55 of VDD: VA's high edge falls to about 0.20 VDD and
+VREF's to about 0.42 VDD (t5 0.405 V and t6 0.834 V at ff, 105 C, 1.98 V in benches/hc_switch.sp,
+the string's schematic alone, 2026-12-26; under VA's lowest, about 0.56 V at 105 C in the model
+bench's fit at tt, and under VREF's window), so a good part reads a_hi = r_hi = 1 and a comparator of those two stuck
 low reads 0. Every tap at or under t3 sits near VSS, so r_lo, a_lo and g_lo read 1; g_hi is not
 read there (VG may sit near its lowered edge of 0.15 VDD). The selftest bench prints the bits'
 answer, t_high_us: 0.095 to 0.153 us after HC's rise (project row high_time; development run
