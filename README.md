@@ -280,7 +280,7 @@ the picture in docs/; `make crossings` runs the crossings and records them in do
 | flow/ | the sequencer through the kit's stock OpenROAD flow: Makefile, config.mk, SDC, report.py (the flow bench) |
 | layout/, mk/layout.mk | the Magic script that draws the four leaves of bgr (bgr.tcl and one file a leaf), the PNG script, and their build |
 | crossings/ | the crossing, seed and headroom configurations (outside signoff/, so CI does not run them) |
-| benches/ | ngspice decks: vref, tc, psrr, loop, startup, idd, window, selftest, rerun (the power-up run, a START run and a reset inside it), selftest_tr (sign-off benches); opamp, trip (block benches); release (the start-up's release, `make release`); headroom (the mirror legs' saturation, `make headroom`) |
+| benches/ | ngspice decks: vref, tc, psrr, loop, startup, idd, window, selftest, rerun (the power-up run, a START run and a reset inside it), selftest_tr (sign-off benches); opamp, trip (block benches); release (the start-up's release, `make release`); headroom (the mirror legs' saturation, `make headroom`); seq_trace (the sequencer's netlist alone, `make seq-trace`); hc_switch (the string with the high-edge check on, by hand) |
 | tools/ | measure.py (figures the decks can't print), faults.py (fault injection), model.py and falsefail.py (the model's benches), logic.py (logic bench and reset test), budget.py (VREF's error budget), datasheet.py, yosys2spice.py (netlist in transistors), yosys2xspice.py (netlist in XSPICE gates), results.py (the table above and the crossings' record) |
 | tests/ | tests of the tools, the RTL bench, test inputs (tests/cases), planted faults (tests/faults) |
 | signoff/ | thule.limits.toml (locked), thule.toml (the configuration), bgr.toml (the drawn leaves, kind analog), pending |
