@@ -32,7 +32,7 @@ Expected overall: about 70 to 80% detected.
 
 ## Measured by the IP's verdict
 
-The clean-clone CI run of commit 2e8d30b (the same figures in that of b74b7f0; 2026-12-25: RESTART 48 cycles cut from the slowest
+The clean-clone CI run of commit 2e8d30b (the same figures in that of b74b7f0 and in the faults bench of the clean-clone run of d77f7a3; 2026-12-25: RESTART 48 cycles cut from the slowest
 good restart, and the high-edge check HIGH, design review R20 and R22; the self-test at every
 power-up, RST_N released at VDD = 1.62 V; faults planted in the schematics of bgr's leaves, the
 monitor's schematic, the sequencer's gate view, tt; build/signoff/thule/spec/faults/tt/ of that
@@ -67,8 +67,13 @@ wider than the specification's +/- 60 mV at tt and 1.8 V, since it passed 0.869 
 here. The review counted seven such faults in the run of commit 89bfa7b, on these six devices
 and XPBN; in this run XPBN's gate-drain short ends at 1.053 V (inside +/- 60 mV, an escape of
 the class "shift inside every window") and its gate-source short leaves VREF at 0 V, which
-the IP reads fail. Closing these escapes, by a tighter VREF window or a check that sees the
-first stage's offset, is the self-test's later work.
+the IP reads fail. A tighter VREF window cannot close these escapes: the window is a fraction of
+a supply that may lie anywhere from 1.62 to 1.98 V (edges 0.45 and 0.68 VDD, 0.81 and 1.22 V at
+1.8 V), and a good part must read inside at either end of that range. What they do carry is the first stage's offset: OPP - OPN at the record's end is +8.06 mV
+(XN1B, XN1C), -8.23 mV (XN2B, XN2C), -6.12 mV (XC2) and -5.94 mV (XTC1), against -0.14 mV in the
+fault-free run and -1.85 to +1.48 mV over 100 mismatch seeds at each of the five corners
+(sigma 0.48 to 0.51 mV; development runs of 2026-12-26 on the CI run's decks, docs/failures.md).
+A check of that offset at about +/- 4 mV is the self-test's later work.
 
 By cell: mirror 33 of 48, op-amp 197 of 336 (the core has no MOSFET). By fault: gate-drain
 shorts 36 of 64, gate-source shorts 52 of 64, drain-source shorts 40 of 64, drain opens 41 of
@@ -137,5 +142,17 @@ The classes:
   windows and the restart stayed within its wait.
 - `sim-failed`: the run did not simulate; counted as an escape, never as a detection.
 
-Raising the coverage toward the stretch row's 90% needs monitors of the idle parts (a check
-of the bias start-up's flag, of IBN's current) and is open in signoff/pending.
+## Toward 90%: three attempts
+
+docs/failures.md ("Fault coverage under the stretch row's 90%") records them with their runs:
+
+| attempt | how it was run | detected |
+|---|---|---|
+| RESTART cut from data (48 cycles) and the high-edge check | landed; faults bench in the clean-clone runs of 2e8d30b, b74b7f0, d77f7a3 | 230 of 384, 59.9% (229 before) |
+| the op-amp's bias taken through its own start-up in the zero state | the 154 escapes' decks of the CI run of d77f7a3 with an ideal switch from VBN to VSS, 98.5 to 114 us (development run, tt) | 8 more (opens of the start-up's reference XSR2..5 and XSRM): 238, 62.0%, at most |
+| a window on the op-amp's input offset | the same decks with OPP - OPN saved; an ideal +/- 4 mV window against good parts' -1.85 to +1.48 mV over 100 seeds at the corners | 6 more (the six wrong references): 236, 61.5%; both stand-ins 244, 63.5% |
+
+Neither stand-in is built. 90% allows 38 escapes; the 9 diode-connected shorts (the netlist is
+unchanged) and the 47 gate opens (no DC effect, and none changed verdict with the bias restarted)
+are 56, so a self-test that reads settled nodes against windows cannot reach it; the stretch row
+stays in signoff/pending with its best figure, 59.9%.

@@ -64,7 +64,7 @@ and figures: the README's results table; the four leaves of bgr extracted from t
 | R13: BUSY fell while VREF was disturbed | sequencer's OFF state (16 cycles, monitors off, BUSY high); RTL bench (make rtl-test, 120 checks); selftest bench settle_err_mv (row settle_err, 2 and 20 pF, five corners) | crossings: at most 0.10 mV after BUSY falls (limit 2 mV) | met |
 | R14: Miller capacitor's plates | netlist read: XCC1..4 bottom plate (c1) on VG; XCG (mirror) bottom plate on VDD, where its substrate capacitance only decouples the supply; the start-up's CH bottom plate on VSS | LVS of the drawn leaves matches these terminals (signoff/bgr.toml) | mended |
 | R15: no whole self-test with the logic's clock as a real edge | benches/selftest_tr.sp: the whole self-test at tt with the sequencer's netlist in transistors, CLK through 1 kohm with 5 ns edges | project row selftest_transistors | open: reads fail, the kit's flip-flop netlists take the wrong clock edge in ngspice (docs/failures.md, three attempts); listed in signoff/pending |
-| R16: fault coverage 57.6% (stretch 90%) | faults bench at tt (sign-off run), faults on the schematic's devices | the README's row fault_coverage | open (stretch), listed in signoff/pending |
+| R16: fault coverage 57.6% (stretch 90%) | faults bench at tt (sign-off run), faults on the schematic's devices | the README's row fault_coverage: 59.9% (230 of 384) since the restart wait and the high-edge check; two stand-ins run on the escapes' decks (the op-amp's bias restarted in the zero state: 8 more; an ideal window on the op-amp's input offset: the 6 wrong references) give at most 63.5%, and the 9 diode-connected shorts and 47 gate opens alone exceed the 38 escapes that 90% allows (docs/failures.md, docs/faults.md) | open (stretch), listed in signoff/pending after three recorded attempts |
 
 Also from this review: the crossing run found the mirror gate 23.8 mV over its low window edge
 at sf, res low, -40 C, 1.62 V; the edge moved from 0.13 to 0.12 VDD (46.3 mV there now), and
@@ -163,7 +163,7 @@ clean-clone `.ci/run` that made the README's table.
 
 | finding | case or row | figure | result |
 |---|---|---|---|
-| R19: the transistor-level self-test's diagnosis (flip-flops on the wrong edge) was not shown; the stimulus released RST_N on a clock edge | benches/selftest_tr.sp: RST_N and START in the clock's low phase, DONE required on the RTL's edge; benches/seq_trace.sp, tests/rtl/tb_seq_trace.sv and tools/seq_trace.py (`make seq-trace`): the netlist alone compared cycle by cycle with its Icarus run | docs/seq_trace.md: defaults differ from 10.75 us, chgtol = 1e-17 with reltol = 1e-4 from 35.75 us, and with a 10 ns step limit every Q matches (199 cycles, 38 nodes, the whole power-up run, `make seq-trace`, 43 min 33 s); the whole self-test without the limit read PASS with DONE four cycles early (67 min), and with the limit the whole self-test in transistors reads pass at tt with DONE on the RTL's edge, 224.003 us (84 min, a hand run of the bench's deck with no time-out) | met outside CI; in CI the bench stops at its 20-minute time-out and the row stays in signoff/pending |
+| R19: the transistor-level self-test's diagnosis (flip-flops on the wrong edge) was not shown; the stimulus released RST_N on a clock edge | benches/selftest_tr.sp: RST_N and START in the clock's low phase, DONE required on the RTL's edge; benches/seq_trace.sp, tests/rtl/tb_seq_trace.sv and tools/seq_trace.py (`make seq-trace`): the netlist alone compared cycle by cycle with its Icarus run | docs/seq_trace.md: defaults differ from 10.75 us, chgtol = 1e-17 with reltol = 1e-4 from 35.75 us, and with a 10 ns step limit every Q matches (199 cycles, 38 nodes, the whole power-up run, `make seq-trace`, 43 min 33 s); the whole self-test without the limit read PASS with DONE four cycles early (67 min), and with the limit the whole self-test in transistors reads pass at tt with DONE on the RTL's edge, 224.003 us (84 min, a hand run of the bench's deck with no time-out) | met outside CI; in CI the bench stops at its time-out (20 minutes then, 10 now) and the row stays in signoff/pending; three ways to shorten the run are recorded in docs/seq_trace.md, none of which both matches the RTL and fits CI |
 | R20: RESTART waited 96 cycles, so a restart of 41 to 95 us read pass | selftest bench's t_restart_us (TS0's fall to all six bits inside); project rows restart_time (five corners, both ramps and loads), restart_time_seeds (tt, ss_cold, ff_hot, 20 seeds, both supplies) and restart_time_20p_seeds (fs_hot, ss_cold, 20 seeds, 20 pF), at most 37 us; crossing rows x_restart_time and x_restart_time_20p, seed rows s_restart_time and s_restart_time_1ms; logic bench cases at 44 us (pass) and 50 us (fail) | slowest good restart 29.09 us at the corners (ss_cold, 20 pF, seed 13), 32.66 us in the crossing run (fs, passives high, -40 C, 1.98 V, 20 pF), 15.41 us in the seed run (sf, passives low, -40 C, 1.62 V, seed 23; 14.56 us after the 1 ms ramp); W_RESTART = 48 cycles, every node inside by 47 us: 1.44 times the slowest, 1.27 times the rows' limit | met: a restart slower than 47 us reads fail |
 | R21: the README's opening said that a part with a catastrophic fault reads fail | README's opening from the CI run's faults bench | the opening states the measured coverage, 59.9% (230 of 384) by the IP's verdict in the CI runs of commits 2e8d30b and b74b7f0, the six wrong references first and the rest in docs/faults.md (the earlier session's R23 work; 229 in the run of d815051) | met (the coverage itself stays a listed miss) |
 | R22: VA's and VREF's high-edge comparators stuck low read pass | HIGH: 8 cycles after CHECK in which HC holds the string's tap t3 at VSS, so that VREF's and VA's high edges fall to 0.42 and 0.20 VDD; high_ok (a_hi and r_hi high at its end) in PASS; logic bench cases r_hi and a_hi stuck low now counted (no listed miss left); RTL bench faults F_HIGH_R and F_HIGH_A; planted logic fault tests/faults/seq_no_high_check.patch (PASS without high_ok), which the logic bench catches; project row high_time | the bits read high 0.095 to 0.153 us after HC's rise (selftest rows, development run: five corners, both ramps and loads, 160 seeds; at most 3 us asked); the whole self-test passes at all 80 crossings (x_selftest) and in all 248 runs of the seed run; false_fail 0% of 10,000 draws at fs_hot (development run) and at every corner in the CI run | met |

@@ -35,7 +35,17 @@ tolerances shown to resolve them by a cycle-by-cycle comparison with the netlist
 | chgtol = 1e-18, reltol = 1e-5 | 9 us of 80 in 9 min | stopped | too slow to serve (about 80 min for 80 us) |
 | the 10 ns limit as above, the whole 200 us (`make seq-trace`) | 200 us | 43 min 33 s | none: 199 cycles, 38 nodes, every Q as Icarus, the power-up run through DONE |
 
-What decides is the time-step limit: with the tolerances alone ngspice takes steps long enough
+Later development runs (2026-12-26, the same netlist, which d77f7a3 did not change; the bench's
+deck with only its .options line changed, beside other runs) looked for a faster setting that
+still matches:
+
+| tolerances | simulated | time | result |
+|---|---|---|---|
+| ngspice's defaults and the 10 ns time-step limit | 200 us | about 10 min (record written 10 min after the start) | 866 differ; first at 73.75 us, cnt[4] |
+| chgtol = 1e-17 and the 10 ns limit (reltol at its default) | 200 us | about 19 min (likewise) | 1538 differ; first at 3.75 us, cnt[1] |
+| reltol = 1e-4 and the 10 ns limit (chgtol at its default) | 200 us | 13 min 55 s | 1317 differ; first at 3.75 us, the start synchroniser, bits_s and the counter |
+
+What decides is the time-step limit together with both tolerances: with the tolerances alone ngspice takes steps long enough
 to pass over a flip-flop's internal transition at some clock edges, and a counter bit then
 changes twice or not at all; the kit's cells compute their functions (R19's checks) and the
 synthesised netlist is right cycle for cycle in Icarus.
@@ -57,5 +67,8 @@ The whole self-test with the sequencer in transistors reads pass at tt, on the R
 that run. CI runs the same bench under its 10-minute time-out, which a run of 84 minutes does not
 fit, so in CI the row selftest_transistors has no figure and stays in signoff/pending, with the
 development run's figures as its reason. No cut of the record, the saved nodes or the analog
-part was tried: the sequence alone is 194 us of the record's 258, and the step limit, not the
-analog part, sets the run's length (the sequencer alone took 43 minutes for 200 us).
+part was tried, since none can bring the run under the time-out: the sequence alone is 194 us of
+the record's 258, and the sequencer alone, with no analog part at all, took 43 minutes for 200 us
+under the settings that match (39 minutes with the two tolerances and no step limit, so the
+tolerances, not the step limit, set most of that); the settings that run faster do not match
+(the second table).
