@@ -600,52 +600,54 @@ said otherwise).
   while CI runs.
 
 ## Fault coverage under the stretch row's 90%: three attempts (design review R16, R21)
-- Symptom: the self-test detects 230 of the specification's 384 device faults, 59.9%, by the
-  IP's own verdict (faults bench, schematic leaves, tt; clean-clone CI runs of commits 2e8d30b,
-  b74b7f0 and d77f7a3); 90% is asked (stretch row fault_coverage). The escapes: 6 wrong
-  references read good (gate shorts in the op-amp's first stage), 69 with no visible effect in
-  normal mode, 47 gate opens, 23 shifts inside every window, 9 diode-connected shorts.
+- Symptom: the self-test detects 230 of the specification's 384 device faults, 59.9%, by the IP's
+  own verdict (faults bench, schematic leaves, tt; clean-clone CI runs of commits 2e8d30b, b74b7f0,
+  d77f7a3 and d902f8e); 90% is asked (stretch row fault_coverage). The escapes: 6 wrong references read
+  good (gate shorts in the op-amp's first stage), 69 with no visible effect in normal mode, 47
+  gate opens, 23 shifts inside every window, 9 diode-connected shorts.
 - Attempt 1 (landed, commits 8cc390b and 97f3369): RESTART cut from data (48 cycles for 96) and
   the high-edge check (HIGH, HC). 229 to 230 detected: one source open more. The shorter wait was
-  expected to catch faults that slow the restart; in the run of d77f7a3 the escapes restart in
-  6.7 to 41.3 us (fault-free 15.03 us; the slowest two are the slew boost's XSL gate-drain and
-  XSB gate-source shorts), inside the 47 us wait, which the slowest good restart (32.66 us, at a
+  expected to catch faults that slow the restart; in the clean-clone run of d77f7a3 the escapes restart in 6.7
+  to 41.3 us (fault-free 15.03 us; the slowest two are the slew boost's XSL gate-drain and XSB
+  gate-source shorts), inside the 47 us wait, which the slowest good restart (32.66 us, at a
   crossing) sets with its margin.
 - Attempt 2 (not landed): a step that takes the op-amp's bias through its own start-up. Each of
-  the 154 escaping faults' self-test decks of the clean-clone run of d77f7a3 (its faults
-  bench's folder) ran again with an ideal switch (100 ohm, ngspice `sw`) from the op-amp's bias line
-  VBN to VSS added in bgr_opamp and closed from 98.5 to 114 us, the first half of the zero state,
-  so the bias has to start again through XSR1..5, XSRD, XSRM, XSC and XSS at a steady supply
-  before the zero check and the restart (development run, 2026-12-26, tt, seven at a time). The
-  fault-free deck passes (restart 14.95 us, VREF 1.0046 V). 8 of the 154 then read fail, all
-  opens of the start-up's reference (XSR2 source; XSR3, XSR4, XSR5 drain and source; XSRM source):
-  a reference of at most VDD / 100 Mohm, 18 nA, through the open starts the bias late or never. 238 of 384,
-  62.0%, at most: a real switch and its control add devices, whose own faults count in the list
-  if they sit in the op-amp. No gate open and no other class changed verdict. Not landed: 8
-  faults for a new sequencer output, a switch and its model; kept as the later power-down mode's
-  test step.
+  the 154 escaping faults' self-test decks of the clean-clone run of d77f7a3 (its faults bench's
+  folder) ran again with an ideal switch (100 ohm, ngspice `sw`) from the op-amp's bias line VBN
+  to VSS added in bgr_opamp and closed from 98.5 to 114 us, the first half of the zero state, so
+  the bias has to start again through XSR1..5, XSRD, XSRM, XSC and XSS at a steady supply before
+  the zero check and the restart (development run, 2026-12-26, tt, four at a time, ngspice started
+  from sign-off's .spiceinit as the bench's runs are). The fault-free deck passes (restart 15.03
+  us, VREF 1.0046 V, as in the bench's own run). 8 of the 154 then read fail, all opens of the
+  start-up's reference (XSR2 source; XSR3, XSR4, XSR5 drain and source; XSRM source): a reference
+  of at most VDD / 100 Mohm, 18 nA, through the open starts the bias late or never. 238 of 384,
+  62.0%, at most: a real switch and its control add devices, whose own faults count in the list if
+  they sit in the op-amp. No gate open and no other class changed verdict. Not landed: 8 faults
+  for a new sequencer output, a switch and its model; kept as the later power-down mode's test
+  step.
 - Attempt 3 (not landed): a check of the op-amp's input offset, which the six wrong references
-  carry into VREF. The same 154 decks ran again with OPP - OPN saved (development run,
-  2026-12-26, six at a time): the fault-free part ends at -0.14 mV; XN1B gate-source and XN1C gate-drain shorts
-  +8.06 mV (VREF 1.136 V), XN2B gate-source and XN2C gate-drain shorts -8.23 mV (0.869 V), XC2
-  gate-drain short -6.12 mV (0.905 V), XTC1 gate-drain short -5.94 mV (0.908 V); every other
-  escape within +/- 1.7 mV (XBK's gate-drain short +1.68 mV, VREF 1.044 V). Good parts: OPP - OPN
-  at bgr's operating point over the 100 seeds of the vref_seeds decks of the same clean-clone run, at the
-  five corners' process and supply at 27 C and at -40 C (ss, 1.62 V) and 105 C (ff, fs, ss):
-  mean -0.04 to -0.31 mV, sigma 0.48 to 0.51 mV, extremes -1.85 and +1.48 mV. An ideal window of
-  +/- 4 mV standing in for the check reads every good seed inside and those 6 outside: 236 of
-  384, 61.5%; with attempt 2, 244, 63.5%. A real comparator at +/- 4 mV needs its own offset
-  under about 0.4 mV sigma so that the good part's 6-sigma edge (3.3 mV) and the faults' 5.9 mV
-  both keep a margin, plus two bits, a state that shows each bit can rise, and the model's and
-  the false-fail bench's part for it. Not landed in this change.
+  carry into VREF. The same 154 decks ran again with OPP - OPN saved (development run, 2026-12-26,
+  four at a time, sign-off's .spiceinit): the fault-free part ends at -0.14 mV; XN1B gate-source
+  and XN1C gate-drain shorts +8.06 mV (VREF 1.136 V), XN2B gate-source and XN2C gate-drain shorts
+  -8.23 mV (0.869 V), XC2 gate-drain short -6.12 mV (0.905 V), XTC1 gate-drain short -6.31 mV
+  (0.902 V); every other escape within -0.97 to +1.68 mV (XBK's gate-drain short +1.68 mV, VREF
+  1.044 V). Good parts: OPP - OPN at bgr's operating point over the 100 seeds of the vref_seeds
+  decks of the same clean-clone run, at the five corners' process and supply at 27 C and at -40 C
+  (ss, 1.62 V) and 105 C (ff, fs, ss): mean -0.06 to -0.33 mV, sigma 0.47 to 0.50 mV, extremes
+  -1.42 and +1.43 mV (at 27 C each seed's VREF is the CI run's own, to the printed digit). An
+  ideal window of +/- 4 mV standing in for the check reads every good seed inside and those 6
+  outside: 236 of 384, 61.5%; with attempt 2, 244, 63.5%. A real comparator at +/- 4 mV needs its
+  own offset under about 0.4 mV sigma so that the good part's 6-sigma edge (3.3 mV) and the
+  faults' 6.1 mV both keep a margin, plus two bits, a state that shows each bit can rise, and the
+  model's and the false-fail bench's part for it. Not landed in this change.
 - Cause: the fault model and the self-test's kind. The 9 diode-connected gate-drain shorts leave
   the netlist as it was; the 47 gate opens (100 Mohm with 10 fF) carry no DC current and settle
-  before any check, and none changed verdict with the bias restarted (attempt 2). Of the 69
-  idle faults, 19 sit in the start-up's reference (a stack of five, so that one short changes
-  little, and opens that the power-up hides), 19 in the start-up slew boost (off in regulation),
-  12 in the IBN line's enable and pull-downs (the pull-downs act only with MON_EN = 0, where only
-  the supply current shows them), 4 in the anti-windup and the o1 clamp (idle in regulation), 13
-  in bias legs with wide margins (sink-bias stack of three, tail, cascode biases) and 2 are the
-  lowest sinks' gate-source shorts. 90% allows 38 escapes; those 56 alone exceed it, so the row is out of reach for a
-  self-test that reads settled nodes against windows.
+  before any check, and none changed verdict with the bias restarted (attempt 2). Of the 69 idle
+  faults, 19 sit in the start-up's reference (a stack of five, so that one short changes little,
+  and opens that the power-up hides), 19 in the start-up slew boost (off in regulation), 12 in the
+  IBN line's enable and pull-downs (the pull-downs act only with MON_EN = 0, where only the supply
+  current shows them), 4 in the anti-windup and the o1 clamp (idle in regulation), 13 in bias legs
+  with wide margins (sink-bias stack of three, tail, cascode biases) and 2 are the lowest sinks'
+  gate-source shorts. 90% allows 38 escapes; those 56 alone exceed it, so the row is out of reach
+  for a self-test that reads settled nodes against windows.
 - Status: missed, best figure 59.9% (230 of 384) in CI; the stretch row stays in signoff/pending.
