@@ -3,19 +3,19 @@
 Thule-ref is a 1.000 V current-mode bandgap reference on SKY130 (1.62 to 1.98 V supply, -40 to
 105 C) with a built-in self-test that returns one pass/fail bit, for a 1.8 V optical-link
 transceiver. At every power-up (RST_N's release) and on each rising edge of START after it, with
-BUSY high from reset until DONE, it samples three nodes of the reference (VREF, the VBE
-node VA and the mirror gate VG) against windows cut from one resistor string, drives the core
-through a normal-level and a zero stimulus, checks that the core collapses, times its restart
-through the same start-up path as at power-up against a wait cut from the slowest good restart,
-lowers VREF's and VA's high edges under them to see those comparators answer, and reports PASS
-with DONE. By its own verdict
-(DONE with PASS low, or no DONE) it reads fail on 59.9% of the specification's catastrophic
-device faults: 230 of 384 shorts and opens on the MOSFETs of the core, mirror and op-amp
-(faults bench, schematic, tt, in the run of the results table below; 90% is asked and missed:
-the 9 diode-connected shorts and 47 gate opens alone exceed the escapes it allows, and two
-stand-ins for further checks, run on the escapes, reach 63.5% at most: docs/faults.md). The worst escapes come first: 6 faults, all gate shorts in the op-amp's
-first stage (XN1B, XN1C, XN2B, XN2C, XC2, XTC1), end with PASS read good while VREF sits at
-0.869 to 1.136 V, outside its 1.000 V +/- 60 mV. A good part reads pass at every supply, corner and
+BUSY high from reset until DONE, it samples three nodes of the reference (VREF, the VBE node VA
+and the mirror gate VG) against windows cut from one resistor string, drives the core through a
+normal-level and a zero stimulus, checks that the core collapses, times its restart through the
+same start-up path as at power-up against a wait cut from the slowest good restart, lowers
+VREF's and VA's high edges under them to see those comparators answer, and reports PASS with
+DONE. By its own verdict (DONE with PASS low, or no DONE) it reads fail on 59.9% of the
+specification's catastrophic device faults: 230 of 384 shorts and opens on the MOSFETs of the
+core, mirror and op-amp (faults bench, schematic, tt, in the run of the results table below; 90%
+is asked and missed: the 9 diode-connected shorts and 47 gate opens alone exceed the escapes it
+allows, and two stand-ins for further checks, run on the escapes, reach 63.5% at most:
+docs/faults.md). The worst escapes come first: 6 faults, all gate shorts in the op-amp's first
+stage (XN1B, XN1C, XN2B, XN2C, XC2, XTC1), end with PASS read good while VREF sits at 0.869 to
+1.136 V, outside its 1.000 V +/- 60 mV. A good part reads pass at every supply, corner and
 mismatch draw that the sign-off and the crossing and seed runs simulated.
 
 Every analog block is a hand-written ngspice subcircuit on the kit's devices (cells/), the
@@ -130,13 +130,14 @@ Other figures, each from one run named beside it (schematic, nominal devices):
 
 Open items, printed by every CI run, are in signoff/pending: the project row
 selftest_transistors (design review R15, R19: the whole self-test with the sequencer's netlist
-in transistors needs a 10 ns time-step limit and two tight tolerances in ngspice to count right, as a
-cycle-by-cycle comparison with the netlist's Icarus run shows; with them the run reads pass at tt
-on the RTL's cycle in 84 min, outside CI, and in CI it stops at the bench's 10-minute time-out;
-the settings that run faster miscount; docs/seq_trace.md), the stretch rows fault_coverage and vref_sigma_budget,
-the planted string-tap case, which the model bench catches at four corners but gives no figure
-for at ss_hot, and the specification's later work not built yet (the trim DAC on R3). Every other part of the
-specification is built. The datasheet, docs/datasheet.md, comes from the same run as this table.
+in transistors needs a 10 ns time-step limit and two tight tolerances in ngspice to count right,
+as a cycle-by-cycle comparison with the netlist's Icarus run shows; with them the run reads pass
+at tt on the RTL's cycle in 84 min, outside CI, and in CI it stops at the bench's 10-minute
+time-out; the settings that run faster miscount; docs/seq_trace.md), the stretch rows
+fault_coverage and vref_sigma_budget, the planted string-tap case, which the model bench catches
+at four corners but gives no figure for at ss_hot, and the specification's later work not built
+yet (the trim DAC on R3). Every other part of the specification is built. The datasheet,
+docs/datasheet.md, comes from the same run as this table.
 
 ## Ports (top `thule`)
 

@@ -37,12 +37,14 @@ the 10 ns step limit) was green but took 50 min 39 s (`make test` 3038 s, 264 CP
 an 84-minute development simulation beside it on one core, and selftest_tr, which began 26 min
 in, the last to end at its 20-minute time-out; its time-out is 10 minutes since. Measured last:
 the clean-clone `.ci/run` of commit aeb9442 (2026-12-26; no circuit, sign-off bench, limit or
-check changed since b74b7f0) took 38 min 44 s with nothing else on the machine (`make test`
-2322 s, the spec check of signoff/thule.toml 2013 s), every figure as before; the README's table
-and the datasheet are from it. That of commit d902f8e took 39 min 7 s (`make test` 2346 s, the
-spec check 2041 s). Before them, the clean-clone `.ci/run` of commit b74b7f0 (the same circuit, that time-out) took 40 min 52 s on
-the 8-core machine with nothing else running (`make test` 2451 s, the spec check of
-signoff/thule.toml 2158 s); every figure as in the run of 2e8d30b.
+check changed since b74b7f0) took 38 min 44 s with nothing else on the machine (`make test` 2322
+s, the spec check of signoff/thule.toml 2013 s), every figure as before; the README's table and
+the datasheet are from it. That of commit e80d279 (the README's table and the datasheet only)
+took 40 min 22 s (`make test` 2420 s), with the same figures; that of commit d902f8e took 39 min
+7 s (`make test` 2346 s, the spec check 2041 s). Before them, the clean-clone `.ci/run` of
+commit b74b7f0 (the same circuit, that time-out) took 40 min 52 s on the 8-core machine with
+nothing else running (`make test` 2451 s, the spec check of signoff/thule.toml 2158 s); every
+figure as in the run of 2e8d30b.
 
 Before that: the whole `.ci/run` on a clean clone of commit d815051 (the self-test at every
 power-up, its guard, the rerun bench and the 1 ms power-up runs) took 36 min 10 s on the

@@ -601,24 +601,25 @@ said otherwise).
 
 ## Fault coverage under the stretch row's 90%: three attempts (design review R16, R21)
 - Symptom: the self-test detects 230 of the specification's 384 device faults, 59.9%, by the IP's
-  own verdict (faults bench, schematic leaves, tt; clean-clone CI runs of commits 2e8d30b, b74b7f0,
-  d77f7a3 and d902f8e); 90% is asked (stretch row fault_coverage). The escapes: 6 wrong references read
-  good (gate shorts in the op-amp's first stage), 69 with no visible effect in normal mode, 47
-  gate opens, 23 shifts inside every window, 9 diode-connected shorts.
+  own verdict (faults bench, schematic leaves, tt; clean-clone CI runs of commits 2e8d30b,
+  b74b7f0, d77f7a3 and d902f8e); 90% is asked (stretch row fault_coverage). The escapes: 6 wrong
+  references read good (gate shorts in the op-amp's first stage), 69 with no visible effect in
+  normal mode, 47 gate opens, 23 shifts inside every window, 9 diode-connected shorts.
 - Attempt 1 (landed, commits 8cc390b and 97f3369): RESTART cut from data (48 cycles for 96) and
   the high-edge check (HIGH, HC). 229 to 230 detected: one source open more. The shorter wait was
-  expected to catch faults that slow the restart; in the clean-clone run of d77f7a3 the escapes restart in 6.7
-  to 41.3 us (fault-free 15.03 us; the slowest two are the slew boost's XSL gate-drain and XSB
-  gate-source shorts), inside the 47 us wait, which the slowest good restart (32.66 us, at a
-  crossing) sets with its margin.
+  expected to catch faults that slow the restart; in the clean-clone run of d77f7a3 the escapes
+  restart in 6.7 to 41.3 us (fault-free 15.03 us; the slowest two are the slew boost's XSL
+  gate-drain and XSB gate-source shorts), inside the 47 us wait, which the slowest good restart
+  (32.66 us, at a crossing) sets with its margin.
 - Attempt 2 (not landed): a step that takes the op-amp's bias through its own start-up. Each of
   the 154 escaping faults' self-test decks of the clean-clone run of d77f7a3 (its faults bench's
-  folder) ran again with an ideal switch (100 ohm, ngspice `sw`) from the op-amp's bias line VBN
-  to VSS added in bgr_opamp and closed from 98.5 to 114 us, the first half of the zero state, so
-  the bias has to start again through XSR1..5, XSRD, XSRM, XSC and XSS at a steady supply before
-  the zero check and the restart (development run, 2026-12-26, tt, four at a time, ngspice started
-  from sign-off's .spiceinit as the bench's runs are). The fault-free deck passes (restart 15.03
-  us, VREF 1.0046 V, as in the bench's own run). 8 of the 154 then read fail, all opens of the
+  folder: the bgr leaves' and the monitor's schematics, the sequencer's gate view) ran again with
+  an ideal switch (100 ohm, ngspice `sw`) from the op-amp's bias line VBN to VSS added in
+  bgr_opamp and closed from 98.5 to 114 us, the first half of the zero state, so the bias has to
+  start again through XSR1..5, XSRD, XSRM, XSC and XSS at a steady supply before the zero check
+  and the restart (development run, 2026-12-26, tt, four at a time, ngspice started from
+  sign-off's .spiceinit as the bench's runs are). The fault-free deck passes (restart 15.03 us,
+  VREF 1.0046 V, as in the bench's own run). 8 of the 154 then read fail, all opens of the
   start-up's reference (XSR2 source; XSR3, XSR4, XSR5 drain and source; XSRM source): a reference
   of at most VDD / 100 Mohm, 18 nA, through the open starts the bias late or never. 238 of 384,
   62.0%, at most: a real switch and its control add devices, whose own faults count in the list if
@@ -632,14 +633,14 @@ said otherwise).
   -8.23 mV (0.869 V), XC2 gate-drain short -6.12 mV (0.905 V), XTC1 gate-drain short -6.31 mV
   (0.902 V); every other escape within -0.97 to +1.68 mV (XBK's gate-drain short +1.68 mV, VREF
   1.044 V). Good parts: OPP - OPN at bgr's operating point over the 100 seeds of the vref_seeds
-  decks of the same clean-clone run, at the five corners' process and supply at 27 C and at -40 C
-  (ss, 1.62 V) and 105 C (ff, fs, ss): mean -0.06 to -0.33 mV, sigma 0.47 to 0.50 mV, extremes
-  -1.42 and +1.43 mV (at 27 C each seed's VREF is the CI run's own, to the printed digit). An
-  ideal window of +/- 4 mV standing in for the check reads every good seed inside and those 6
-  outside: 236 of 384, 61.5%; with attempt 2, 244, 63.5%. A real comparator at +/- 4 mV needs its
-  own offset under about 0.4 mV sigma so that the good part's 6-sigma edge (3.3 mV) and the
-  faults' 6.1 mV both keep a margin, plus two bits, a state that shows each bit can rise, and the
-  model's and the false-fail bench's part for it. Not landed in this change.
+  decks of the same clean-clone run (bgr's extracted leaves), at the five corners' process and
+  supply at 27 C and at -40 C (ss, 1.62 V) and 105 C (ff, fs, ss): mean -0.06 to -0.33 mV, sigma
+  0.47 to 0.50 mV, extremes -1.42 and +1.43 mV (at 27 C each seed's VREF is the CI run's own, to
+  the printed digit). An ideal window of +/- 4 mV standing in for the check reads every good seed
+  inside and those 6 outside: 236 of 384, 61.5%; with attempt 2, 244, 63.5%. A real comparator at
+  +/- 4 mV needs its own offset under about 0.4 mV sigma so that the good part's 6-sigma edge (3.3
+  mV) and the faults' 6.1 mV both keep a margin, plus two bits, a state that shows each bit can
+  rise, and the model's and the false-fail bench's part for it. Not landed in this change.
 - Cause: the fault model and the self-test's kind. The 9 diode-connected gate-drain shorts leave
   the netlist as it was; the 47 gate opens (100 Mohm with 10 fF) carry no DC current and settle
   before any check, and none changed verdict with the bias restarted (attempt 2). Of the 69 idle
@@ -651,3 +652,14 @@ said otherwise).
   gate-source shorts. 90% allows 38 escapes; those 56 alone exceed it, so the row is out of reach
   for a self-test that reads settled nodes against windows.
 - Status: missed, best figure 59.9% (230 of 384) in CI; the stretch row stays in signoff/pending.
+
+## The coverage stand-ins first ran under other ngspice settings
+- Symptom: the first pass of the two coverage stand-ins (the entry above) gave XTC1's gate-drain
+  short VREF 0.908 V, where the faults bench's own run of the same deck had 0.902 V, and the good
+  parts' input offsets -1.85 to +1.48 mV; a rerun of the unchanged deck by hand gave 0.908 V
+  again.
+- Cause: the hand runs started ngspice without sign-off's .spiceinit (ngbehavior = hsa and the
+  other settings that every sign-off run reads through SPICE_USERINIT_DIR).
+- Fix: every stand-in ran again with that .spiceinit: the unchanged deck gives 0.902 V as in the
+  bench, the 500 seeds at 27 C give each seed's VREF as in the CI run, and the entry above has
+  those figures (the verdicts did not change).

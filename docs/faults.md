@@ -61,21 +61,21 @@ gate-drain short, 1.136 V; XN2B gate-source short and XN2C gate-drain short, 0.8
 gate-drain short, 0.905 V; XTC1 gate-drain short, 0.902 V. All are in the op-amp's first stage
 (the three-high sink stacks XN1A..C and XN2A..C, the cascode XC2 and the tail's cascode XTC1):
 the short unbalances the first stage by a fixed offset that the loop carries into VREF, while
-VA, VG and VREF each still read inside their monitor windows and the zero state and the
-restart work as in a good part: the IP's VREF window, cut from the supply-referred string, is
-wider than the specification's +/- 60 mV at tt and 1.8 V, since it passed 0.869 and 1.136 V
-here. The review counted seven such faults in the run of commit 89bfa7b, on these six devices
-and XPBN; in this run XPBN's gate-drain short ends at 1.053 V (inside +/- 60 mV, an escape of
-the class "shift inside every window") and its gate-source short leaves VREF at 0 V, which
-the IP reads fail. A tighter VREF window cannot close these escapes: the window is a fraction of
-a supply that may lie anywhere from 1.62 to 1.98 V (edges 0.45 and 0.68 VDD, 0.81 and 1.22 V at
-1.8 V), and a good part must read inside at either end of that range. What they do carry is
-the first stage's offset: OPP - OPN at the record's end is +8.06 mV (XN1B, XN1C), -8.23 mV (XN2B,
-XN2C), -6.12 mV (XC2) and -6.31 mV (XTC1), against -0.14 mV in the
-fault-free run and -1.42 to +1.43 mV over 100 mismatch seeds at each of the five corners'
-process and supply, at 27 C and at -40 or 105 C (sigma 0.47 to 0.50 mV; development runs of
-2026-12-26 on the decks of the clean-clone run of d77f7a3, docs/failures.md).
-A check of that offset at about +/- 4 mV is the self-test's later work.
+VA, VG and VREF each still read inside their monitor windows and the zero state and the restart
+work as in a good part: the IP's VREF window, cut from the supply-referred string, is wider than
+the specification's +/- 60 mV at tt and 1.8 V, since it passed 0.869 and 1.136 V here. The
+review counted seven such faults in the run of commit 89bfa7b, on these six devices and XPBN; in
+this run XPBN's gate-drain short ends at 1.053 V (inside +/- 60 mV, an escape of the class
+"shift inside every window") and its gate-source short leaves VREF at 0 V, which the IP reads
+fail. A tighter VREF window cannot close these escapes: the window is a fraction of a supply
+that may lie anywhere from 1.62 to 1.98 V (edges 0.45 and 0.68 VDD, 0.81 and 1.22 V at 1.8 V),
+and a good part must read inside at either end of that range. What they do carry is the first
+stage's offset: OPP - OPN at the record's end is +8.06 mV (XN1B, XN1C), -8.23 mV (XN2B, XN2C),
+-6.12 mV (XC2) and -6.31 mV (XTC1), against -0.14 mV in the fault-free run and -1.42 to +1.43 mV
+over 100 mismatch seeds at each of the five corners' process and supply, at 27 C and at -40 or
+105 C (sigma 0.47 to 0.50 mV; development runs of 2026-12-26 on the decks of the clean-clone run
+of d77f7a3: the faults on the schematics, the seeds on bgr's extracted leaves;
+docs/failures.md). A check of that offset at about +/- 4 mV is the self-test's later work.
 
 By cell: mirror 33 of 48, op-amp 197 of 336 (the core has no MOSFET). By fault: gate-drain
 shorts 36 of 64, gate-source shorts 52 of 64, drain-source shorts 40 of 64, drain opens 41 of
@@ -151,8 +151,8 @@ docs/failures.md ("Fault coverage under the stretch row's 90%") records them wit
 | attempt | how it was run | detected |
 |---|---|---|
 | RESTART cut from data (48 cycles) and the high-edge check | landed; faults bench in the clean-clone runs of 2e8d30b, b74b7f0, d77f7a3, d902f8e | 230 of 384, 59.9% (229 before) |
-| the op-amp's bias taken through its own start-up in the zero state | the 154 escapes' decks of the clean-clone run of d77f7a3 with an ideal switch from VBN to VSS, 98.5 to 114 us (development run, tt) | 8 more (opens of the start-up's reference XSR2..5 and XSRM): 238, 62.0%, at most |
-| a window on the op-amp's input offset | the same decks with OPP - OPN saved; an ideal +/- 4 mV window against good parts' -1.42 to +1.43 mV over 100 seeds at the corners | 6 more (the six wrong references): 236, 61.5%; both stand-ins 244, 63.5% |
+| the op-amp's bias taken through its own start-up in the zero state | the 154 escapes' decks of the clean-clone run of d77f7a3 (schematic) with an ideal switch from VBN to VSS, 98.5 to 114 us (development run, tt) | 8 more (opens of the start-up's reference XSR2..5 and XSRM): 238, 62.0%, at most |
+| a window on the op-amp's input offset | the same decks with OPP - OPN saved; an ideal +/- 4 mV window against good parts' -1.42 to +1.43 mV over 100 seeds at the corners (extracted) | 6 more (the six wrong references): 236, 61.5%; both stand-ins 244, 63.5% |
 
 Neither stand-in is built. 90% allows 38 escapes; the 9 diode-connected shorts (the netlist is
 unchanged) and the 47 gate opens (no DC effect, and none changed verdict with the bias restarted)

@@ -63,7 +63,7 @@ and figures: the README's results table; the four leaves of bgr extracted from t
 | R12: start-up overshoot 25 to 43% | startup bench (vref_peak_v, project row startup_peak: both ramps, 2 and 20 pF, five corners) and selftest bench (vref_restart_peak_v, row restart_peak), sign-off run; every crossing (crossing run) | crossings: startup peak at most 1.003 V, restart peak at most 1.015 V; the sign-off run's rows in the README | met at every corner and crossing without mismatch; over 20 seeds VREF still peaks above 1.06 V after the 10 us ramp: up to 1.130 V at ss_cold (development run, extracted), and with the injector of commit e53d26b 1.075 and 1.082 V in 2 seeds at ss, res low, -40 C, 1.98 V (schematic): listed in signoff/pending |
 | R13: BUSY fell while VREF was disturbed | sequencer's OFF state (16 cycles, monitors off, BUSY high); RTL bench (make rtl-test, 120 checks); selftest bench settle_err_mv (row settle_err, 2 and 20 pF, five corners) | crossings: at most 0.10 mV after BUSY falls (limit 2 mV) | met |
 | R14: Miller capacitor's plates | netlist read: XCC1..4 bottom plate (c1) on VG; XCG (mirror) bottom plate on VDD, where its substrate capacitance only decouples the supply; the start-up's CH bottom plate on VSS | LVS of the drawn leaves matches these terminals (signoff/bgr.toml) | mended |
-| R15: no whole self-test with the logic's clock as a real edge | benches/selftest_tr.sp: the whole self-test at tt with the sequencer's netlist in transistors, CLK through 1 kohm with 5 ns edges | project row selftest_transistors | open: reads fail, the kit's flip-flop netlists take the wrong clock edge in ngspice (docs/failures.md, three attempts); listed in signoff/pending |
+| R15: no whole self-test with the logic's clock as a real edge | benches/selftest_tr.sp: the whole self-test at tt with the sequencer's netlist in transistors, CLK through 1 kohm with 5 ns edges | project row selftest_transistors | open: in CI the run stops at its time-out; outside CI it reads pass at tt with the tolerances and step limit of R19 below (the earlier diagnosis, the kit's flip-flops on the wrong edge, was withdrawn there); listed in signoff/pending |
 | R16: fault coverage 57.6% (stretch 90%) | faults bench at tt (sign-off run), faults on the schematic's devices | the README's row fault_coverage: 59.9% (230 of 384) since the restart wait and the high-edge check; two stand-ins run on the escapes' decks (the op-amp's bias restarted in the zero state: 8 more; an ideal window on the op-amp's input offset: the 6 wrong references) give at most 63.5%, and the 9 diode-connected shorts and 47 gate opens alone exceed the 38 escapes that 90% allows (docs/failures.md, docs/faults.md) | open (stretch), listed in signoff/pending after three recorded attempts |
 
 Also from this review: the crossing run found the mirror gate 23.8 mV over its low window edge

@@ -45,10 +45,10 @@ still matches:
 | chgtol = 1e-17 and the 10 ns limit (reltol at its default) | 200 us | about 19 min (likewise) | 1538 differ; first at 3.75 us, cnt[1] |
 | reltol = 1e-4 and the 10 ns limit (chgtol at its default) | 200 us | 13 min 55 s | 1317 differ; first at 3.75 us, the start synchroniser, bits_s and the counter |
 
-What decides is the time-step limit together with both tolerances: with the tolerances alone ngspice takes steps long enough
-to pass over a flip-flop's internal transition at some clock edges, and a counter bit then
-changes twice or not at all; the kit's cells compute their functions (R19's checks) and the
-synthesised netlist is right cycle for cycle in Icarus.
+What decides is the time-step limit together with both tolerances: with the tolerances alone
+ngspice takes steps long enough to pass over a flip-flop's internal transition at some clock
+edges, and a counter bit then changes twice or not at all; the kit's cells compute their
+functions (R19's checks) and the synthesised netlist is right cycle for cycle in Icarus.
 
 ## The whole self-test in transistors
 
