@@ -639,7 +639,8 @@ PLOTS = [  # file, bench, rows of the bench that set its corners, function, capt
     ("plot_psrr.png", "psrr", ["psrr_10k"], plot_psrr, "supply rejection against frequency"),
     ("plot_loop.png", "loop", ["loop_pm"], plot_loop, "loop gain and phase, normal mode"),
     ("plot_startup.png", "startup", ["startup"], plot_startup,
-     "VREF after supply ramps of 10 us and 1 ms (2 pF), from VDD reaching 1.62 V"),
+     "VREF after supply ramps of 10 us and 1 ms (2 pF), sequencer in reset, "
+     "from VDD reaching 1.62 V"),
     ("plot_selftest.png", "selftest", ["function_tt"], plot_selftest,
      "the whole self-test from power-up at tt: supply, VREF, VG and the sequencer's outputs"),
     ("plot_window.png", "window", ["window_margin"], plot_window,
@@ -719,7 +720,8 @@ Every row of signoff/thule.toml and the limits file it includes. typ: at tt with
 parameter and mismatch seed that the run simulated, with where. Marks: model (the benches that
 run the real-number model), schematic (the bench holds at least one block as its schematic
 netlist: the monitor or the sequencer's gate view), extracted (every cell of the bench is a
-drawn leaf of bgr's extracted netlist; signoff's netlist "configured").
+drawn leaf of bgr's extracted netlist; signoff's netlist "configured"). The start-up rows time
+VREF with the sequencer in reset (RST_N low).
 
 {main}
 

@@ -24,7 +24,7 @@ load).
 | VDD, VSS | supply | 1.62 to 1.98 V, one domain for analog and logic |
 | VREF | out | 1.000 V; output resistance about 200 kohm (R3), so loads are gates and capacitance: at most 20 pF, no DC load |
 | CLK | in | 1 MHz nominal; every wait of the self-test is a count of cycles |
-| RST_N | in | asynchronous, active low; forces normal mode (TM = TS0 = 0, monitors off) with BUSY high; its release starts the power-up self-test (no START needed); a power-on reset may release it as soon as VDD reaches 1.62 V (row powerup_selftest: 10 us and 1 ms ramps) |
+| RST_N | in | asynchronous, active low; forces normal mode (TM = TS0 = 0, monitors off) with BUSY high; its release starts the power-up self-test (no START needed); a power-on reset may release it as soon as VDD reaches 1.62 V (row powerup_selftest: 10 us and 1 ms ramps); VREF is then valid from BUSY's fall, 194 CLK cycles after the release, since the self-test takes it to about 0 V in its zero state |
 | START | in | a rising edge in DONE starts the self-test again; ignored while BUSY (a START already high at RST_N's release runs nothing more than the power-up run) |
 | BUSY | out | high from reset until DONE and during every run: VREF is not valid; it rises 8 cycles before the monitors power up (GUARD), so a system may take hold of VREF on its rise |
 | DONE, PASS | out | DONE rises at the end; PASS = 1 reads pass while DONE |
@@ -63,7 +63,8 @@ Every row of signoff/thule.toml and the limits file it includes. typ: at tt with
 parameter and mismatch seed that the run simulated, with where. Marks: model (the benches that
 run the real-number model), schematic (the bench holds at least one block as its schematic
 netlist: the monitor or the sequencer's gate view), extracted (every cell of the bench is a
-drawn leaf of bgr's extracted netlist; signoff's netlist "configured").
+drawn leaf of bgr's extracted netlist; signoff's netlist "configured"). The start-up rows time
+VREF with the sequencer in reset (RST_N low).
 
 | row | limit | model: typ | model: min | model: max | schematic: typ | schematic: min | schematic: max | extracted: typ | extracted: min | extracted: max | values | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -208,9 +209,9 @@ Largest abs(mean - 1.000 V) + 3 sigma: 39.8 mV at ss_cold, against the specifica
 
 *loop gain and phase, normal mode; loop bench of the clean-clone CI run of commit aeb9442 (2026-12-26), extracted.*
 
-![VREF after supply ramps of 10 us and 1 ms (2 pF), from VDD reaching 1.62 V](plot_startup.png)
+![VREF after supply ramps of 10 us and 1 ms (2 pF), sequencer in reset, from VDD reaching 1.62 V](plot_startup.png)
 
-*VREF after supply ramps of 10 us and 1 ms (2 pF), from VDD reaching 1.62 V; startup bench of the clean-clone CI run of commit aeb9442 (2026-12-26), extracted.*
+*VREF after supply ramps of 10 us and 1 ms (2 pF), sequencer in reset, from VDD reaching 1.62 V; startup bench of the clean-clone CI run of commit aeb9442 (2026-12-26), extracted.*
 
 ![the whole self-test from power-up at tt: supply, VREF, VG and the sequencer's outputs](plot_selftest.png)
 
