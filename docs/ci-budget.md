@@ -36,8 +36,16 @@ The clean-clone `.ci/run` of commit 2e8d30b (RESTART 48, the high-edge check, se
 the 10 ns step limit) was green but took 50 min 39 s (`make test` 3038 s, 264 CPU-minutes), with
 an 84-minute development simulation beside it on one core, and selftest_tr, which began 26 min
 in, the last to end at its 20-minute time-out; its time-out is 10 minutes since. Measured last:
-the clean-clone `.ci/run` of commit aeb9442 (2026-12-26; no circuit, sign-off bench, limit or
-check changed since b74b7f0) took 38 min 44 s with nothing else on the machine (`make test` 2322
+the clean-clone `.ci/run` of commit 5dbb86f (2026-12-26; only documents and the datasheet
+generator's words changed since aeb9442) was green but took 58 min 39 s, over the 40-minute
+limit (`make test` 3516 s, the spec check of signoff/thule.toml 3110 s, the planted faults 352 s;
+405 CPU-minutes), with no other job on the machine (a process list read 40 minutes in showed
+only this run's). Its values.csv gives the README's table line for line as the run of aeb9442
+did. The faults bench was the critical path (40 min; its 385 runs' times, from their folders'
+file times, add up to 14,223 s against 10,400 s in the run of 4f45c5f, whose records were
+longer), so each simulation of the same decks took about 1.4 to 1.6 times as long as in the
+runs before; why was not found. The clean-clone run of aeb9442 before it (2026-12-26; no
+circuit, sign-off bench, limit or check changed since b74b7f0) took 38 min 44 s with nothing else on the machine (`make test` 2322
 s, the spec check of signoff/thule.toml 2013 s), every figure as before; the README's table and
 the datasheet are from it. That of commit e80d279 (the README's table and the datasheet only)
 took 40 min 22 s (`make test` 2420 s), with the same figures; that of commit d902f8e took 39 min
