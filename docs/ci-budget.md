@@ -38,21 +38,22 @@ an 84-minute development simulation beside it on one core, and selftest_tr, whic
 in, the last to end at its 20-minute time-out; its time-out is 10 minutes since. Measured last:
 the clean-clone `.ci/run` of commit 5dbb86f (2026-12-26; only documents and the datasheet
 generator's words changed since aeb9442) was green but took 58 min 39 s, over the 40-minute
-limit (`make test` 3516 s, the spec check of signoff/thule.toml 3110 s, the planted faults 352 s;
-405 CPU-minutes), with no other job on the machine (a process list read 40 minutes in showed
-only this run's). Its values.csv gives the README's table line for line as the run of aeb9442
-did. The faults bench was the critical path (40 min; its 385 runs' times, from their folders'
-file times, add up to 14,223 s against 10,400 s in the run of 4f45c5f, whose records were
-longer), so each simulation of the same decks took about 1.4 to 1.6 times as long as in the
-runs before; why was not found. The clean-clone run of aeb9442 before it (2026-12-26; no
-circuit, sign-off bench, limit or check changed since b74b7f0) took 38 min 44 s with nothing else on the machine (`make test` 2322
-s, the spec check of signoff/thule.toml 2013 s), every figure as before; the README's table and
-the datasheet are from it. That of commit e80d279 (the README's table and the datasheet only)
-took 40 min 22 s (`make test` 2420 s), with the same figures; that of commit d902f8e took 39 min
-7 s (`make test` 2346 s, the spec check 2041 s). Before them, the clean-clone `.ci/run` of
-commit b74b7f0 (the same circuit, that time-out) took 40 min 52 s on the 8-core machine with
-nothing else running (`make test` 2451 s, the spec check of signoff/thule.toml 2158 s); every
-figure as in the run of 2e8d30b.
+limit (`make test` 3516 s, the spec check of signoff/thule.toml 3110 s, the planted faults
+352 s; 405 CPU-minutes of user time and 6 of system time, against a budget of 150), with no other
+job on the machine (a process list read 40 minutes in showed only this run's). Its values.csv
+gives the README's table line for line as the run of aeb9442 did. The faults bench was the
+critical path (40 min; its 385 runs' times, from their folders' file times, add up to 14,223 s
+against 10,400 s in the run of 4f45c5f, whose records were longer), so each simulation of the
+same decks took about 1.4 to 1.6 times as long as in the runs before; why was not found. The
+clean-clone run of aeb9442 before it (2026-12-26; no circuit, sign-off bench, limit or check
+changed since b74b7f0) took 38 min 44 s with nothing else on the machine (`make test` 2322 s,
+the spec check of signoff/thule.toml 2013 s), every figure as before; the README's table and the
+datasheet are from it. That of commit e80d279 (the README's table and the datasheet only) took
+40 min 22 s (`make test` 2420 s), with the same figures; that of commit d902f8e took 39 min 7 s
+(`make test` 2346 s, the spec check 2041 s). Before them, the clean-clone `.ci/run` of commit
+b74b7f0 (the same circuit, that time-out) took 40 min 52 s on the 8-core machine with nothing
+else running (`make test` 2451 s, the spec check of signoff/thule.toml 2158 s); every figure as
+in the run of 2e8d30b.
 
 Before that: the whole `.ci/run` on a clean clone of commit d815051 (the self-test at every
 power-up, its guard, the rerun bench and the 1 ms power-up runs) took 36 min 10 s on the
